@@ -1,0 +1,107 @@
+noise: output noise of the channel and its responsivity
+* ==============================================================================
+* noise.sp   Output noise from .noise, referred to input power
+* ==============================================================================
+
+.include spice/channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Supply, bias and loads
+* ------------------------------------------------------------------------------
+
+Vdd     vdd 0 {vdd}
+Ibias   0 ibias 10u
+Ribias  ibias 0 1meg
+Cibias  ibias 0 1p
+Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
+Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
+
+* ------------------------------------------------------------------------------
+* Code, cal and strobe through kit buffers
+* ------------------------------------------------------------------------------
+
+Vb0     b0  0 0
+Vb1     b1  0 0
+Vb2     b2  0 0
+Vb3     b3  0 0
+Vb4     b4  0 0
+Vb5     b5  0 {vdd}
+Vcal    bc  0 0
+Vstb    bs  0 0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd 0                                              drivers
+
+* ------------------------------------------------------------------------------
+* 100 ohm differential source
+* ------------------------------------------------------------------------------
+
+Vrfp    srcp 0 dc 0 sin(0 0 79e9)
+Vrfn    srcn 0 dc 0 sin(0 0 79e9)
+Rsrcp   srcp rfp 50
+Rsrcn   srcn rfn 50
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
++       cal strobe comp vdd 0                                         channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+let supply = @vdd[dc]
+
+* ------------------------------------------------------------------------------
+* Chain gain from one code step, both gains
+* ------------------------------------------------------------------------------
+
+op
+let out_mid = v(outp) - v(outn)
+let core_mid = v(xch.rep) - v(xch.det)
+alter vb0 dc = $&supply
+op
+let gain_measure = (v(outp) - v(outn) - out_mid)/(v(xch.rep) - v(xch.det) - core_mid)
+alter vcal dc = $&supply
+op
+let out_cal = v(outp) - v(outn)
+let core_cal = v(xch.rep) - v(xch.det)
+alter vb0 dc = 0
+op
+let gain_calibrate = (v(outp) - v(outn) - out_cal)/(v(xch.rep) - v(xch.det) - core_cal)
+
+* ------------------------------------------------------------------------------
+* Noise at calibration gain, 1 kHz to 100 MHz
+* ------------------------------------------------------------------------------
+
+noise v(outp,outn) vrfp dec 20 1k 100meg
+let noise_calibrate = noise2.onoise_total
+
+* ------------------------------------------------------------------------------
+* Noise at measurement gain, 1 kHz to 1 MHz
+* ------------------------------------------------------------------------------
+
+alter vcal dc = 0
+noise v(outp,outn) vrfp dec 20 1k 1meg
+let noise_measure = noise4.onoise_total
+echo "gain_measure $&gain_measure" > scalars.txt
+echo "gain_calibrate $&gain_calibrate" >> scalars.txt
+echo "noise_measure $&noise_measure" >> scalars.txt
+echo "noise_calibrate $&noise_calibrate" >> scalars.txt
+echo "core_zero $&core_mid" >> scalars.txt
+
+* ------------------------------------------------------------------------------
+* Responsivity from a -30 dBm point
+* ------------------------------------------------------------------------------
+
+alter @vrfp[sin] = [ 0 14.1421m 79e9 ]
+alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
+tran 0.4p 10n 6n 0.4p
+let core = v(xch.rep) - v(xch.det)
+wrdata point_-30.txt core
+.endc
+.end

@@ -1,0 +1,139 @@
+.. ============================================================================
+.. design_review.rst   Findings against the plan and where each is covered
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was broken down by working concrete cases through it before any
+circuit existed. Each finding below keeps its failing case, its severity, the
+fix taken in this design or the reason for none, and the row or run that
+covers it. V(-40) is the -40 dBm equivalent at rep - det, 0.224 mV at the
+typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Typical, RF off. A 20 nA unit through 5 kohm moves rep - det by
+       1.04 V(-40) per code step, twice the 0.5 allowed, and the six steered
+       sinks give only odd levels.
+     - serious
+     - Unit cut so that one step is at most 0.5 V(-40) at the worst corner;
+       one extra unit on trimd while cal is high shifts the search by half a
+       step.
+     - trim_lsb (ppe.lsb_ratio), residual_zero
+   * - R2
+     - Typical, 20 mismatch samples. One 10 % area draw per npn13G2 gives an
+       offset of about 12.5 V(-40) with single devices, beyond the trim range
+       of about +-14 V(-40) in a few samples.
+     - serious
+     - No fix inside 6 bits with one detector device per side. Replica of 8
+       devices per side, large amplifier pairs, LSB near 0.5 at the worst
+       corner. Pre-trim offsets of every sample are kept as the record.
+     - residual_zero_mismatch, offset_before_trim (trim bench, 20 samples)
+   * - R3
+     - slow_cold, -10 dBm. rep - det reaches about 0.42 V; an undegenerated
+       pair is steered fully and loop gain collapses.
+     - serious
+     - Two identical source-degenerated pairs, feedback taps lifted by PMOS
+       followers, 0 dB measurement gain.
+     - ppe DC transfer over the full swing, channel_corners
+   * - R4
+     - slow_cold, calibration. A transmission gate shunting R2 near vdd
+       triples in resistance and the calibration gain falls to about 27 dB.
+     - serious
+     - Switches select taps at the follower gates, so no DC current flows in
+       them and the gain is a resistor ratio.
+     - calibration_gain (pm.cal_gain_db) at every corner, residual_zero
+   * - R5
+     - 81 GHz, typical. Two detector devices per side or 10 fF of layout per
+       RF node take the return loss under 10 dB.
+     - serious
+     - One detector device per side, Cc about 1 pF, Re tuned for the match,
+       at most 5 fF of layout per RF node.
+     - return_loss_76, return_loss_81 (rl bench)
+   * - R6
+     - Typical, measurement gain. Large feedback-pair gates load the taps and
+       put a pole near the 35 MHz crossover; phase margin about 13 deg.
+     - serious
+     - Capacitors across the string resistors cancel the tap pole; the pm
+       bench keeps the real tap loading.
+     - phase_margin_measure, phase_margin_calibrate
+   * - R7
+     - Typical, last decisions. About 0.2 V(-40) rms of noise over the
+       calibration bandwidth can flip bit 0; noiseless transients never show
+       it.
+     - minor
+     - Budgeted as an estimate from .noise at calibration gain. A majority
+       vote on bit 0 is not built.
+     - noise.calibrate_noise_ratio, printed
+   * - R8
+     - Power-up with start already high, or no bias current. The search
+       finishes on the comparator's own offset with an arbitrary code.
+     - minor
+     - Unused states decode to idle; start must be low for two cycles after
+       power-up and the bias current must be present. No bias detector.
+     - tests/cal_sar_tb.sv; whole bench starts with start low
+   * - R9
+     - Across corners. rsil's process corners add to the temperature
+       factors, so responsivity spreads by about 3.7 dB against a 3 dB
+       window.
+     - minor
+     - Stretch row only; a bias current proportional to T squared is left
+       for later.
+     - responsivity_spread (stretch)
+
+2. Second review
+================
+
+A second reading of the plan gave four more cases. Each held for the plan as
+written and is fixed in the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - slow_cold, -10 dBm. With the outputs at a 0.6 V common mode the
+       follower on outp must reach 0.17 V above vdd, so feedback is lost on
+       that side.
+     - serious
+     - Output common mode lowered; the StrongARM has PMOS inputs.
+     - ppe DC transfer, channel_corners
+   * - S2
+     - Any corner. With bit = 1 steering to trimd the half-step shift has the
+       wrong sign, and the search stops 0.5 to 1.5 steps above zero.
+     - serious
+     - bit = 1 steers to trimr, a bit is kept while outp - outn is negative,
+       and the extra unit sits on trimd.
+     - residual_half_step (ppe.residual_steps), residual_zero
+   * - S3
+     - Typical. The replica's 16 bases draw 311 nA more through a 5 kohm Rs
+       than the detector's two, about 8 V(-40) of systematic offset.
+     - serious
+     - Rs cut to 600 ohm and the unit raised to 65 nA, which keeps u Rs and
+       the step; the base-current offset falls to about 1 V(-40).
+     - offset_before_trim per sample, ppe code at typical
+   * - S4
+     - slow_cold, -10 dBm. Base bias settles with (Rb + 2 Rs) Cc of 15 to
+       22 ns, longer than the 10 ns power-point transient.
+     - serious
+     - Rb cut to about 1 kohm and Rs to 600 ohm, so the time constant is
+       about 2 ns.
+     - ppe_settled (ppe.settle_db), power_point_error

@@ -1,0 +1,49 @@
+# ==============================================================================
+# powerpoint.py   Mean of a settled waveform over whole RF periods
+# ==============================================================================
+
+import numpy as np
+
+from .waveform import WaveformError
+
+
+def period_mean(time, value, frequency, periods, end=None):
+    """Mean of value over exactly `periods` whole periods ending at `end`
+    (default: the last time point), by trapezoidal integration with the
+    window edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise WaveformError("waveform needs at least two matching points")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time is not strictly increasing")
+    if frequency <= 0 or periods < 1:
+        raise WaveformError("frequency and period count must be positive")
+
+    stop = time[-1] if end is None else float(end)
+    start = stop - periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the record "
+            f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_value = np.interp(window_time, time, value)
+    area = np.sum(0.5 * (window_value[1:] + window_value[:-1]) * np.diff(window_time))
+    return area / (stop - start)
+
+
+def settled_mean(time, value, frequency, periods, tolerance):
+    """Mean over the last `periods` periods, checked against the mean of the
+    `periods` before them.  Raises when the two windows differ by more than
+    `tolerance` (same unit as value).  Returns (mean, change)."""
+    stop = np.asarray(time, dtype=float)[-1]
+    last = period_mean(time, value, frequency, periods, stop)
+    before = period_mean(time, value, frequency, periods, stop - periods / frequency)
+    change = last - before
+    if abs(change) > tolerance:
+        raise WaveformError(
+            f"not settled: successive windows read {before:.6g} and {last:.6g} "
+            f"(change {change:.3g}, tolerance {tolerance:.3g})")
+    return last, change

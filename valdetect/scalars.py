@@ -1,0 +1,36 @@
+# ==============================================================================
+# scalars.py   Reader for name-value files written by bench decks
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+from .waveform import WaveformError
+
+
+def read_scalars(path, names):
+    """Read lines of 'name value' and return the named values as floats.
+    Every name must be present once, with a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such scalar file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise WaveformError(f"{path}:{number}: expected 'name value': {line}")
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number: {line}") from None
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}:{number}: not a finite number: {line}")
+        if parts[0] in values:
+            raise WaveformError(f"{path}:{number}: {parts[0]} given twice")
+        values[parts[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveformError(f"{path}: missing {', '.join(missing)}")
+    return values
