@@ -17,7 +17,7 @@ all: $(VVP)
 
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,118 @@
+bbamp loop stability and closed-loop gain
+* ==============================================================================
+* pm.sp   bbamp loop gain, phase margin and gain
+* ==============================================================================
+
+.include spice/bbamp.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param calv = 0
+
+* ------------------------------------------------------------------------------
+* Supply, bias and gain select
+* ------------------------------------------------------------------------------
+
+Vdd      vdd     0       {vdd}
+Ib       0       ib      10u
+Ibo      0       ibo     10u
+Vcal     calin   0       {calv*vdd}
+Xbuf     cal     calin   vdd     0       sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Detector outputs, 35 mV below vdd behind the detector's own resistances
+* ------------------------------------------------------------------------------
+
+Vmid     mid     0       {vdd-0.035}
+Vrep     srep    mid     0
+Vdet     sdet    mid     0
+XRrep    srep    rep     0       rsil w=1u l=13.5u
+XRdet    sdet    det     0       rsil w=1u l=108u
+XRrepo   srep    repo    0       rsil w=1u l=13.5u
+XRdeto   sdet    deto    0       rsil w=1u l=108u
+
+* ------------------------------------------------------------------------------
+* Amplifier with its loops closed, for the gains
+* ------------------------------------------------------------------------------
+
+Xamp     rep det outp outn cal ib vdd 0 bbamp
+
+* ADC input, 2 pF each side
+XCLP     outp    0       cap_cmim w=36.5u l=36.5u
+XCLN     outn    0       cap_cmim w=36.5u l=36.5u
+
+* ------------------------------------------------------------------------------
+* Amplifier with both loops opened at a gate
+* ------------------------------------------------------------------------------
+
+* differential injection in series with the follower gates
+Vinjp    gfp     swp     dc 0 ac 0.5
+Vinjn    gfn     swn     dc 0 ac 0.5 180
+* common-mode injection in series with the CMFB sense gate
+Vinjc    cmg     cm      dc 0 ac 0
+
+* bbamp_core is the body of bbamp with the loops left open
+Xdut     repo deto loutp loutn cal ibo vdd 0 swp swn gfp gfn cm cmg bbamp_core
+
+XCOP     loutp   0       cap_cmim w=36.5u l=36.5u
+XCON     loutn   0       cap_cmim w=36.5u l=36.5u
+
+.control
+set num_threads=1
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
+save v(outp) v(outn) v(swp) v(swn) v(gfp) v(gfn) v(cm) v(cmg)
+
+* measurement gain
+alterparam calv=0
+reset
+dc vrep -10m 10m 20m
+let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/20m
+let measure_gain_db = db(gain)
+print measure_gain_db
+
+ac dec 40 100 10g
+let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+let loop_db = db(loop)
+let loop_deg = cph(loop)*180/pi
+meas ac f_measure when loop_db=0 fall=1
+meas ac ph_measure find loop_deg when loop_db=0 fall=1
+let pm_measure_deg = 180 + ph_measure
+let gbw_mhz = f_measure/1e6
+print pm_measure_deg gbw_mhz
+
+* common-mode loop at measurement gain
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vinjc[acmag] = 1
+ac dec 40 100 10g
+let cmloop = -v(cm)/v(cmg)
+let cmloop_db = db(cmloop)
+let cmloop_deg = cph(cmloop)*180/pi
+meas ac f_cmfb when cmloop_db=0 fall=1
+meas ac ph_cmfb find cmloop_deg when cmloop_db=0 fall=1
+let cmfb_pm_deg = 180 + ph_cmfb
+let cmfb_mhz = f_cmfb/1e6
+print cmfb_pm_deg cmfb_mhz
+
+* calibration gain
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjc[acmag] = 0
+alterparam calv=1
+reset
+dc vrep -1m 1m 2m
+let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/2m
+let cal_gain_db = db(gain)
+print cal_gain_db
+
+ac dec 40 100 10g
+let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+let loop_db = db(loop)
+let loop_deg = cph(loop)*180/pi
+meas ac f_calibrate when loop_db=0 fall=1
+meas ac ph_calibrate find loop_deg when loop_db=0 fall=1
+let pm_calibrate_deg = 180 + ph_calibrate
+let settle_tau_ns = 1e9/(2*pi*f_calibrate)
+print pm_calibrate_deg settle_tau_ns
+.endc
+
+.end

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# npn_table.py   gm/Ic and fT table of one npn13G2
+# ==============================================================================
+"""Sweep one npn13G2 (Nx = 1) over collector current at each corner.
+
+Run from the project root: python3 sizing/npn_table.py
+The tables land in sizing/npn13g2_<corner>.csv.
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "detcore" / "sizing"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+# ------------------------------------------------------------------------------
+# Corners and sweep
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "tt":        {"hbt": "hbt_typ", "temp": 27},
+    "slow_cold": {"hbt": "hbt_wcs", "temp": -40},
+    "fast_hot":  {"hbt": "hbt_bcs", "temp": 125},
+}
+
+CURRENTS = np.array([1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6,
+                     100e-6, 200e-6, 500e-6, 1e-3, 2e-3])
+VCB = 0.3
+CIN_FREQUENCY = 1e9
+
+
+def run(deck_name, text):
+    deck = WORK / deck_name
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}"
+                 f"{result.stderr[-2000:]}")
+
+
+def header(corner):
+    setting = CORNERS[corner]
+    return (f"* npn13G2 sizing sweep, corner {corner}\n"
+            f".lib {MODELS}/cornerHBT.lib {setting['hbt']}\n"
+            f".temp {setting['temp']}\n"
+            ".option reltol=1e-5 abstol=1e-15\n")
+
+
+# ------------------------------------------------------------------------------
+# DC sweep gives Vbe against Ic
+# ------------------------------------------------------------------------------
+
+def dc_sweep(corner):
+    out = f"dc_{corner}.txt"
+    run(f"dc_{corner}.sp", header(corner) + f"""
+xq c b 0 0 npn13G2 Nx=1
+vb b 0 0.6
+eb bc 0 b 0 1
+vcb c bc {VCB}
+.control
+set num_threads=1
+set wr_singlescale
+dc vb 0.40 1.10 0.5m
+let ib = -i(vb)
+let ic = -i(vcb)
+wrdata {out} ib ic
+.endc
+.end
+""")
+    data = np.loadtxt(WORK / out)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+# ------------------------------------------------------------------------------
+# AC run at each current for h21 and input capacitance
+# ------------------------------------------------------------------------------
+
+def ac_points(corner, vbe_points):
+    lines = []
+    for k, vbe in enumerate(vbe_points):
+        lines.append(f"xq{k} c{k} b{k} 0 0 npn13G2 Nx=1\n"
+                     f"vb{k} b{k} 0 dc {vbe:.6f} ac 1\n"
+                     f"vc{k} c{k} 0 dc {vbe + VCB:.6f}\n")
+    saves = " ".join(f"i(vb{k}) i(vc{k})" for k in range(len(vbe_points)))
+    out = f"ac_{corner}.txt"
+    run(f"ac_{corner}.sp", header(corner) + "".join(lines) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 40 100meg 3t
+wrdata {out} {saves}
+.endc
+.end
+""")
+    data = np.loadtxt(WORK / out)
+    frequency = data[:, 0]
+    columns = data[:, 1:].reshape(len(frequency), len(vbe_points), 2, 2)
+    current = columns[..., 0] + 1j * columns[..., 1]
+    base = -current[:, :, 0]
+    collector = -current[:, :, 1]
+    return frequency, base, collector
+
+
+def unity_crossing(frequency, magnitude):
+    above = magnitude >= 1.0
+    if above.all() or not above.any():
+        return float("nan")
+    k = np.argmin(above) - 1
+    slope = np.log(magnitude[k + 1] / magnitude[k]) / np.log(
+        frequency[k + 1] / frequency[k])
+    return float(frequency[k] * np.exp(-np.log(magnitude[k]) / slope))
+
+
+# ------------------------------------------------------------------------------
+# One table per corner
+# ------------------------------------------------------------------------------
+
+def table(corner):
+    vbe, ib, ic = dc_sweep(corner)
+    gm = np.gradient(ic, vbe)
+    order = np.argsort(ic)
+    vbe_points = np.interp(np.log(CURRENTS), np.log(ic[order]), vbe[order])
+
+    frequency, base, collector = ac_points(corner, vbe_points)
+    near = np.argmin(abs(frequency - CIN_FREQUENCY))
+    rows = []
+    for k, target in enumerate(CURRENTS):
+        h21 = abs(collector[:, k] / base[:, k])
+        cin = base[near, k].imag / (2 * np.pi * frequency[near])
+        rows.append((
+            np.interp(vbe_points[k], vbe, ic),
+            vbe_points[k],
+            np.interp(vbe_points[k], vbe, gm),
+            np.interp(vbe_points[k], vbe, gm) / target,
+            np.interp(vbe_points[k], vbe, ic) / np.interp(vbe_points[k], vbe, ib),
+            unity_crossing(frequency, h21),
+            cin,
+        ))
+
+    path = ROOT / "sizing" / f"npn13g2_{corner}.csv"
+    with open(path, "w") as handle:
+        handle.write("# generated by sizing/npn_table.py, do not edit\n")
+        handle.write("ic_a,vbe_v,gm_s,gm_over_ic_per_v,beta,ft_hz,cin_f\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.5g}" for value in row) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / \
+        "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (WORK / ".spiceinit").write_text(spiceinit.read_text())
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    for corner in CORNERS:
+        table(corner)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,58 @@
+# valdetect
+
+valdetect is a self-calibrating differential-mode power detector channel for the
+built-in self-test of a 76 to 81 GHz radar transceiver in IHP SG13G2, at
+transistor level. It taps a 100 ohm differential line through on-chip MIM
+capacitors. A common-emitter differential square-law detector (one npn13G2 per
+side, rsil emitter resistors) carries the differential-mode power in its summed
+collector current. Its output is taken against a replica with no RF input and
+buffered at 0 dB into a differential DC voltage for the radar's ADC. At start-up,
+with the RF off, a SAR search sets a 6-bit base-side current trim that nulls the
+detector-replica offset while the amplifier runs at 30 dB more gain and a
+StrongARM comparator reads its sign.
+
+```
+ rfp,rfn --Cc x4--> detcore --det,rep--> bbamp --outp,outn--> ADC
+                      ^    ^                | ^cal
+          trimd,trimr |    | ibc            v |
+                   trimdac  biasgen <-ibias strongarm --comp--> cal_sar <-clk,start
+                      ^                       ^strobe             |
+                      +----------code[5:0]----+-------------------+ done, code
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off command `signoff` must be on PATH; the project needs it and does
+not ship it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that every failure is on the list in signoff/pending.
+
+Run the whole channel at the typical corner (calibration, code, residual and
+readings at -30, -20 and -10 dBm):
+
+    make whole
+
+Run the tests (product tests, the logic bench and `signoff run` on every
+configuration in signoff/):
+
+    make test
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Files
+
+The table below lists where each part lives.
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a block: detcore, biasgen, trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
+| rtl/ | cal_sar in SystemVerilog and its d_cosim wrapper |
+| benches/ | ngspice decks and their post scripts: rl, ppe, whole, trim, noise, pm and block benches |
+| valdetect/ | power-point extraction and square-law fit |
+| sizing/ | gm/ID and gm/IC table generators and their tables |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review and design failures |
+| tests/ | product tests, logic bench, test cases and planted faults |
