@@ -30,7 +30,8 @@ unit:
 
 logic: build/rtl/cal_sar_tb.vvp
 	vvp -n $< | tee build/rtl/cal_sar_tb.log
-	grep -q "^PASS" build/rtl/cal_sar_tb.log
+	grep -q "^failures = 0$$" build/rtl/cal_sar_tb.log
+	grep -q "^reset_unknowns = 0$$" build/rtl/cal_sar_tb.log
 
 build/rtl/cal_sar_tb.vvp: tests/cal_sar_tb.sv rtl/cal_sar.sv
 	@mkdir -p $(dir $@)
