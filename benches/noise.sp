@@ -37,7 +37,7 @@ Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 * 100 ohm differential source
 * ------------------------------------------------------------------------------
 
-Vrfp    srcp 0 dc 0 sin(0 0 79e9)
+Vrfp    srcp 0 dc 0 ac 1 sin(0 0 79e9)
 Vrfn    srcn 0 dc 0 sin(0 0 79e9)
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
@@ -55,6 +55,17 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
+
+* Vectors made by let live in the plot of the last analysis, so results that
+* must outlive the next analysis are declared here, in the constant plot.
+let out_mid = 0
+let core_mid = 0
+let gain_measure = 0
+let out_cal = 0
+let core_cal = 0
+let gain_calibrate = 0
+let noise_measure = 0
+let noise_calibrate = 0
 
 * ------------------------------------------------------------------------------
 * Chain gain from one code step, both gains
@@ -79,7 +90,7 @@ let gain_calibrate = (v(outp) - v(outn) - out_cal)/(v(xch.rep) - v(xch.det) - co
 * ------------------------------------------------------------------------------
 
 noise v(outp,outn) vrfp dec 20 1k 100meg
-let noise_calibrate = noise2.onoise_total
+let noise_calibrate = onoise_total
 
 * ------------------------------------------------------------------------------
 * Noise at measurement gain, 1 kHz to 1 MHz
@@ -87,7 +98,7 @@ let noise_calibrate = noise2.onoise_total
 
 alter vcal dc = 0
 noise v(outp,outn) vrfp dec 20 1k 1meg
-let noise_measure = noise4.onoise_total
+let noise_measure = onoise_total
 echo "gain_measure $&gain_measure" > scalars.txt
 echo "gain_calibrate $&gain_calibrate" >> scalars.txt
 echo "noise_measure $&noise_measure" >> scalars.txt
@@ -98,9 +109,12 @@ echo "core_zero $&core_mid" >> scalars.txt
 * Responsivity from a -30 dBm point
 * ------------------------------------------------------------------------------
 
+* Same circuit, settings and step as the ppe points. The numerical floor was
+* measured on the ppe deck and not repeated here.
+
 alter @vrfp[sin] = [ 0 14.1421m 79e9 ]
 alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
-tran 0.4p 10n 6n 0.4p
+tran 0.4p 10n 5.9n 0.4p
 let core = v(xch.rep) - v(xch.det)
 wrdata point_-30.txt core
 .endc

@@ -80,8 +80,12 @@ let gbw_mhz = f_measure/1e6
 print pm_measure_deg gbw_mhz
 
 * common-mode loop at measurement gain
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
+* The follower gates are driven in phase with the sense gate. Otherwise the
+* feedback pair tails close a positive common-mode loop of their own, and
+* the return ratio starts at -180 deg.
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @vinjn[acphase] = 0
 alter @vinjc[acmag] = 1
 ac dec 40 100 10g
 let cmloop = -v(cm)/v(cmg)
@@ -96,6 +100,7 @@ print cmfb_pm_deg cmfb_mhz
 * calibration gain
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 180
 alter @vinjc[acmag] = 0
 alterparam calv=1
 reset

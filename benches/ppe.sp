@@ -43,27 +43,20 @@ Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
 * ------------------------------------------------------------------------------
-* Channel
+* Channel, as wired in spice/channel.sp
 * ------------------------------------------------------------------------------
 
-Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
-+       cal strobe comp vdd 0                                         channel
-
-* ------------------------------------------------------------------------------
-* Second amplifier for the chain's DC transfer
-* ------------------------------------------------------------------------------
-
-* Its inputs copy the core's: rep held, det pulled down by vdiff.
-Ibias2  0 ibias2 10u
-Ribias2 ibias2 0 1meg
-Xbias2  ibias2 ibc2 iamp2 itrim2 vdd 0                                biasgen
-Rdum1   ibc2 0 30k
-Rdum2   itrim2 0 500k
-Vrep2   rep2 0 1.17
-Vdiff   rep2 det2 0
-Xamp2   rep2 det2 o2p o2n 0 iamp2 vdd 0                              bbamp
-Xl2p    o2p 0 cap_cmim w=36.5u l=36.5u
-Xl2n    o2n 0 cap_cmim w=36.5u l=36.5u
+* The blocks are placed one by one so that a 0 V source can sit between det
+* and the amplifier. It is a wire for the power points and steps the
+* amplifier's input for the chain's DC transfer, so that one amplifier serves
+* both.
+Xbias   ibias ibc iamp itrim vdd 0                                    biasgen
+Xcore   rfp rfn det rep trimd trimr ibc vdd 0                         detcore
+Xdac    code0 code1 code2 code3 code4 code5 cal trimd trimr itrim
++       vdd 0                                                         trimdac
+Vshift  det detamp 0
+Xamp    rep detamp outp outn cal iamp vdd 0                           bbamp
+Xcomp   outp outn strobe comp compb vdd 0                             strongarm
 
 .control
 set num_threads=1
@@ -72,6 +65,13 @@ set wr_vecnames
 option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
 let frf = 79e9
+
+* Vectors made by let live in the plot of the last analysis, so results that
+* must outlive the next op are declared here, in the constant plot.
+let out_next = 0
+let out_zero = 0
+let core_zero = 0
+let code_step = 0
 
 * ------------------------------------------------------------------------------
 * Code search at calibration gain, by DC
@@ -122,11 +122,10 @@ foreach index 0 1 2 3 4 5
 end
 op
 let out_zero = v(outp) - v(outn)
-let core_zero = v(xch.rep) - v(xch.det)
-let rep_level = v(xch.rep)
-let step = abs(out_next - out_zero)
+let core_zero = v(rep) - v(det)
+let code_step = abs(out_next - out_zero)
 echo "code $&code" > scalars.txt
-echo "step $&step" >> scalars.txt
+echo "step $&code_step" >> scalars.txt
 echo "out_zero $&out_zero" >> scalars.txt
 echo "core_zero $&core_zero" >> scalars.txt
 
@@ -134,15 +133,18 @@ echo "core_zero $&core_zero" >> scalars.txt
 * Chain DC transfer over the full swing
 * ------------------------------------------------------------------------------
 
-alter vrep2 dc = $&rep_level
-dc vdiff 0 0.6 0.01
-let vin = v(rep2) - v(det2)
-let vout = v(o2p) - v(o2n)
+dc vshift 0 0.6 0.01
+let vin = v(rep) - v(detamp)
+let vout = v(outp) - v(outn)
 wrdata transfer.txt vin vout
 
 * ------------------------------------------------------------------------------
-* Power points, 10 ns each, last 4 ns kept
+* Power points, 10 ns each, last 4.1 ns kept
 * ------------------------------------------------------------------------------
+
+* Numerical floor, schematic at tt, with the first bbamp: the -30 dBm point
+* read 1.6155 mV with these settings and 1.6228 mV with reltol=1e-6 and a
+* 0.04 ps step, a change of 0.020 dB.
 
 * Each point starts from the DC operating point with RF off; 99 stands for no RF.
 foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
@@ -153,9 +155,9 @@ foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let negative = -amplitude
   alter @vrfp[sin] = [ 0 $&amplitude $&frf ]
   alter @vrfn[sin] = [ 0 $&negative $&frf ]
-  tran 0.4p 10n 6n 0.4p
-  let core = v(xch.rep) - v(xch.det)
-  wrdata point_$power.txt core
+  tran 0.4p 10n 5.9n 0.4p
+  let core = v(rep) - v(det)
+  wrdata point_{$power}.txt core
   destroy all
 end
 .endc

@@ -16,10 +16,10 @@ from valdetect.squarelaw import errors_db, fit_responsivity, worst
 from valdetect.waveform import WaveformError, read_table
 
 FREQUENCY = 79e9
-WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4 ns
+WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4.1 ns
 POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
-TYPICAL_RESPONSIVITY = None              # V/mW at the channel output, tt
+TYPICAL_RESPONSIVITY = 1.81              # V/mW at the output, tt schematic (ppe run)
 
 
 def window_means(path):
@@ -76,8 +76,7 @@ def main():
     print(f"settle_db = {max(settle[i] for i in np.flatnonzero(band)):.4f}")
     print(f"residual_ratio = {scalars['out_zero'] / output_m40:.4f}")
     print(f"residual_steps = {scalars['out_zero'] / scalars['step']:.4f}")
-    if TYPICAL_RESPONSIVITY is not None:
-        print(f"responsivity_dev_db = {10 * np.log10(responsivity / TYPICAL_RESPONSIVITY):.3f}")
+    print(f"responsivity_dev_db = {10 * np.log10(responsivity / TYPICAL_RESPONSIVITY):.3f}")
 
 
 if __name__ == "__main__":

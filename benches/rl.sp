@@ -3,8 +3,9 @@
 * rl.sp   Return loss at 76 and 81 GHz, zero-input check
 * ==============================================================================
 
-.include spice/biasgen.sp
-.include spice/detcore.sp
+.include spice/channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Source
@@ -33,44 +34,46 @@ Ribias  ibias 0   1meg
 Cibias  ibias 0   1p
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Code, cal and strobe through kit buffers
 * ------------------------------------------------------------------------------
 
-Xbias   ibias ibc iamp itrim vdd vss                    biasgen
-Xcore   rfp rfn det rep trimd trimr ibc vdd vss         detcore
+* mid-code in measurement
+Vb0     b0   0    0
+Vb1     b1   0    0
+Vb2     b2   0    0
+Vb3     b3   0    0
+Vb4     b4   0    0
+Vb5     b5   0    {vdd}
+Vcal    bc   0    0
+Vstb    bs   0    0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd vss                                            drivers
 
 * ------------------------------------------------------------------------------
-* Stand-ins for the blocks around the core
+* Channel with its ADC load
 * ------------------------------------------------------------------------------
 
-* input gates of the amplifier
-Cdet    det  0    200f
-Crep    rep  0    200f
-
-* trim DAC at mid-code in measurement, 31 units on trimd and 32 on trimr
-Itrimd  trimd 0   2.015u
-Itrimr  trimr 0   2.08u
-
-* amplifier and trim DAC reference diodes, 0.6 V at their nominal current
-Riamp   iamp  0   60k
-Ritrim  itrim 0   600k
+Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
++       cal strobe comp vdd vss                                       channel
+Xloadp  outp 0    cap_cmim w=36.5u l=36.5u
+Xloadn  outn 0    cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-* Numerical floor, schematic at tt: the -30 dBm response reads 1.5334 mV
-* here and 1.5374 mV with reltol=1e-6 and a 0.02 ps step (run floor_tt in
-* build/detcore/dev), a change of 0.011 dB.
+* Numerical floor, schematic at tt, measured on an earlier form of this deck
+* with the core alone: the -30 dBm response read 1.5334 mV with these settings
+* and 1.5374 mV with reltol=1e-6 and a 0.02 ps step, a change of 0.011 dB.
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
-.save v(sp) v(sn) v(rfp) v(rfn) v(det) v(rep)
+.save v(sp) v(sn) v(rfp) v(rfn) v(xch.det) v(xch.rep)
 
 .control
 set num_threads=1
 
 * operating point
 op
-let offset = v(rep) - v(det)
+let offset = v(xch.rep) - v(xch.det)
 set offset_value = $&offset
 
 * return loss from the fundamental phasors over 40 settled periods
@@ -105,9 +108,9 @@ foreach level 1 0
   let step = 1 / (79e9 * 64)
   let stop = 8e-9 + 158 / 79e9
   tran $&step $&stop 8n $&step
-  linearize v(rep) v(det)
+  linearize v(xch.rep) v(xch.det)
   let last = length(time) - 2
-  let average = mean(v(rep)[0, last] - v(det)[0, last])
+  let average = mean(v(xch.rep)[0, last] - v(xch.det)[0, last])
   let departure = average - op1.offset
   set average_{$level} = $&average
   set departure_{$level} = $&departure

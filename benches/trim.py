@@ -69,7 +69,7 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 Vcm2    cm2 0 0.4
 Voff2   inp2 cm2 0
 Rcm2    cm2 inn2 1
-Vclk2   clks2 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
 Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
 Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm
 
@@ -80,6 +80,21 @@ set wr_vecnames
 option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
 let half = supply/2
+
+* Vectors made by let live in the plot of the last analysis, so results that
+* must outlive the next op or tran are declared here, in the constant plot.
+let common = 0
+let low = 0
+let high = 0
+let middle = 0
+let count = 0
+let trip = 0
+let found = 0
+let trial = 0
+let pass = 0
+let pretrim = 0
+let residual = 0
+let core_zero = 0
 
 * ------------------------------------------------------------------------------
 * Output at calibration gain over the 64 codes
@@ -100,27 +115,36 @@ while code < 64
   let common = (v(outp) + v(outn))/2
   let code = code + 1
 end
-wrdata sweep.txt out_cal
+echo "code out_cal" > sweep.txt
+let row = 0
+while row < 64
+  let value = out_cal[row]
+  echo "$&row $&value" >> sweep.txt
+  let row = row + 1
+end
 
 * ------------------------------------------------------------------------------
 * Comparator trip point by bisection, at the outputs' common mode
 * ------------------------------------------------------------------------------
 
+* One decision a run, at a 25 ps step limit. With longer steps the latch's
+* regeneration from a small imbalance is lost, and the trip moves by up to
+* 11 mV (trip.sp).
 alter vcm2 dc = $&common
 let low = -20m
 let high = 20m
-let step = 0
-while step < 12
+let count = 0
+while count < 12
   let middle = (low + high)/2
   alter voff2 dc = $&middle
-  tran 1n 120n
-  if v(q2)[length(time)-1] > half
+  tran 1n 30n 0 25p
+  if v(q2)[length(time)-1] gt half
     let high = middle
   else
     let low = middle
   end
   destroy all
-  let step = step + 1
+  let count = count + 1
 end
 let trip = (low + high)/2
 
@@ -164,9 +188,12 @@ echo "core_zero $&core_zero" >> scalars.txt
 * Responsivity from a -30 dBm point at the found code
 * ------------------------------------------------------------------------------
 
+* Same circuit, settings and step as the ppe points. The numerical floor was
+* measured on the ppe deck and not repeated here.
+
 alter @vrfp[sin] = [ 0 14.1421m 79e9 ]
 alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
-tran 0.4p 10n 6n 0.4p
+tran 0.4p 10n 5.9n 0.4p
 let core = v(xch.rep) - v(xch.det)
 wrdata point_-30.txt core
 quit
@@ -214,7 +241,7 @@ def main():
 
     scalars = read_scalars(folder / "scalars.txt",
                            ["found", "trip", "pretrim", "residual", "core_zero"])
-    sweep = read_table(folder / "sweep.txt", ["out_cal"])["out_cal"]
+    sweep = read_table(folder / "sweep.txt", ["code", "out_cal"])["out_cal"]
     if sweep.size != 64:
         sys.exit(f"sweep.txt holds {sweep.size} codes, not 64")
     point = read_table(folder / "point_-30.txt", ["time", "core"])

@@ -18,7 +18,7 @@ FREQUENCY = 79e9
 WINDOW = 10e-9
 ZERO_END = 6.40e-6
 ZERO_LENGTH = 100e-9
-BURSTS = {-30: 6.45e-6, -20: 6.50e-6, -10: 6.55e-6}     # dBm: end of burst
+BURSTS = {-30: 6.47e-6, -20: 6.54e-6, -10: 6.61e-6}     # dBm: end of burst
 
 
 def periods(length):

@@ -67,8 +67,9 @@ typical corner.
      - Typical, measurement gain. Large feedback-pair gates load the taps and
        put a pole near the 35 MHz crossover; phase margin about 13 deg.
      - serious
-     - Capacitors across the string resistors cancel the tap pole; the pm
-       bench keeps the real tap loading.
+     - Both pairs cut to 21.6/7 µm (151 µm² each), which halves the gate
+       load on the followers, and the Miller zero placed near the follower
+       pole. The pm bench keeps the real tap loading.
      - phase_margin_measure, phase_margin_calibrate
    * - R7
      - Typical, last decisions. About 0.2 V(-40) rms of noise over the
@@ -98,7 +99,7 @@ typical corner.
 ================
 
 A second reading of the plan gave four more cases. Each held for the plan as
-written and is fixed in the circuits.
+written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,11 @@ written and is fixed in the circuits.
        follower on outp must reach 0.17 V above vdd, so feedback is lost on
        that side.
      - serious
-     - Output common mode lowered; the StrongARM has PMOS inputs.
+     - Output common mode lowered and the StrongARM given PMOS inputs. The
+       common mode is still 0.42 V at tt and 0.46 V at slow_cold. With
+       0.42 V across the outputs at slow_cold the follower keeps 37 mV
+       below vdd and the gain rises by 0.34 dB (DC sweep of bbamp). Open,
+       and listed as pending.
      - ppe DC transfer, channel_corners
    * - S2
      - Any corner. With bit = 1 steering to trimd the half-step shift has the

@@ -8,4 +8,180 @@ Failures
 
 Each entry gives what failed, the run that showed it, the cause and the fix.
 Attempts at a limit that is still missed are numbered under the row's name.
+All figures are from the schematic.
 
+1. Blocks
+=========
+
+1.1 biasgen mirror ratio
+------------------------
+
+The first mirror copied the 10 µA bias as 11.9 µA (op at tt). A single
+L = 2 µm NMOS has a gm/gds of only about 30 (lv_nmos_tt.csv), so the drain
+voltage difference between the diode and the mirror device set the error. Both
+branches were made self-cascoded, with a wide upper device holding the lower
+drains near 0.14 V.
+
+1.2 Detector bias current
+-------------------------
+
+With the core supply of 24 µA, the detector and replica devices ran at
+18.5 µA instead of 20 µA (op at tt with the whole channel). The trim units came
+out at 68 nA instead of 65 nA, and the 18 bases take their share as well. The
+core supply was raised to 26 µA, which gives 20.2 µA per device. The trim step
+referred to the −40 dBm equivalent does not depend on this current, because
+the response and the step both scale with the device gm.
+
+1.3 Detector response below the square law
+------------------------------------------
+
+The −30 dBm response at tt read 0.73 of V_ref·x²/4 (−1.4 dB, rl bench). Part
+of it was the low bias current of 1.2. The rest comes from the emitter
+resistor's degeneration and the input network's loss at 79 GHz. The fit has
+one free parameter, so this moves the responsivity and no power-point error.
+
+1.4 StrongARM output polarity
+-----------------------------
+
+The first comparator gave the inverted decision in every case of comp.sp. The
+SR latch was wired to the wrong pair of latch nodes. Its set and reset inputs
+were exchanged.
+
+1.5 Trim DAC netlist size
+-------------------------
+
+Built from 80 separate unit stacks, the DAC was 320 MOS devices, and one 10 ns
+power point of the ppe bench took 168 s at tt. Each weight is now one stack
+of N fingers, which has the mismatch of N units. The same point takes 70 s, and
+dac.sp gives the same unit (68.3 nA) and DNL.
+
+1.6 bbamp phase margin and common-mode loop
+-------------------------------------------
+
+The first amplifier had 19 deg to 26 deg of phase margin at measurement gain
+(pm bench at tt). The followers drove about 2.5 pF of feedback-pair gate
+(two 30/10 µm pairs for matching), which put a pole near 60 MHz, and the
+output pole sat near 140 MHz. The pairs were cut to 21.6/7 µm (151 µm² each,
+still identical) and the Miller zero resistor was raised from 7.5 µm to 12 µm
+of rppd, so that the zero sits near the follower pole. The margin became
+61 deg at tt.
+
+The pm bench first opened only the CMFB sense gate, which left a second
+common-mode path closed through the followers and the feedback-pair tails,
+and its reading was no margin at all. It now drives the follower gates in
+phase with the sense gate. On that bench the first CMFB read −20 deg, because
+its PMOS fold sources hung on a slow gate node (vtop) near the loop's 12.6 MHz
+crossing. The CMFB was rebuilt as NMOS sinks on the fold nodes, driven
+straight from the sense diode, and now reads 74 deg at tt.
+
+Attempts on the way, all on the pm bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Figure
+     - Cause
+   * - Equal sink tails, sinks 8/1 µm
+     - fast_hot outputs at 4.8 mV
+     - sinks unable to outpull the lost feedback-pair current
+   * - Unequal tails and a 0.6 MHz filtered slow sink path
+     - CMFB 44 / 28 / 53 deg (tt, fast_hot, slow_cold)
+     - lag zero too close to the 4.5 MHz crossing
+   * - Pair tails 40/4 µm for lower gds
+     - outputs at vdd
+     - 71 µA a tail starved the fold
+   * - Sinks at six times, all fast
+     - CMFB 56 / 52 / 48 deg
+     - crossing at 12 to 16 MHz
+   * - vref lowered for a lower output common mode
+     - fast_hot common mode 0.29 V, tau 384 ns
+     - feedback-pair tails in triode; reverted
+   * - Miller capacitor 22.4 µm to 19 µm square
+     - tt margin 37 deg to 39 deg
+     - crossing pushed into the output pole
+
+1.7 bbamp latched low state
+---------------------------
+
+With the new CMFB the channel's operating point failed at slow_cold (gmin and
+source stepping, then NaN in the HBT models) and needed source stepping at
+tt. The amplifier has a second state with both outputs near vss. There the
+feedback-pair gates sit only one follower VSG above vss, their tails leave
+saturation, and the pair takes about 30 µA instead of 50 µA from the fold
+nodes, which is positive common-mode feedback. The linear sense pair steers
+only about vref/RCM into the sink diode, about 44 µA of sink against the
+38 µA needed, so the margin is thin at slow_cold. With the sinks halved the op
+settled straight into this state (outputs at 3.6 mV), which confirmed it.
+The gmin continuation follows the state, so the ideal current source that
+had stood in for biasgen had hidden it.
+
+A catch was added. A small NMOS on the sensed common mode holds a node at
+vss while the common mode is above about 0.1 V (fast_hot) to 0.3 V
+(slow_cold). Below that a 2 µA pull-up lifts the node and two small sinks
+empty the fold nodes until the outputs leave the low state. The same state
+can be reached at power-up, so a chip needs the catch as well. The op now
+converges by gmin stepping at every corner. A 0.2 µA pull-up was too weak
+against the gmin shunts at tt, and a 4/1 µm detector cost 1.5 deg of CMFB
+margin, so it is 2/1 µm.
+
+2. Benches
+==========
+
+2.1 Measures printed as figures
+-------------------------------
+
+The sign-off command judges every line of the form name = number. The first
+decks printed intermediate .meas results that way, and each became a figure
+without a row. The decks now compute in let and echo only their figures.
+
+2.2 Comparisons in let
+----------------------
+
+In an ngspice control block, > inside let is taken as output redirection, so
+the expression is cut there and the vector is left empty. The whole bench read
+the final code that way. Comparisons in let are written with gt.
+
+2.3 Vectors lost between analyses
+---------------------------------
+
+A vector made by let belongs to the plot of the last analysis. The ppe deck
+built the code step from two op results and printed nothing, because the
+first result was out of reach after the second op. Results that must outlive
+an analysis are now declared before the first one, in the constant plot, as
+in the trim bench.
+
+2.4 Calibration cycle count
+---------------------------
+
+The first count of calibration cycles divided the time from start to done by
+the clock period and rounded, which can be one high or low depending on where
+the edges fall. It now counts the rising clock edges between the two events.
+
+2.5 Averaging window at the record's start
+------------------------------------------
+
+The power-point decks saved the transient from 6 ns, and the first of the two
+2 ns windows was meant to start there. ngspice's first saved point lies a
+fraction of a step after the start time, so the window began before the
+record and the extraction refused it. The decks now save from 5.9 ns.
+
+2.6 Noise bench input and plot names
+------------------------------------
+
+The first noise deck gave its input source no AC value, so ngspice aborted
+both noise analyses, and it read the integrated noise from fixed plot names
+that ngspice numbers across all analyses. The source now has ac 1, and the
+integrated noise is read from the current plot right after each analysis.
+
+2.7 Comparator decisions and the time step
+------------------------------------------
+
+The trim bench's first comparator trip point read −11.6 mV for a nominal
+comparator. A StrongARM regenerates from an imbalance far below what the
+step control watches, and with long steps the decision is lost. In trip.sp
+at tt the trip read −8.7 mV with a 1 ns step limit, −11.3 mV with 200 ps and
+−0.30 mV with both 25 ps and 10 ps. The trim bench now decides at a 25 ps
+limit, and the whole bench paces the step at 25 ps for 3 ns after every
+rising clock edge.

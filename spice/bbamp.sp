@@ -19,107 +19,112 @@ Xcore    inp inn outp outn cal ib vdd vss swp swn swp swn cm cm  bbamp_core
 * Bias from ib
 * ------------------------------------------------------------------------------
 
-* input diode, 2.5 uA/um at L = 2 (lv_nmos tables, moderate inversion)
-XMB      ib      ib      vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
-+        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
+* input diode, 1.25 uA/um at L = 4; every ib mirror uses the same L, long for
+* low flicker noise in the tails and sinks
+XMB      ib      ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
 
-XMN1     vbp     ib      vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
-+        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMN2     vbf     ib      vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
-+        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMN3     vbpc    ib      vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
-+        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMN4     vbt     ib      vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
-+        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
+XMN1     vbp     ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMN2     vbf     ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMN3     vbpc    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMN4     vbt     ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
 
 * PMOS source bias, 1.7 uA/um at L = 1 keeps the fold sources out of triode
 XMPB     vbp     vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 
-* fold source bias, one 25/2.5 finger per 10 uA; long for low flicker noise
-XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=25u  l=2.5u ng=1
-+        as=8.500p  ad=8.500p  ps=50.68u  pd=50.68u
+* fold source bias, one 45.5/3.5 finger per 10 uA. The fold sources must use
+* the same finger width, because the model's current is not linear in ng.
+XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=45.5u l=3.5u ng=1
++        as=15.470p ad=15.470p ps=91.68u  pd=91.68u
 
 * follower source bias, 0.3 uA/um so the sources saturate at 0.1 V
 XMPF     vbf     vbf     vdd     vdd     sg13_lv_pmos w=32u  l=0.5u ng=2
 +        as=10.880p ad=6.080p  ps=65.36u  pd=32.76u
 
-* fold cascode bias, 20 kohm x 10 uA sets the fold nodes 0.2 V below vdd
-XRPC     vdd     pcs     vss     rppd w=0.5u l=38.6u
-XMPC     vbpc    vbpc    pcs     vdd     sg13_lv_pmos w=6.6u l=0.5u ng=1
-+        as=2.244p  ad=2.244p  ps=13.88u  pd=13.88u
+* fold cascode bias, 17 kohm x 10 uA sets the fold nodes 0.18 V below vdd,
+* the most that keeps the signal pair drains out of deep triode at fast_hot
+XRPC     vdd     pcs     vss     rppd w=0.5u l=32.8u
+XMPC     vbpc    vbpc    pcs     vdd     sg13_lv_pmos w=13.2u l=1u   ng=1
++        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
 
-* sink cascode bias, 15 kohm x 10 uA gives the sinks 0.15 V
+* sink cascode bias, 17 kohm x 10 uA gives the sinks 0.17 V
 XMP4     vbnc    vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 XMNC     vbnc    vbnc    ncs     vss     sg13_lv_nmos w=6.6u l=0.5u ng=1
 +        as=2.244p  ad=2.244p  ps=13.88u  pd=13.88u
-XRNC     ncs     vss     vss     rppd w=0.5u l=28.9u
+XRNC     ncs     vss     vss     rppd w=0.5u l=32.8u
 
-* output common-mode reference, 10 uA x 35 kohm = 0.35 V
+* output common-mode reference, 10 uA x 29.5 kohm = 0.3 V, which puts the
+* outputs at 0.35 to 0.42 V over the corners
 XMP5     vref    vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
-XRREF    vref    vss     vss     rppd w=0.5u l=67.8u
+XRREF    vref    vss     vss     rppd w=0.5u l=57u
 
 * ------------------------------------------------------------------------------
 * Signal pair
 * ------------------------------------------------------------------------------
 
-* 300 um^2 per device for matching; L = 10 raises VGS so the drains stay
-* in saturation with the gates 35 mV below vdd
-XMSP     foldp   inp     ssp     vss     sg13_lv_nmos w=30u  l=10u  ng=1
-+        as=10.200p ad=10.200p ps=60.68u  pd=60.68u
-XMSN     foldn   inn     ssn     vss     sg13_lv_nmos w=30u  l=10u  ng=1
-+        as=10.200p ad=10.200p ps=60.68u  pd=60.68u
+* 151 um^2 per device, the least for matching, keeps the feedback pair gate
+* capacitance off the follower pole. W/L = 12 brings 1/gm down to about Rd/2,
+* so the fold and sink current noise is referred to the input at twice the
+* effective gm of a 21.6/7 pair. Wider still would push the drains into
+* triode with the gates 35 mV below vdd.
+XMSP     foldp   inp     ssp     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
++        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
+XMSN     foldn   inn     ssn     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
++        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
 
-* 4 kohm keeps gm at 0.5 V above 0.6 of its small-signal value; the
-* square-law device does the rest of the linearization
-XRDS     ssp     ssn     vss     rhigh w=1u l=2.7u
+* 2.7 kohm with 86 uA tails: at 0.42 V across the inputs (slow_cold) each
+* pair still keeps 12 % of its current on the low side, so neither steers fully
+XRDS     ssp     ssn     vss     rhigh w=1u l=1.8u
 
-* Cd = Cgs/(gm Rd) cancels the pole that Cgs makes with the degeneration
+* Cd cancels the pole that Cgs makes with the degeneration
 XCDS     ssp     ssn     cap_cmim w=30.5u l=30.5u
 
-XMTSP    ssp     ib      vss     vss     sg13_lv_nmos w=20u  l=2u   ng=5
-+        as=4.400p  ad=4.400p  ps=26.20u  pd=26.20u
-XMTSN    ssn     ib      vss     vss     sg13_lv_nmos w=20u  l=2u   ng=5
-+        as=4.400p  ad=4.400p  ps=26.20u  pd=26.20u
+* 86 uA a side, long for low flicker noise
+XMTSP    ssp     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
++        as=14.400p ad=11.400p ps=82.88u  pd=62.28u
+XMTSN    ssn     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
++        as=14.400p ad=11.400p ps=82.88u  pd=62.28u
 
 * ------------------------------------------------------------------------------
 * Feedback pair
 * ------------------------------------------------------------------------------
 
 * identical to the signal pair, drains crossed for negative feedback
-XMFP     foldn   fbp     sfp     vss     sg13_lv_nmos w=30u  l=10u  ng=1
-+        as=10.200p ad=10.200p ps=60.68u  pd=60.68u
-XMFN     foldp   fbn     sfn     vss     sg13_lv_nmos w=30u  l=10u  ng=1
-+        as=10.200p ad=10.200p ps=60.68u  pd=60.68u
+XMFP     foldn   fbp     sfp     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
++        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
+XMFN     foldp   fbn     sfn     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
++        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
 
-XRDF     sfp     sfn     vss     rhigh w=1u l=2.7u
+XRDF     sfp     sfn     vss     rhigh w=1u l=1.8u
 XCDF     sfp     sfn     cap_cmim w=30.5u l=30.5u
 
-XMTFP    sfp     ib      vss     vss     sg13_lv_nmos w=20u  l=2u   ng=5
-+        as=4.400p  ad=4.400p  ps=26.20u  pd=26.20u
-XMTFN    sfn     ib      vss     vss     sg13_lv_nmos w=20u  l=2u   ng=5
-+        as=4.400p  ad=4.400p  ps=26.20u  pd=26.20u
+XMTFP    sfp     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
++        as=14.400p ad=11.400p ps=82.88u  pd=62.28u
+XMTFN    sfn     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
++        as=14.400p ad=11.400p ps=82.88u  pd=62.28u
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
 
-* fold sources, 120 uA = both pairs plus 20 uA for the cascode branch; the
-* common-mode loop sets 80 uA of it
-XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=100u l=2.5u ng=4
-+        as=26.500p ad=19.000p ps=152.12u pd=101.52u
-XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=100u l=2.5u ng=4
-+        as=26.500p ad=19.000p ps=152.12u pd=101.52u
-XMTCMP   foldp   vtop    vdd     vdd     sg13_lv_pmos w=200u l=2.5u ng=8
-+        as=45.500p ad=38.000p ps=253.64u pd=203.04u
-XMTCMN   foldn   vtop    vdd     vdd     sg13_lv_pmos w=200u l=2.5u ng=8
-+        as=45.500p ad=38.000p ps=253.64u pd=203.04u
+* fold sources, 190 uA = both pairs, the 10 uA cascode branch and about
+* 20 uA for the common-mode sinks; long for low flicker noise
+XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=864.5u l=3.5u ng=19
++        as=171.080p ad=171.080p ps=917.52u pd=917.52u
+XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=864.5u l=3.5u ng=19
++        as=171.080p ad=171.080p ps=917.52u pd=917.52u
 
-XMPCP    stagep  vbpc    foldp   vdd     sg13_lv_pmos w=13.2u l=0.5u ng=1
+* cascodes at 10 uA, long for low flicker noise
+XMPCP    stagep  vbpc    foldp   vdd     sg13_lv_pmos w=13.2u l=1u   ng=1
 +        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
-XMPCN    stagen  vbpc    foldn   vdd     sg13_lv_pmos w=13.2u l=0.5u ng=1
+XMPCN    stagen  vbpc    foldn   vdd     sg13_lv_pmos w=13.2u l=1u   ng=1
 +        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
 
 XMNCP    stagep  vbnc    lowp    vss     sg13_lv_nmos w=13.2u l=0.5u ng=1
@@ -127,42 +132,45 @@ XMNCP    stagep  vbnc    lowp    vss     sg13_lv_nmos w=13.2u l=0.5u ng=1
 XMNCN    stagen  vbnc    lown    vss     sg13_lv_nmos w=13.2u l=0.5u ng=1
 +        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
 
-XMBOTP   lowp    ib      vss     vss     sg13_lv_nmos w=8u   l=2u   ng=2
-+        as=2.720p  ad=1.520p  ps=17.36u  pd=8.76u
-XMBOTN   lown    ib      vss     vss     sg13_lv_nmos w=8u   l=2u   ng=2
-+        as=2.720p  ad=1.520p  ps=17.36u  pd=8.76u
+* cascode branch sinks, 10 uA
+XMBOTP   lowp    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMBOTN   lown    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
 
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
 
-* short channel for gm at 100 uA; its higher threshold lifts stagep/n
-* above the two sink devices
-XMOP     outp    stagep  vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4
-+        as=6.360p  ad=4.560p  ps=38.12u  pd=25.52u
-XMON     outn    stagen  vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4
-+        as=6.360p  ad=4.560p  ps=38.12u  pd=25.52u
+* short channel for gm at 100 uA; its higher threshold, and the narrow W,
+* lift stagep/n above the two sink devices even at fast_hot
+XMOP     outp    stagep  vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4
++        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
+XMON     outn    stagen  vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4
++        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
 
 XMLP     outp    vbp     vdd     vdd     sg13_lv_pmos w=60u  l=1u   ng=10
 +        as=13.200p ad=11.400p ps=76.40u  pd=63.80u
 XMLN     outn    vbp     vdd     vdd     sg13_lv_pmos w=60u  l=1u   ng=10
 +        as=13.200p ad=11.400p ps=76.40u  pd=63.80u
 
-* Miller compensation
-XRZP     stagep  czp     vss     rppd w=1u l=7.5u
-XRZN     stagen  czn     vss     rppd w=1u l=7.5u
-XCCP     czp     outp    cap_cmim w=22.4u l=22.4u
-XCCN     czn     outn    cap_cmim w=22.4u l=22.4u
+* Miller compensation, zero resistor sets the zero near the follower pole
+XRZP     stagep  czp     vss     rppd w=1u l=12u
+XRZN     stagen  czn     vss     rppd w=1u l=12u
+XCCP     czp     outp    cap_cmim w=33.6u l=33.6u
+XCCN     czn     outn    cap_cmim w=33.6u l=33.6u
 
 * ------------------------------------------------------------------------------
 * Feedback string
 * ------------------------------------------------------------------------------
 
-* R2/(2 R1 + R2) = 1/31.6; R2 is split to give the common mode at cm
-XR1P     outp    tapp    vss     rhigh w=1u l=34u
-XR2P     tapp    cm      vss     rhigh w=1u l=1u
-XR2N     cm      tapn    vss     rhigh w=1u l=1u
-XR1N     tapn    outn    vss     rhigh w=1u l=34u
+* R2/(2 R1 + R2) = 1/31.6; R2 is split to give the common mode at cm. The
+* resistors are 2 um wide so that the contact resistance, which has its own
+* temperature coefficient, is a small share of R2.
+XR1P     outp    tapp    vss     rhigh w=2u l=64.7u
+XR2P     tapp    cm      vss     rhigh w=2u l=2u
+XR2N     cm      tapn    vss     rhigh w=2u l=2u
+XR1N     tapn    outn    vss     rhigh w=2u l=64.7u
 
 * ------------------------------------------------------------------------------
 * Tap switches
@@ -170,14 +178,15 @@ XR1N     tapn    outn    vss     rhigh w=1u l=34u
 
 XINV     calb    cal     vdd     vss     sg13g2_inv_1
 
-XSWOP    outp    calb    swp     vss     sg13_lv_nmos w=2u   l=0.13u ng=1
-+        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
-XSWIP    tapp    cal     swp     vss     sg13_lv_nmos w=2u   l=0.13u ng=1
-+        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
-XSWON    outn    calb    swn     vss     sg13_lv_nmos w=2u   l=0.13u ng=1
-+        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
-XSWIN    tapn    cal     swn     vss     sg13_lv_nmos w=2u   l=0.13u ng=1
-+        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
+* wide for low on-resistance noise at the follower gates
+XSWOP    outp    calb    swp     vss     sg13_lv_nmos w=6u   l=0.13u ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
+XSWIP    tapp    cal     swp     vss     sg13_lv_nmos w=6u   l=0.13u ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
+XSWON    outn    calb    swn     vss     sg13_lv_nmos w=6u   l=0.13u ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
+XSWIN    tapn    cal     swn     vss     sg13_lv_nmos w=6u   l=0.13u ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 
 * ------------------------------------------------------------------------------
 * Tap followers
@@ -199,27 +208,54 @@ XMFSN    fbn     vbf     vdd     vdd     sg13_lv_pmos w=192u l=0.5u ng=12
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 
-* The loop must be able to remove more than the feedback pair current from
-* the fold nodes. Otherwise it cannot pull the outputs up from the low
-* state in which the feedback pair tails drop out of saturation.
-XMCTS    csrcs   vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
-+        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
-XMCTR    csrcr   vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
-+        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
-XMCS     vss     cmg     csrcs   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
-XMCR     cref    vref    csrcr   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+* The sinks must be able to take more than the feedback pair current from
+* the fold nodes. Otherwise the loop cannot pull the outputs up from the low
+* state in which the feedback pair tails drop out of saturation. The sense
+* side gets a quarter of the tail current, so it can rise fourfold.
+* A low RCM keeps the common-mode gain high, because the fold and tail
+* mirrors drift apart by several uA over the corners.
+XMCTS    csrcs   vbp     vdd     vdd     sg13_lv_pmos w=3u   l=1u   ng=1
++        as=1.020p  ad=1.020p  ps=6.68u   pd=6.68u
+XMCTR    csrcr   vbp     vdd     vdd     sg13_lv_pmos w=9u   l=1u   ng=1
++        as=3.060p  ad=3.060p  ps=18.68u  pd=18.68u
 
-* degeneration sets the loop crossover below the vtop pole
-XRCM     csrcs   csrcr   vss     rhigh w=0.5u l=10u
+* same current density on both sides
+XMCS     cref    cmg     csrcs   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMCR     vss     vref    csrcr   vdd     sg13_lv_pmos w=24u  l=1u   ng=3
++        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
 
-XMCDR    cref    cref    vss     vss     sg13_lv_nmos w=4u   l=2u   ng=1
+XRCM     csrcs   csrcr   vss     rhigh w=0.5u l=1.2u
+
+* sinks straight off the sense diode, so the loop has no pole below the
+* output pole
+XMCDR    cref    cref    vss     vss     sg13_lv_nmos w=4u   l=1u   ng=1
 +        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMCM     vtop    cref    vss     vss     sg13_lv_nmos w=8u   l=2u   ng=2
-+        as=2.720p  ad=1.520p  ps=17.36u  pd=8.76u
-XMPT     vtop    vtop    vdd     vdd     sg13_lv_pmos w=50u  l=2.5u ng=2
-+        as=17.000p ad=9.500p  ps=101.36u pd=50.76u
+XMCKP    foldp   cref    vss     vss     sg13_lv_nmos w=16u  l=1u   ng=4
++        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
+XMCKN    foldn   cref    vss     vss     sg13_lv_nmos w=16u  l=1u   ng=4
++        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
+
+* ------------------------------------------------------------------------------
+* Low-state catch
+* ------------------------------------------------------------------------------
+
+* With both outputs near vss the feedback pair tails leave saturation, and the
+* linear sense can steer only about vref/RCM into cref. At slow_cold that is
+* too little, so a second, latched state exists and the op falls into it.
+* The detector holds catch at vss while cm is above about 0.1 V (fast_hot) to
+* 0.3 V (slow_cold). Below that the 2 uA pull-up lifts catch and the
+* sinks empty the fold nodes until the outputs leave the low state.
+XMSU     catch   vbp     vdd     vdd     sg13_lv_pmos w=1u   l=1u   ng=1
++        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
+XMSD     catch   cmg     vss     vss     sg13_lv_nmos w=2u   l=1u   ng=1
++        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
+
+* small, for little load on the fold nodes, but sized for 86 uA pairs
+XMSKP    foldp   catch   vss     vss     sg13_lv_nmos w=3u   l=1u   ng=1
++        as=1.020p  ad=1.020p  ps=6.68u   pd=6.68u
+XMSKN    foldn   catch   vss     vss     sg13_lv_nmos w=3u   l=1u   ng=1
++        as=1.020p  ad=1.020p  ps=6.68u   pd=6.68u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -31,10 +31,10 @@ XMP0    pgate pgate vdd vdd       sg13_lv_pmos w=50u l=2u ng=10
 * Outputs
 * ------------------------------------------------------------------------------
 
-* ibc = 20 uA + 64 x 65 nA = 24.16 uA, 24 fingers of 5.03 um
-XMPc    ibc pgate vdd vdd         sg13_lv_pmos w=120.72u l=2u ng=24
-+                                 as=21.38p ad=21.38p ps=134.25u pd=134.25u
-
+* ibc = 26 uA: 20 uA for Qb, 64 trim units of 68 nA and the 18 bases
+* (24 uA left the pairs at 18.5 uA, op at tt), 26 fingers of 5 um
+XMPc    ibc pgate vdd vdd         sg13_lv_pmos w=130u l=2u ng=26
++                                 as=23.0p ad=23.0p ps=144.6u pd=144.6u
 * iamp = 10 uA, a copy of the diode
 XMPa    iamp pgate vdd vdd        sg13_lv_pmos w=50u l=2u ng=10
 +                                 as=9.35p ad=9.35p ps=58.74u pd=58.74u

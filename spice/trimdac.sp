@@ -9,19 +9,19 @@
 * ------------------------------------------------------------------------------
 
 * 16 units take iref (1.04 uA), so one unit is 65 nA.
-xdiode     iref   iref vss trimdac_x16
+xdiode     iref   iref vss trimdac_sink units=16
 
 * ------------------------------------------------------------------------------
 * Weighted sinks
 * ------------------------------------------------------------------------------
 
-xsink0     tail0  iref vss trimdac_x1
-xsink1     tail1  iref vss trimdac_x2
-xsink2     tail2  iref vss trimdac_x4
-xsink3     tail3  iref vss trimdac_x8
-xsink4     tail4  iref vss trimdac_x16
-xsink5     tail5  iref vss trimdac_x32
-xsink_cal  tail_cal iref vss trimdac_x1
+xsink0     tail0  iref vss trimdac_sink units=1
+xsink1     tail1  iref vss trimdac_sink units=2
+xsink2     tail2  iref vss trimdac_sink units=4
+xsink3     tail3  iref vss trimdac_sink units=8
+xsink4     tail4  iref vss trimdac_sink units=16
+xsink5     tail5  iref vss trimdac_sink units=32
+xsink_cal  tail_cal iref vss trimdac_sink units=1
 
 * ------------------------------------------------------------------------------
 * Bit complements
@@ -69,44 +69,25 @@ xwire_gate  iref  vss cparasitic c=30f
 .ends trimdac
 
 * ==============================================================================
-* Unit sink and its binary groups
+* Weighted sink
 * ==============================================================================
 
-* Four 1u/10u devices in series act as one 1u/40u device of 40 um2, which
-* the kit's 3.9 mV um gives a threshold sigma of 0.62 mV. A diode of one unit
-* at 65 nA has gm/ID = 13.7 /V at tt and 16.7 /V at slow_cold (schematic,
-* op runs beside dac.sp), so a unit current has a sigma of 0.85 % and 1.0 %.
-.subckt trimdac_x1 drain gate vss
-xm1  drain gate s1  vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2  s1    gate s2  vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3  s2    gate s3  vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4  s3    gate vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends trimdac_x1
-
-.subckt trimdac_x2 drain gate vss
-xa   drain gate vss trimdac_x1
-xb   drain gate vss trimdac_x1
-.ends trimdac_x2
-
-.subckt trimdac_x4 drain gate vss
-xa   drain gate vss trimdac_x2
-xb   drain gate vss trimdac_x2
-.ends trimdac_x4
-
-.subckt trimdac_x8 drain gate vss
-xa   drain gate vss trimdac_x4
-xb   drain gate vss trimdac_x4
-.ends trimdac_x8
-
-.subckt trimdac_x16 drain gate vss
-xa   drain gate vss trimdac_x8
-xb   drain gate vss trimdac_x8
-.ends trimdac_x16
-
-.subckt trimdac_x32 drain gate vss
-xa   drain gate vss trimdac_x16
-xb   drain gate vss trimdac_x16
-.ends trimdac_x32
+* A unit is 1u/40u, drawn as four 1u/10u devices in series; the kit's 3.9 mV um
+* gives it a threshold sigma of 0.62 mV. A diode of one unit at 65 nA has
+* gm/ID = 13.7 /V at tt and 16.7 /V at slow_cold (schematic, op runs beside
+* dac.sp), so a unit current has a sigma of 0.85 % and 1.0 %.
+* A weight of N units is one stack N fingers wide, which has the mismatch of
+* N separate units and keeps the netlist small for the long transients.
+.subckt trimdac_sink drain gate vss units=1
+xm1  drain gate s1  vss sg13_lv_nmos w={units*1u} l=10u ng={units}
++    as={units*0.34p} ad={units*0.34p} ps={units*2.68u} pd={units*2.68u}
+xm2  s1    gate s2  vss sg13_lv_nmos w={units*1u} l=10u ng={units}
++    as={units*0.34p} ad={units*0.34p} ps={units*2.68u} pd={units*2.68u}
+xm3  s2    gate s3  vss sg13_lv_nmos w={units*1u} l=10u ng={units}
++    as={units*0.34p} ad={units*0.34p} ps={units*2.68u} pd={units*2.68u}
+xm4  s3    gate vss vss sg13_lv_nmos w={units*1u} l=10u ng={units}
++    as={units*0.34p} ad={units*0.34p} ps={units*2.68u} pd={units*2.68u}
+.ends trimdac_sink
 
 * ==============================================================================
 * Steering switch

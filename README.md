@@ -20,13 +20,21 @@ StrongARM comparator reads its sign.
                       +----------code[5:0]----+-------------------+ done, code
 ```
 
-## Results
+## 1. Results
+
+The table below gives the figures of one `signoff run signoff/valdetect.toml`
+on 2026-12-22 at the typical corner (tt, 1.2 V, 27 C). Every figure comes from
+the schematic with estimated wire loads; nothing is drawn or extracted yet, and
+no figure comes from a model.
 
 RESULTS_TABLE
 
-## Use
+The figures at the slow_cold and fast_hot corners and the rows still open are
+listed in signoff/pending, which CI prints.
 
-The sign-off command `signoff` must be on PATH; the project needs it and does
+## 2. Use
+
+The sign-off command `signoff` must be on PATH. The project needs it and does
 not ship it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
@@ -42,7 +50,7 @@ configuration in signoff/):
 
 `.ci/run` installs what the tests use and calls `make test`.
 
-## Files
+## 3. Files
 
 The table below lists where each part lives.
 
@@ -50,7 +58,7 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one subcircuit a block: detcore, biasgen, trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
 | rtl/ | cal_sar in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts: rl, ppe, whole, trim, noise, pm and block benches |
+| benches/ | ngspice decks and their post scripts: rl, ppe, whole, trim, noise, pm, and the block benches comp, dac, sar and trip |
 | valdetect/ | power-point extraction and square-law fit |
 | sizing/ | gm/ID and gm/IC table generators and their tables |
 | signoff/ | sign-off configuration, locked limits and the pending list |
