@@ -96,6 +96,10 @@ let noise_calibrate = onoise_total
 * Noise at measurement gain, 1 kHz to 1 MHz
 * ------------------------------------------------------------------------------
 
+* The poly resistors (rsil Ro, rhigh Rs and Rb) show their thermal noise in
+* this deck's per-device noise summary at tt, so the solver in use does not
+* drop it.
+
 alter vcal dc = 0
 noise v(outp,outn) vrfp dec 20 1k 1meg
 let noise_measure = onoise_total
@@ -106,7 +110,7 @@ echo "noise_calibrate $&noise_calibrate" >> scalars.txt
 echo "core_zero $&core_mid" >> scalars.txt
 
 * ------------------------------------------------------------------------------
-* Responsivity from a -30 dBm point
+* Responsivity from a -30 dBm point, and zero input
 * ------------------------------------------------------------------------------
 
 * Same circuit, settings and step as the ppe points. The numerical floor was
@@ -117,5 +121,13 @@ alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
 tran 0.4p 10n 5.9n 0.4p
 let core = v(xch.rep) - v(xch.det)
 wrdata point_-30.txt core
+destroy all
+
+* zero input with the same settings, for the numerical floor
+alter @vrfp[sin] = [ 0 0 79e9 ]
+alter @vrfn[sin] = [ 0 0 79e9 ]
+tran 0.4p 10n 5.9n 0.4p
+let core = v(xch.rep) - v(xch.det)
+wrdata point_99.txt core
 .endc
 .end

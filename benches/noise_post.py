@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import settled_mean
+from valdetect.powerpoint import period_mean, settled_mean
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import equivalent_dbm
 from valdetect.waveform import read_table
@@ -26,6 +26,9 @@ def main():
     core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
                            tolerance=0.01 * abs(table["core"][-1]))
 
+    zero = read_table(folder / "point_99.txt", ["time", "core"])
+    zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+
     core_responsivity = (core - scalars["core_zero"]) / 1e-3          # V/mW
     output_responsivity = core_responsivity * scalars["gain_measure"]
     calibrate_input = scalars["noise_calibrate"] / scalars["gain_calibrate"]
@@ -35,6 +38,7 @@ def main():
     print(f"gain_measure_db = {20 * math.log10(scalars['gain_measure']):.3f}")
     print(f"gain_calibrate_db = {20 * math.log10(scalars['gain_calibrate']):.3f}")
     print(f"calibrate_noise_ratio = {calibrate_input / (core_responsivity * 1e-4):.4f}")
+    print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / (core_responsivity * 1e-4):.4f}")
 
 
 if __name__ == "__main__":

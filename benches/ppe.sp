@@ -68,10 +68,10 @@ let frf = 79e9
 
 * Vectors made by let live in the plot of the last analysis, so results that
 * must outlive the next op are declared here, in the constant plot.
-let out_next = 0
+let core_next = 0
 let out_zero = 0
 let core_zero = 0
-let code_step = 0
+let core_step = 0
 
 * ------------------------------------------------------------------------------
 * Code search at calibration gain, by DC
@@ -98,10 +98,12 @@ while weight >= 1
 end
 
 * ------------------------------------------------------------------------------
-* Output step of one code at measurement gain
+* Core step of one code, then zero at measurement gain
 * ------------------------------------------------------------------------------
 
-alter vcal dc = 0
+* The step is taken at the core in calibration mode, next to the search's
+* own operating points, and the post script carries it to the output through
+* the chain's DC transfer.
 let next = code + 1
 if code = 63
   let next = code - 1
@@ -113,7 +115,7 @@ foreach index 0 1 2 3 4 5
   alter vb$index dc = $&level
 end
 op
-let out_next = v(outp) - v(outn)
+let core_next = v(rep) - v(det)
 let rest = code
 foreach index 0 1 2 3 4 5
   let level = (rest - 2*floor(rest/2))*supply
@@ -121,11 +123,14 @@ foreach index 0 1 2 3 4 5
   alter vb$index dc = $&level
 end
 op
+let core_step = abs(core_next - (v(rep) - v(det)))
+
+alter vcal dc = 0
+op
 let out_zero = v(outp) - v(outn)
 let core_zero = v(rep) - v(det)
-let code_step = abs(out_next - out_zero)
 echo "code $&code" > scalars.txt
-echo "step $&code_step" >> scalars.txt
+echo "core_step $&core_step" >> scalars.txt
 echo "out_zero $&out_zero" >> scalars.txt
 echo "core_zero $&core_zero" >> scalars.txt
 

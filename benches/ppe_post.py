@@ -34,7 +34,7 @@ def window_means(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    scalars = read_scalars(folder / "scalars.txt", ["code", "step", "out_zero", "core_zero"])
+    scalars = read_scalars(folder / "scalars.txt", ["code", "core_step", "out_zero", "core_zero"])
 
     transfer = read_table(folder / "transfer.txt", ["vin", "vout"])
     if np.any(np.diff(transfer["vin"]) <= 0):
@@ -54,6 +54,8 @@ def main():
     if core.max() > transfer["vin"][-1]:
         raise WaveformError("core output beyond the measured DC transfer")
     offset = np.interp(scalars["core_zero"], transfer["vin"], transfer["vout"])
+    gain = (transfer["vout"][1] - transfer["vout"][0]) / (transfer["vin"][1] - transfer["vin"][0])
+    step = scalars["core_step"] * gain
     output = np.interp(core, transfer["vin"], transfer["vout"]) - offset + scalars["out_zero"]
 
     band = (POWERS >= BAND[0]) & (POWERS <= BAND[1])
@@ -71,11 +73,11 @@ def main():
     print(f"ppe_db = {abs(error):.4f}")
     print(f"ppe_signed_db = {error:.4f}")
     print(f"ppe_wide_db = {abs(error_wide):.4f}")
-    print(f"lsb_ratio = {scalars['step'] / output_m40:.4f}")
+    print(f"lsb_ratio = {step / output_m40:.4f}")
     print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / core_m40:.4f}")
     print(f"settle_db = {max(settle[i] for i in np.flatnonzero(band)):.4f}")
     print(f"residual_ratio = {scalars['out_zero'] / output_m40:.4f}")
-    print(f"residual_steps = {scalars['out_zero'] / scalars['step']:.4f}")
+    print(f"residual_steps = {scalars['out_zero'] / step:.4f}")
     print(f"responsivity_dev_db = {10 * np.log10(responsivity / TYPICAL_RESPONSIVITY):.3f}")
 
 

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from valdetect.powerpoint import settled_mean
+from valdetect.powerpoint import period_mean, settled_mean
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import equivalent_dbm
 from valdetect.waveform import read_table
@@ -185,7 +185,7 @@ echo "residual $&residual" >> scalars.txt
 echo "core_zero $&core_zero" >> scalars.txt
 
 * ------------------------------------------------------------------------------
-* Responsivity from a -30 dBm point at the found code
+* Responsivity from a -30 dBm point at the found code, and zero input
 * ------------------------------------------------------------------------------
 
 * Same circuit, settings and step as the ppe points. The numerical floor was
@@ -196,6 +196,14 @@ alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
 tran 0.4p 10n 5.9n 0.4p
 let core = v(xch.rep) - v(xch.det)
 wrdata point_-30.txt core
+destroy all
+
+* zero input with the same settings, for the numerical floor
+alter @vrfp[sin] = [ 0 0 79e9 ]
+alter @vrfn[sin] = [ 0 0 79e9 ]
+tran 0.4p 10n 5.9n 0.4p
+let core = v(xch.rep) - v(xch.det)
+wrdata point_99.txt core
 quit
 .endc
 .end
@@ -248,6 +256,9 @@ def main():
     core, _ = settled_mean(point["time"], point["core"], FREQUENCY, WINDOW_PERIODS,
                            tolerance=0.01 * abs(point["core"][-1]))
 
+    zero = read_table(folder / "point_99.txt", ["time", "core"])
+    zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+
     # responsivity at measurement gain (0 dB), referred to the output
     responsivity = (core - scalars["core_zero"]) / 1e-3
     m40 = responsivity * 1e-4
@@ -261,6 +272,7 @@ def main():
     print(f"offset_pretrim_ratio = {scalars['pretrim'] / m40:.3f}")
     print(f"in_range = {int(in_range)}")
     print(f"monotonic = {int(np.all(np.diff(sweep) > 0))}")
+    print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / m40:.4f}")
 
 
 if __name__ == "__main__":

@@ -126,6 +126,69 @@ converges by gmin stepping at every corner. A 0.2 µA pull-up was too weak
 against the gmin shunts at tt, and a 4/1 µm detector cost 1.5 deg of CMFB
 margin, so it is 2/1 µm.
 
+1.8 Output noise
+----------------
+
+With the amplifier of 1.7 the output noise from 1 kHz to 1 MHz was 75.9 µV
+at tt (noise bench, −43.5 dBm against a limit of −45 dBm). The density was
+594 nV/√Hz at 1 kHz and 61 nV/√Hz at 1 MHz, so the white floor dominated.
+The degenerated pairs had an effective gm of only about 0.2 mS, while the
+fold sources carried 140 µA each at a high gm, and every current-noise source
+in the fold was referred to the input several times over. The pairs were
+given more current and less degeneration (86 µA a side, 2.7 kohm), which
+doubles the effective gm at the same drop across the degeneration, and the
+bias mirrors, tails and sinks were lengthened for less flicker noise. The
+noise fell to 44.8 µV (−45.7 dBm). The amplifier's bandwidth at measurement
+gain fell from 35 MHz to 17 MHz at tt, so the calibration loop settles with
+about 290 ns and the whole bench's bursts were lengthened to 70 ns.
+The same revision lifted the fast_hot margin at measurement gain from 48 deg
+to 66 deg and the fast_hot calibration gain from 29.24 dB to 29.74 dB (pm
+bench), and the feedback string was drawn 2 µm wide because the contact
+share of the short R2 drifted the ratio over corners.
+
+Attempts on the way, on the noise and pm benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Figure
+     - Cause
+   * - Pairs at 100 µA a side, 2 kohm, fold sources 600 µm wide
+     - channel op fails at tt
+     - not found; 86 µA a side converges
+   * - Fold sources of 25 µm fingers from a 35 µm finger diode
+     - fold current 353 µA, CMFB margin −45 deg
+     - the model's current is not linear in finger count, so the diode's
+       finger width must match
+   * - Fold sources of 21 fingers at 35 µm
+     - common mode 0.31 V, CMFB margin 14 deg
+     - fold current too high for the sinks
+   * - Pairs as built, at fast_hot
+     - calibration gain 29.02 dB
+     - fold node too low for the pair drains at 125 C, fixed with the
+       cascode bias resistors and narrower output devices
+   * - Miller capacitors 27.4 µm square
+     - fast_hot margin 53.7 deg
+     - crossing too close to the fold and output poles
+   * - Output devices at L = 0.18 µm
+     - fast_hot calibration gain 29.45 dB
+     - lower threshold drops the stage node onto the cascode sinks
+
+1.9 Comparator offset under mismatch
+------------------------------------
+
+This one is still open. Over the 20 mismatch samples of the trim bench at tt
+the StrongARM's trip point spread with a sigma of about 4.6 mV (from −7.3 mV
+to +8.2 mV), against the 1 mV that its 16/1 µm PMOS input pair was sized
+for. Referred through the 30 dB calibration gain that is about 0.9 V(−40) of
+sigma at the core, and it alone takes the residual of 10 samples beyond
+1 V(−40), while 18 of the 20 pre-trim offsets are within the trim range.
+Mismatch of the latch devices, which the weak input pair at a 0.38 V common
+mode does not overcome, is the likely cause and has not been separated yet.
+A larger input pair or a preamplifier is the fix to try.
+
 2. Benches
 ==========
 
@@ -185,3 +248,17 @@ at tt the trip read −8.7 mV with a 1 ns step limit, −11.3 mV with 200 ps and
 −0.30 mV with both 25 ps and 10 ps. The trim bench now decides at a 25 ps
 limit, and the whole bench paces the step at 25 ps for 3 ns after every
 rising clock edge.
+
+2.8 Operating points at slow_cold
+---------------------------------
+
+This one is still open. In the ppe deck at slow_cold the six operating points
+of the code search converge, and the next one at measurement gain fails
+(gmin stepping, source stepping and the transient start all fail, and ngspice
+reports trouble in the detector's VBIC instance). The same states converge at
+once in a deck that holds only the channel. A DC sweep of cal from the last
+search point failed at 0.56 V, where the kit buffer switches. The lsb is now
+taken at the core in calibration mode, which removes one of the operating
+points at measurement gain, but the zero and the DC transfer still need one.
+The slow_cold rows of the ppe bench stay in signoff/pending until this is
+solved.
