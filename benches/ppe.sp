@@ -125,7 +125,17 @@ end
 op
 let core_step = abs(core_next - (v(rep) - v(det)))
 
-alter vcal dc = 0
+* ngspice starts an operating point from the last solution, and from the
+* search's last point at calibration gain the op at measurement gain failed
+* at slow_cold. reset clears the solution, and with it the alterations, so
+* the code is set again.
+reset
+let rest = code
+foreach index 0 1 2 3 4 5
+  let level = (rest - 2*floor(rest/2))*supply
+  let rest = floor(rest/2)
+  alter vb$index dc = $&level
+end
 op
 let out_zero = v(outp) - v(outn)
 let core_zero = v(rep) - v(det)
@@ -152,6 +162,14 @@ wrdata transfer.txt vin vout
 * 0.04 ps step, a change of 0.020 dB.
 
 * Each point starts from the DC operating point with RF off; 99 stands for no RF.
+reset
+let rest = code
+foreach index 0 1 2 3 4 5
+  let level = (rest - 2*floor(rest/2))*supply
+  let rest = floor(rest/2)
+  alter vb$index dc = $&level
+end
+
 foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let amplitude = 0
   if $power < 50

@@ -252,13 +252,48 @@ rising clock edge.
 2.8 Operating points at slow_cold
 ---------------------------------
 
-This one is still open. In the ppe deck at slow_cold the six operating points
-of the code search converge, and the next one at measurement gain fails
-(gmin stepping, source stepping and the transient start all fail, and ngspice
-reports trouble in the detector's VBIC instance). The same states converge at
-once in a deck that holds only the channel. A DC sweep of cal from the last
-search point failed at 0.56 V, where the kit buffer switches. The lsb is now
-taken at the core in calibration mode, which removes one of the operating
-points at measurement gain, but the zero and the DC transfer still need one.
-The slow_cold rows of the ppe bench stay in signoff/pending until this is
-solved.
+In the ppe deck at slow_cold the six operating points of the code search
+converged, and the next one at measurement gain failed (gmin stepping,
+source stepping and the transient start all failed, and ngspice reported
+trouble in the detector's VBIC instance). The same state converged at once
+in a deck that holds only the channel. ngspice starts an operating point
+from the last solution, and the search's last point at calibration gain is a
+poor start for measurement gain. A DC sweep of cal from that point failed at
+0.56 V, where the kit buffer switches. The deck now calls reset, which clears
+the solution together with the alterations, and sets the code again before
+the operating point at measurement gain and before the power points. The
+DC part and a -10 dBm point then ran at slow_cold without an error. The code
+step is also taken at the core in calibration mode now, next to the search's
+own points.
+
+3. Limits still missed
+======================
+
+Each attempt names the change, the figure and the run. All runs are
+`signoff run signoff/valdetect.toml` on the schematic.
+
+3.1 residual_zero_mismatch
+--------------------------
+
+1. The design as built, with n_r = 8, amplifier pairs of 151 µm², a trim
+   unit of 68 nA through 600 ohm and a 16/1 µm StrongARM input pair:
+   −34.79 dBm at worst against −40 dBm, 11 of 20 samples outside (run of
+   2026-12-22). Two samples have a pre-trim offset beyond the trim range, and
+   the comparator's offset (1.9) moves most of the others.
+
+3.2 whole_settled
+-----------------
+
+1. Bursts of 70 ns with the low-noise amplifier of 1.8, whose bandwidth at
+   measurement gain is 11 MHz at fast_hot: 0.0504 dB at fast_hot against
+   0.05 dB, and 0.0019 dB at tt (run of 2026-12-22).
+
+3.3 trim_lsb
+------------
+
+1. A trim unit of 68 nA through 600 ohm of rhigh: 0.648 at slow_cold against
+   0.5, 0.490 at tt and 0.351 at fast_hot (ppe deck at each corner with the
+   kit's corner models, 2026-12-22). The unit was sized at tt, while the step
+   over the −40 dBm equivalent grows with rhigh's wcs sheet and with 1/V_T at
+   −40 C. A unit near 50 nA meets the limit at slow_cold but narrows a trim
+   range that already misses two of the 20 mismatch samples.

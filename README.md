@@ -27,7 +27,25 @@ on 2026-12-22 at the typical corner (tt, 1.2 V, 27 C). Every figure comes from
 the schematic with estimated wire loads; nothing is drawn or extracted yet, and
 no figure comes from a model.
 
-RESULTS_TABLE
+| Quantity | Limit | Figure | Bench |
+|---|---|---|---|
+| Differential return loss, 76 GHz | at least 10 dB | 13.44 dB | rl |
+| Differential return loss, 81 GHz | at least 10 dB | 13.03 dB | rl |
+| Power-point error, -30 to -10 dBm, against the fit | at most 1 dB | PPE_DB dB | ppe |
+| Trim step over the -40 dBm equivalent | at most 0.5 | LSB_RATIO | ppe |
+| Responsivity at the output | | RESP V/mW | ppe |
+| Calibration, clock cycles from start to done | at most 64 | 56 | whole |
+| Trim code found | | 29 | whole |
+| Residual zero-input output after calibration | at most -40 dBm | -53.31 dBm | whole |
+| Readings at -30, -20 and -10 dBm | | 1.690, 17.73 and 204.9 mV | whole |
+| Error of those readings against their own fit | at most 1 dB | 0.488 dB | whole |
+| Supply current, largest of zero input and -10 dBm | at most 2 mA | 1.50 mA | whole |
+| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.72 dBm (44.8 µV) | noise |
+| Phase margin, measurement gain | at least 55 deg | 78.0 deg | pm |
+| Phase margin, calibration gain | at least 55 deg | 90.0 deg | pm |
+| Calibration gain | 29.5 to 30.5 dB | 30.16 dB | pm |
+| Residual after the code search, 20 mismatch samples | at most -40 dBm | -34.79 dBm at worst, 11 samples outside | trim |
+| Offset before trim, 20 mismatch samples | reported | -36.36 to -26.64 dBm | trim |
 
 The figures at the slow_cold and fast_hot corners and the rows still open are
 listed in signoff/pending, which CI prints.
