@@ -31,9 +31,9 @@ no figure comes from a model.
 |---|---|---|---|
 | Differential return loss, 76 GHz | at least 10 dB | 13.44 dB | rl |
 | Differential return loss, 81 GHz | at least 10 dB | 13.03 dB | rl |
-| Power-point error, -30 to -10 dBm, against the fit | at most 1 dB | PPE_DB dB | ppe |
-| Trim step over the -40 dBm equivalent | at most 0.5 | LSB_RATIO | ppe |
-| Responsivity at the output | | RESP V/mW | ppe |
+| Power-point error, -30 to -10 dBm, against the fit | at most 1 dB | 0.514 dB | ppe |
+| Trim step over the -40 dBm equivalent | at most 0.5 | 0.488 | ppe |
+| Responsivity at the output | | 1.806 V/mW | ppe |
 | Calibration, clock cycles from start to done | at most 64 | 56 | whole |
 | Trim code found | | 29 | whole |
 | Residual zero-input output after calibration | at most -40 dBm | -53.31 dBm | whole |
@@ -47,8 +47,12 @@ no figure comes from a model.
 | Residual after the code search, 20 mismatch samples | at most -40 dBm | -34.79 dBm at worst, 11 samples outside | trim |
 | Offset before trim, 20 mismatch samples | reported | -36.36 to -26.64 dBm | trim |
 
-The figures at the slow_cold and fast_hot corners and the rows still open are
-listed in signoff/pending, which CI prints.
+The same run holds the slow_cold and fast_hot corners. There the whole
+channel calibrates in 56 cycles and reads within 0.81 dB of its fit, but the
+trim step reaches 0.648 of the -40 dBm equivalent at slow_cold, and the last
+burst of the whole bench settles to 0.0504 dB at fast_hot against 0.05 dB.
+These rows and every other open item are listed with their figures in
+signoff/pending, which CI prints.
 
 ## 2. Use
 
@@ -57,7 +61,7 @@ not ship it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
 Run the whole channel at the typical corner (calibration, code, residual and
-readings at -30, -20 and -10 dBm):
+readings at -30, -20 and -10 dBm). It is one ngspice run of about 40 minutes:
 
     make whole
 
