@@ -116,7 +116,7 @@ written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
        that side.
      - serious
      - Output common mode lowered and the StrongARM given PMOS inputs. The
-       common mode is still 0.42 V at tt and 0.46 V at slow_cold. With
+       common mode is still 0.38 V at tt and 0.42 V at slow_cold. With
        0.42 V across the outputs at slow_cold the follower keeps 37 mV
        below vdd and the gain rises by 0.34 dB (DC sweep of bbamp). Open,
        and listed as pending.
