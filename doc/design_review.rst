@@ -117,9 +117,9 @@ written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
      - serious
      - Output common mode lowered and the StrongARM given PMOS inputs. The
        common mode is still 0.38 V at tt and 0.42 V at slow_cold. With
-       0.42 V across the outputs at slow_cold the follower keeps 37 mV
-       below vdd and the gain rises by 0.34 dB (DC sweep of bbamp). Open,
-       and listed as pending.
+       0.4 V across the outputs at slow_cold the follower keeps 68 mV below
+       vdd and the gain is 0.23 dB above unity, 0.18 dB of it already at
+       small signal (DC sweep of bbamp). Open, and listed as pending.
      - ppe DC transfer, channel_corners
    * - S2
      - Any corner. With bit = 1 steering to trimd the half-step shift has the
