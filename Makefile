@@ -3,13 +3,27 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+PACKAGES := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/cal_sar_cosim.vvp
 RTL     := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all test unit logic signoff whole tables clean
+.PHONY: all test unit logic signoff whole breakdown tables layout layout-picture clean
 
-all: $(VVP)
+all: $(VVP) $(PACKAGES)
+
+# ------------------------------------------------------------------------------
+# Python packages for the post scripts and tests
+# ------------------------------------------------------------------------------
+
+# A virtual environment, because the system's python3 refuses pip installs
+# (PEP 668).
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Logic for the d_cosim benches
@@ -25,8 +39,8 @@ $(VVP): $(RTL)
 
 test: all unit logic signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: $(PACKAGES)
+	$(PY) -m pytest -q tests
 
 logic: build/rtl/cal_sar_tb.vvp
 	vvp -n $< | tee build/rtl/cal_sar_tb.log
@@ -49,6 +63,30 @@ signoff: all
 
 whole: all
 	signoff sim signoff/valdetect.toml whole --corner tt
+
+# ------------------------------------------------------------------------------
+# Pre-trim offset by device group, 20 samples at tt (about 15 minutes)
+# ------------------------------------------------------------------------------
+
+breakdown: $(PACKAGES)
+	$(PY) benches/breakdown.py --samples 20 --out build/breakdown
+	@echo "results above; decks and logs in build/breakdown"
+
+# ------------------------------------------------------------------------------
+# Detector core layout
+# ------------------------------------------------------------------------------
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/detcore.gds
+
+build/layout/detcore.gds: layout/detcore.py spice/detcore.sp
+	@mkdir -p $(dir $@)
+	grep -v cparasitic spice/detcore.sp > build/layout/detcore.sp
+	$(KLAYOUT) -r layout/detcore.py
+
+layout-picture: build/layout/detcore.gds
+	$(KLAYOUT) -r layout/picture.py
 
 # ------------------------------------------------------------------------------
 # Sizing tables

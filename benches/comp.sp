@@ -1,10 +1,11 @@
+comp: StrongARM decisions and clk-to-q delay
 * ==============================================================================
 * comp.sp   StrongARM decisions at 100 uV and 1 mV, clk-to-q delay
 * ==============================================================================
 
 .include spice/strongarm.sp
 
-.param vcm    = 0.375
+.param vcm    = 0.45
 .param period = 100n
 .param edge   = 1n
 
@@ -37,11 +38,13 @@ vdiff     diff   0    pwl(0 -1m
 bsrc_p    inp_s  0    v = {vcm} + 0.5*v(diff)
 bsrc_n    inn_s  0    v = {vcm} - 0.5*v(diff)
 
-* amplifier output resistance and load
+* Amplifier output resistance and the ADC's 2 pF sampling capacitors. 2 kohm
+* is above the amplifier's closed-loop output resistance, so the inputs settle
+* slower here than in the channel.
 rout_p    inp_s  inp  2k
 rout_n    inn_s  inn  2k
-cload_p   inp    0    200f
-cload_n   inn    0    200f
+xload_p   inp    0    cap_cmim w=36.5u l=36.5u
+xload_n   inn    0    cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
 * Device under test

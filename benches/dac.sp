@@ -1,8 +1,11 @@
+dac: trim DAC steps, half-step unit and compliance
 * ==============================================================================
 * dac.sp   Trim DAC steps, half-step unit and compliance
 * ==============================================================================
 
+.include spice/biasgen.sp
 .include spice/trimdac.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param hold     = 1u
 .param settle   = 6u
@@ -14,11 +17,9 @@
 
 vsupply   vdd   0   {vdd}
 
-* The bias block's PMOS mirror output is stood in for by a 1:1 PMOS mirror,
-* so that iref has a real output resistance and cannot rise above vdd.
-iref_src  pgate 0   dc 1.04u
-xref_in   pgate pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xref_out  iref_pin pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The DAC's reference comes from the bias block, fed with the bench current.
+ibias     0     ibias 10u
+xbias     ibias 0 0 iref_pin vdd 0 biasgen
 vamp_ref  iref_pin iref 0
 cref_pin  iref  0   200f
 
@@ -91,8 +92,6 @@ let ir_low3 = ir[7390]
 let id_low3 = id[7390]
 let ir_low4 = ir[7490]
 let id_low4 = id[7490]
-let bias_v = v(bias)[590]
-let iref_a = i(vamp_ref)[590]
 
 * steps, half-step unit and compliance
 let unit_na = (ir0[63] - ir0[0]) / 63 * 1e9
@@ -100,22 +99,13 @@ let steps = ir0[1,63] - ir0[0,62]
 let dnl = steps / (unit_na * 1e-9) - 1
 let dnl_max = vecmax(abs(dnl))
 let sum_na = (ir0 + id0) * 1e9
-let sum_spread_na = vecmax(sum_na) - vecmin(sum_na)
 let cal_unit_na = (id_cal0 - id0[0] + id_cal1 - id0[1]) / 2 * 1e9
 let compliance = (ir_low3 + id_low3 + ir_low4 + id_low4) / (sum_na[3] + sum_na[4]) * 1e9
-let zero_code_na = ir0[0] * 1e9
-let iref_na = iref_a * 1e9
-let mirror_ratio = unit_na / (iref_na / 16)
+let cal_ratio = cal_unit_na / unit_na
 
-print bias_v
-print iref_na
-print mirror_ratio
-print unit_na
 print dnl_max
-print cal_unit_na
+print cal_ratio
 print compliance
-print zero_code_na
-print sum_spread_na
 .endc
 
 .end

@@ -110,24 +110,23 @@ echo "noise_calibrate $&noise_calibrate" >> scalars.txt
 echo "core_zero $&core_mid" >> scalars.txt
 
 * ------------------------------------------------------------------------------
-* Responsivity from a -30 dBm point, and zero input
+* Responsivity from the -32 and -30 dBm points, and zero input
 * ------------------------------------------------------------------------------
 
-* Same circuit, settings and step as the ppe points. The numerical floor was
-* measured on the ppe deck and not repeated here.
-
-alter @vrfp[sin] = [ 0 14.1421m 79e9 ]
-alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
-tran 0.4p 10n 5.9n 0.4p
-let core = v(xch.rep) - v(xch.det)
-wrdata point_-30.txt core
-destroy all
-
-* zero input with the same settings, for the numerical floor
-alter @vrfp[sin] = [ 0 0 79e9 ]
-alter @vrfn[sin] = [ 0 0 79e9 ]
-tran 0.4p 10n 5.9n 0.4p
-let core = v(xch.rep) - v(xch.det)
-wrdata point_99.txt core
+* Same circuit, settings and step as the ppe points; the zero-input run gives
+* the numerical floor.
+foreach power -32 -30 99
+  let amplitude = 0
+  if $power < 50
+    let amplitude = sqrt(200e-3*10^($power/10))
+  end
+  let negative = -amplitude
+  alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
+  alter @vrfn[sin] = [ 0 $&negative 79e9 ]
+  tran 0.4p 10n 5.9n 0.4p
+  let core = v(xch.rep) - v(xch.det)
+  wrdata point_{$power}.txt core
+  destroy all
+end
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from valdetect.powerpoint import period_mean, settled_mean
 from valdetect.scalars import read_scalars
-from valdetect.squarelaw import equivalent_dbm
+from valdetect.squarelaw import MINUS40_MW, equivalent_dbm, minus40_equivalent
 from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
@@ -22,23 +22,26 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     scalars = read_scalars(folder / "scalars.txt", [
         "gain_measure", "gain_calibrate", "noise_measure", "noise_calibrate", "core_zero"])
-    table = read_table(folder / "point_-30.txt", ["time", "core"])
-    core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
-                           tolerance=0.01 * abs(table["core"][-1]))
+    points = []
+    for power in (-32, -30):
+        table = read_table(folder / f"point_{power}.txt", ["time", "core"])
+        core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
+                               tolerance=0.01 * abs(table["core"][-1]))
+        points.append(core - scalars["core_zero"])
+    core_m40 = minus40_equivalent([-32, -30], points)
 
     zero = read_table(folder / "point_99.txt", ["time", "core"])
     zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
 
-    core_responsivity = (core - scalars["core_zero"]) / 1e-3          # V/mW
-    output_responsivity = core_responsivity * scalars["gain_measure"]
+    output_responsivity = core_m40 * scalars["gain_measure"] / MINUS40_MW
     calibrate_input = scalars["noise_calibrate"] / scalars["gain_calibrate"]
 
     print(f"noise_uv = {1e6 * scalars['noise_measure']:.2f}")
     print(f"noise_dbm = {equivalent_dbm(scalars['noise_measure'], output_responsivity):.2f}")
     print(f"gain_measure_db = {20 * math.log10(scalars['gain_measure']):.3f}")
     print(f"gain_calibrate_db = {20 * math.log10(scalars['gain_calibrate']):.3f}")
-    print(f"calibrate_noise_ratio = {calibrate_input / (core_responsivity * 1e-4):.4f}")
-    print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / (core_responsivity * 1e-4):.4f}")
+    print(f"calibrate_noise_ratio = {calibrate_input / core_m40:.4f}")
+    print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / core_m40:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ bbamp loop stability and closed-loop gain
 * ==============================================================================
 
 .include spice/bbamp.sp
+.include spice/strongarm.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param calv = 0
@@ -17,6 +18,10 @@ Ib       0       ib      10u
 Ibo      0       ibo     10u
 Vcal     calin   0       {calv*vdd}
 Xbuf     cal     calin   vdd     0       sg13g2_buf_1
+
+* comparator clock held low, its idle state while the outputs are read
+Vstb     stbin   0       0
+Xstb     strobe  stbin   vdd     0       sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Detector outputs, 35 mV below vdd behind the detector's own resistances
@@ -39,6 +44,7 @@ Xamp     rep det outp outn cal ib vdd 0 bbamp
 * ADC input, 2 pF each side
 XCLP     outp    0       cap_cmim w=36.5u l=36.5u
 XCLN     outn    0       cap_cmim w=36.5u l=36.5u
+Xcmp     outp    outn    strobe  q       qb      vdd     0       strongarm
 
 * ------------------------------------------------------------------------------
 * Amplifier with both loops opened at a gate
@@ -55,6 +61,7 @@ Xdut     repo deto loutp loutn cal ibo vdd 0 swp swn gfp gfn cm cmg bbamp_core
 
 XCOP     loutp   0       cap_cmim w=36.5u l=36.5u
 XCON     loutn   0       cap_cmim w=36.5u l=36.5u
+Xcmpo    loutp   loutn   strobe  qo      qbo     vdd     0       strongarm
 
 .control
 set num_threads=1
@@ -118,6 +125,21 @@ meas ac ph_calibrate find loop_deg when loop_db=0 fall=1
 let pm_calibrate_deg = 180 + ph_calibrate
 let settle_tau_ns = 1e9/(2*pi*f_calibrate)
 print pm_calibrate_deg settle_tau_ns
+
+* common-mode loop at calibration gain
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @vinjn[acphase] = 0
+alter @vinjc[acmag] = 1
+ac dec 40 100 10g
+let cmloop = -v(cm)/v(cmg)
+let cmloop_db = db(cmloop)
+let cmloop_deg = cph(cmloop)*180/pi
+meas ac f_cmfb_cal when cmloop_db=0 fall=1
+meas ac ph_cmfb_cal find cmloop_deg when cmloop_db=0 fall=1
+let cmfb_cal_pm_deg = 180 + ph_cmfb_cal
+let cmfb_cal_mhz = f_cmfb_cal/1e6
+print cmfb_cal_pm_deg cmfb_cal_mhz
 .endc
 
 .end

@@ -143,15 +143,19 @@ echo "code $&code" > scalars.txt
 echo "core_step $&core_step" >> scalars.txt
 echo "out_zero $&out_zero" >> scalars.txt
 echo "core_zero $&core_zero" >> scalars.txt
+echo "supply $&supply" >> scalars.txt
 
 * ------------------------------------------------------------------------------
 * Chain DC transfer over the full swing
 * ------------------------------------------------------------------------------
 
-dc vshift 0 0.6 0.01
+* The follower sources are kept for their headroom below vdd.
+dc vshift 0 0.7 0.01
 let vin = v(rep) - v(detamp)
 let vout = v(outp) - v(outn)
-wrdata transfer.txt vin vout
+let follower = v(xamp.xcore.fbp)
+let follower_n = v(xamp.xcore.fbn)
+wrdata transfer.txt vin vout follower follower_n
 
 * ------------------------------------------------------------------------------
 * Power points, 10 ns each, last 4.1 ns kept

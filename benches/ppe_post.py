@@ -12,13 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from valdetect.powerpoint import period_mean
 from valdetect.scalars import read_scalars
-from valdetect.squarelaw import errors_db, fit_responsivity, worst
+from valdetect.squarelaw import errors_db, fit_responsivity, minus40_equivalent, worst
 from valdetect.waveform import WaveformError, read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4.1 ns
 POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
+CODES = 64
 TYPICAL_RESPONSIVITY = 1.81              # V/mW at the output, tt schematic (ppe run)
 
 
@@ -34,10 +35,12 @@ def window_means(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    scalars = read_scalars(folder / "scalars.txt", ["code", "core_step", "out_zero", "core_zero"])
+    scalars = read_scalars(folder / "scalars.txt",
+                           ["code", "core_step", "out_zero", "core_zero", "supply"])
 
-    transfer = read_table(folder / "transfer.txt", ["vin", "vout"])
-    if np.any(np.diff(transfer["vin"]) <= 0):
+    transfer = read_table(folder / "transfer.txt", ["vin", "vout", "follower", "follower_n"])
+    vin = transfer["vin"]
+    if np.any(np.diff(vin) <= 0):
         raise WaveformError("transfer.txt: input not increasing")
 
     # core output of each point, and how far it still moved
@@ -51,12 +54,12 @@ def main():
     zero_last, _ = window_means(folder / "point_99.txt")
 
     # channel output through the chain's DC transfer
-    if core.max() > transfer["vin"][-1]:
+    if core.max() > vin[-1]:
         raise WaveformError("core output beyond the measured DC transfer")
-    offset = np.interp(scalars["core_zero"], transfer["vin"], transfer["vout"])
-    gain = (transfer["vout"][1] - transfer["vout"][0]) / (transfer["vin"][1] - transfer["vin"][0])
+    offset = np.interp(scalars["core_zero"], vin, transfer["vout"])
+    gain = (transfer["vout"][1] - transfer["vout"][0]) / (vin[1] - vin[0])
     step = scalars["core_step"] * gain
-    output = np.interp(core, transfer["vin"], transfer["vout"]) - offset + scalars["out_zero"]
+    output = np.interp(core, vin, transfer["vout"]) - offset + scalars["out_zero"]
 
     band = (POWERS >= BAND[0]) & (POWERS <= BAND[1])
     responsivity = fit_responsivity(POWERS[band], output[band])
@@ -64,21 +67,30 @@ def main():
     responsivity_wide = fit_responsivity(POWERS, output)
     error_wide, _ = worst(errors_db(POWERS, output, responsivity_wide))
 
-    core_responsivity = fit_responsivity(POWERS[band], core[band] - scalars["core_zero"])
-    core_m40 = core_responsivity * 1e-4
-    output_m40 = responsivity * 1e-4
+    output_m40 = minus40_equivalent(POWERS, output)
+    core_m40 = minus40_equivalent(POWERS, core - scalars["core_zero"])
+
+    # transfer and follower headroom at the top point
+    top = core[-1]
+    large_gain = (np.interp(top, vin, transfer["vout"]) - offset) / (top - scalars["core_zero"])
+    followers = np.maximum(np.interp(top, vin, transfer["follower"]),
+                           np.interp(top, vin, transfer["follower_n"]))
 
     print(f"code = {scalars['code']:.0f}")
     print(f"responsivity_v_per_mw = {responsivity:.5g}")
+    print(f"m40_uv = {1e6 * output_m40:.3f}")
     print(f"ppe_db = {abs(error):.4f}")
     print(f"ppe_signed_db = {error:.4f}")
     print(f"ppe_wide_db = {abs(error_wide):.4f}")
     print(f"lsb_ratio = {step / output_m40:.4f}")
+    print(f"range_ratio = {(CODES - 1) * step / output_m40:.2f}")
     print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / core_m40:.4f}")
     print(f"settle_db = {max(settle[i] for i in np.flatnonzero(band)):.4f}")
     print(f"residual_ratio = {scalars['out_zero'] / output_m40:.4f}")
     print(f"residual_steps = {scalars['out_zero'] / step:.4f}")
     print(f"responsivity_dev_db = {10 * np.log10(responsivity / TYPICAL_RESPONSIVITY):.3f}")
+    print(f"follower_margin_v = {scalars['supply'] - followers:.4f}")
+    print(f"transfer_error_db = {20 * np.log10(large_gain / gain):.4f}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,17 +10,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import deck
 from valdetect.powerpoint import period_mean, settled_mean
 from valdetect.scalars import read_scalars
-from valdetect.squarelaw import equivalent_dbm
+from valdetect.squarelaw import MINUS40_MW, equivalent_dbm, minus40_equivalent
 from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-NGSPICE_LIMIT = 3600                    # seconds, one sample
 
 BENCH = """
 * ------------------------------------------------------------------------------
@@ -91,10 +88,11 @@ let count = 0
 let trip = 0
 let found = 0
 let trial = 0
-let pass = 0
+let neighbour = 0
 let pretrim = 0
 let residual = 0
 let core_zero = 0
+let gain = 0
 
 * ------------------------------------------------------------------------------
 * Output at calibration gain over the 64 codes
@@ -161,119 +159,134 @@ while weight >= 1
   end
   let weight = weight/2
 end
+
+* ------------------------------------------------------------------------------
+* Measurement gain at mid-code, the found code and its neighbour
+* ------------------------------------------------------------------------------
+
+let neighbour = found + 1
+if found = 63
+  let neighbour = 62
+end
+let codes = vector(3)
+let codes[0] = 32
+let codes[1] = found
+let codes[2] = neighbour
+let out_measure = vector(3)
+let core_measure = vector(3)
 alter vcal dc = 0
-let pass = 0
-while pass < 2
-  let rest = 32 + pass*(found - 32)
+let row = 0
+while row < 3
+  let rest = codes[row]
   foreach index 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*supply
     let rest = floor(rest/2)
     alter vb$index dc = $&level
   end
   op
-  if pass = 0
-    let pretrim = v(outp) - v(outn)
-  end
-  let residual = v(outp) - v(outn)
-  let core_zero = v(xch.rep) - v(xch.det)
-  let pass = pass + 1
+  let out_measure[row] = v(outp) - v(outn)
+  let core_measure[row] = v(xch.rep) - v(xch.det)
+  let row = row + 1
 end
+let pretrim = out_measure[0]
+let residual = out_measure[1]
+let core_zero = core_measure[1]
+let gain = (out_measure[2] - out_measure[1])/(core_measure[2] - core_measure[1])
 echo "found $&found" > scalars.txt
 echo "trip $&trip" >> scalars.txt
 echo "pretrim $&pretrim" >> scalars.txt
 echo "residual $&residual" >> scalars.txt
 echo "core_zero $&core_zero" >> scalars.txt
+echo "gain $&gain" >> scalars.txt
 
 * ------------------------------------------------------------------------------
-* Responsivity from a -30 dBm point at the found code, and zero input
+* Power points at the found code, at 27 C and at both ends of the range
 * ------------------------------------------------------------------------------
 
-* Same circuit, settings and step as the ppe points. The numerical floor was
-* measured on the ppe deck and not repeated here.
-
-alter @vrfp[sin] = [ 0 14.1421m 79e9 ]
-alter @vrfn[sin] = [ 0 -14.1421m 79e9 ]
-tran 0.4p 10n 5.9n 0.4p
-let core = v(xch.rep) - v(xch.det)
-wrdata point_-30.txt core
-destroy all
-
-* zero input with the same settings, for the numerical floor
-alter @vrfp[sin] = [ 0 0 79e9 ]
-alter @vrfn[sin] = [ 0 0 79e9 ]
-tran 0.4p 10n 5.9n 0.4p
-let core = v(xch.rep) - v(xch.det)
-wrdata point_99.txt core
+* The found code stays set while the temperature moves, as on a chip that
+* was calibrated at 27 C. Each temperature gets its own zero and its own
+* -32 and -30 dBm points, so the drift is read in that temperature's V(-40).
+* Same circuit, settings and step as the ppe points; the zero-input run for
+* the numerical floor is made at 27 C only.
+foreach temperature 27 -40 125
+  option temp=$temperature
+  op
+  let out_zero = v(outp) - v(outn)
+  let core_offset = v(xch.rep) - v(xch.det)
+  echo "out_zero_$temperature $&out_zero" >> scalars.txt
+  echo "core_zero_$temperature $&core_offset" >> scalars.txt
+  set powers = ( -32 -30 )
+  if $temperature = 27
+    set powers = ( -32 -30 99 )
+  end
+  foreach power $powers
+    let amplitude = 0
+    if $power < 50
+      let amplitude = sqrt(200e-3*10^($power/10))
+    end
+    let negative = -amplitude
+    alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
+    alter @vrfn[sin] = [ 0 $&negative 79e9 ]
+    tran 0.4p 10n 5.9n 0.4p
+    let core = v(xch.rep) - v(xch.det)
+    wrdata point_{$temperature}_{$power}.txt core
+    destroy all
+  end
+  alter @vrfp[sin] = [ 0 0 79e9 ]
+  alter @vrfn[sin] = [ 0 0 79e9 ]
+end
 quit
 .endc
 .end
 """
 
 
-def subcircuits(text):
-    """Names and bodies of the .subckt blocks in a SPICE text."""
-    pattern = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
-    return {match.group(1).lower(): match.group(0) for match in pattern.finditer(text)}
-
-
-def without_includes(path):
-    return "\n".join(line for line in Path(path).read_text().splitlines()
-                     if not line.lower().startswith(".include"))
-
-
-def deck(header, netlist):
-    defined = subcircuits(Path(netlist).read_text())
-    kit = subcircuits(KIT_CELLS.read_text())
-    buffers = [kit[name] for name in ("sg13g2_buf_1", "sg13g2_buf_2") if name not in defined]
-    return "\n".join([
-        "trim: code search for one mismatch sample",
-        f".include {header}",
-        f".include {netlist}",
-        *buffers,
-        without_includes(ROOT / "spice/channel.sp"),
-        without_includes(ROOT / "benches/fixture.sp"),
-        BENCH,
-    ])
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / "trim.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                         text=True, timeout=NGSPICE_LIMIT)
-    (folder / "trim.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in run.stdout.splitlines() if line.lstrip().lower().startswith("error")]
-    if run.returncode != 0 or failed:
-        sys.exit(f"ngspice failed with code {run.returncode}; see {folder / 'trim.log'}")
+    deck.run(folder, "trim", deck.assemble("trim: code search for one mismatch sample",
+                                           ["spice/channel.sp", "benches/fixture.sp"], BENCH))
 
+    temperatures = (27, -40, 125)
     scalars = read_scalars(folder / "scalars.txt",
-                           ["found", "trip", "pretrim", "residual", "core_zero"])
+                           ["found", "trip", "pretrim", "residual", "core_zero", "gain"]
+                           + [f"{kind}_zero_{t}" for t in temperatures for kind in ("out", "core")])
     sweep = read_table(folder / "sweep.txt", ["code", "out_cal"])["out_cal"]
     if sweep.size != 64:
         sys.exit(f"sweep.txt holds {sweep.size} codes, not 64")
-    point = read_table(folder / "point_-30.txt", ["time", "core"])
-    core, _ = settled_mean(point["time"], point["core"], FREQUENCY, WINDOW_PERIODS,
-                           tolerance=0.01 * abs(point["core"][-1]))
 
-    zero = read_table(folder / "point_99.txt", ["time", "core"])
-    zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+    # V(-40) at the output at each temperature, from its own two points
+    m40 = {}
+    for temperature in temperatures:
+        core_zero = scalars[f"core_zero_{temperature}"]
+        points = []
+        for power in (-32, -30):
+            table = read_table(folder / f"point_{temperature}_{power}.txt", ["time", "core"])
+            core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
+                                   tolerance=0.01 * abs(table["core"][-1] - core_zero))
+            points.append(core - core_zero)
+        core_m40 = minus40_equivalent([-32, -30], points)
+        m40[temperature] = core_m40 * scalars["gain"]
+        if temperature == 27:
+            zero = read_table(folder / "point_27_99.txt", ["time", "core"])
+            zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+            zero_ratio = abs(zero_last - core_zero) / core_m40
 
-    # responsivity at measurement gain (0 dB), referred to the output
-    responsivity = (core - scalars["core_zero"]) / 1e-3
-    m40 = responsivity * 1e-4
+    responsivity = m40[27] / MINUS40_MW
     in_range = sweep[0] < scalars["trip"] < sweep[-1]
 
     print(f"code = {scalars['found']:.0f}")
     print(f"trip_mv = {1000 * scalars['trip']:.4f}")
     print(f"residual_dbm = {equivalent_dbm(scalars['residual'], responsivity):.2f}")
-    print(f"residual_ratio = {scalars['residual'] / m40:.4f}")
+    print(f"residual_ratio = {scalars['residual'] / m40[27]:.4f}")
     print(f"offset_pretrim_dbm = {equivalent_dbm(scalars['pretrim'], responsivity):.2f}")
-    print(f"offset_pretrim_ratio = {scalars['pretrim'] / m40:.3f}")
+    print(f"offset_pretrim_ratio = {scalars['pretrim'] / m40[27]:.3f}")
     print(f"in_range = {int(in_range)}")
     print(f"monotonic = {int(np.all(np.diff(sweep) > 0))}")
-    print(f"zero_ratio = {abs(zero_last - scalars['core_zero']) / m40:.4f}")
-
+    print(f"zero_ratio = {zero_ratio:.4f}")
+    for temperature, name in ((-40, "cold"), (125, "hot")):
+        drift = scalars[f"out_zero_{temperature}"]
+        print(f"residual_{name}_ratio = {drift / m40[temperature]:.4f}")
+        print(f"residual_{name}_dbm = {equivalent_dbm(drift, m40[temperature] / MINUS40_MW):.2f}")
 
 if __name__ == "__main__":
     main()

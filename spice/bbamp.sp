@@ -37,10 +37,10 @@ XMN4     vbt     ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
 XMPB     vbp     vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 
-* fold source bias, one 45.5/3.5 finger per 10 uA. The fold sources must use
+* fold source bias, one 26/2 finger per 10 uA. The fold sources must use
 * the same finger width, because the model's current is not linear in ng.
-XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=45.5u l=3.5u ng=1
-+        as=15.470p ad=15.470p ps=91.68u  pd=91.68u
+XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=26u   l=2u   ng=1
++        as=8.840p  ad=8.840p  ps=52.68u  pd=52.68u
 
 * follower source bias, 0.3 uA/um so the sources saturate at 0.1 V
 XMPF     vbf     vbf     vdd     vdd     sg13_lv_pmos w=32u  l=0.5u ng=2
@@ -60,7 +60,7 @@ XMNC     vbnc    vbnc    ncs     vss     sg13_lv_nmos w=6.6u l=0.5u ng=1
 XRNC     ncs     vss     vss     rppd w=0.5u l=32.8u
 
 * output common-mode reference, 10 uA x 29.5 kohm = 0.3 V, which puts the
-* outputs at 0.35 to 0.42 V over the corners
+* outputs at 0.32 to 0.40 V over the corners
 XMP5     vref    vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 XRREF    vref    vss     vss     rppd w=0.5u l=57u
@@ -79,12 +79,15 @@ XMSP     foldp   inp     ssp     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
 XMSN     foldn   inn     ssn     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
 +        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
 
-* 2.7 kohm with 86 uA tails: at 0.42 V across the inputs (slow_cold) each
-* pair still keeps 12 % of its current on the low side, so neither steers fully
-XRDS     ssp     ssn     vss     rhigh w=1u l=1.8u
+* 2.2 kohm with 86 uA tails keeps both pairs short of full steering at the
+* 0.31 V that the inputs reach at slow_cold. Less degeneration raises the
+* effective gm, which lowers the fold noise referred to the input.
+XRDS     ssp     ssn     vss     rhigh w=1u l=1.47u
 
-* Cd cancels the pole that Cgs makes with the degeneration
-XCDS     ssp     ssn     cap_cmim w=30.5u l=30.5u
+* Cd cancels the pole that Cgs makes with the degeneration. A larger Cd lifts
+* the loop gain into a shelf near 0 dB from 30 to 150 MHz at slow_cold, where
+* the crossing then jumps past 100 MHz.
+XCDS     ssp     ssn     cap_cmim w=15u   l=15u
 
 * 86 uA a side, long for low flicker noise
 XMTSP    ssp     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
@@ -102,8 +105,8 @@ XMFP     foldn   fbp     sfp     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
 XMFN     foldp   fbn     sfn     vss     sg13_lv_nmos w=43.2u l=3.5u ng=2
 +        as=14.688p ad=8.208p  ps=87.76u  pd=43.96u
 
-XRDF     sfp     sfn     vss     rhigh w=1u l=1.8u
-XCDF     sfp     sfn     cap_cmim w=30.5u l=30.5u
+XRDF     sfp     sfn     vss     rhigh w=1u l=1.47u
+XCDF     sfp     sfn     cap_cmim w=15u   l=15u
 
 XMTFP    sfp     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
 +        as=14.400p ad=11.400p ps=82.88u  pd=62.28u
@@ -114,51 +117,59 @@ XMTFN    sfn     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
 * Folded cascode
 * ------------------------------------------------------------------------------
 
-* fold sources, 190 uA = both pairs, the 10 uA cascode branch and about
-* 20 uA for the common-mode sinks; long for low flicker noise
-XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=864.5u l=3.5u ng=19
-+        as=171.080p ad=171.080p ps=917.52u pd=917.52u
-XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=864.5u l=3.5u ng=19
-+        as=171.080p ad=171.080p ps=917.52u pd=917.52u
+* fold sources, 210 uA = both pairs, the 30 uA cascode branch and about
+* 20 uA for the common-mode sinks. They sit at the edge of triode, where
+* their drain capacitance sets the fold pole, so L = 2 is the compromise
+* between that pole (fast_hot margin) and flicker noise.
+XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=2u   ng=21
++        as=107.640p ad=107.640p ps=580.28u pd=580.28u
+XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=2u   ng=21
++        as=107.640p ad=107.640p ps=580.28u pd=580.28u
 
-* cascodes at 10 uA, long for low flicker noise
-XMPCP    stagep  vbpc    foldp   vdd     sg13_lv_pmos w=13.2u l=1u   ng=1
-+        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
-XMPCN    stagen  vbpc    foldn   vdd     sg13_lv_pmos w=13.2u l=1u   ng=1
-+        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
+* cascodes at 30 uA, three fingers of the bias diodes' size. The cascode gm
+* must outweigh the fold sources' gds, or half the signal current is lost in
+* the fold and the fold pole falls to about 25 MHz.
+XMPCP    stagep  vbpc    foldp   vdd     sg13_lv_pmos w=39.6u l=1u   ng=3
++        as=9.504p  ad=9.504p  ps=54.24u  pd=54.24u
+XMPCN    stagen  vbpc    foldn   vdd     sg13_lv_pmos w=39.6u l=1u   ng=3
++        as=9.504p  ad=9.504p  ps=54.24u  pd=54.24u
 
-XMNCP    stagep  vbnc    lowp    vss     sg13_lv_nmos w=13.2u l=0.5u ng=1
-+        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
-XMNCN    stagen  vbnc    lown    vss     sg13_lv_nmos w=13.2u l=0.5u ng=1
-+        as=4.488p  ad=4.488p  ps=27.08u  pd=27.08u
+XMNCP    stagep  vbnc    lowp    vss     sg13_lv_nmos w=39.6u l=0.5u ng=3
++        as=9.504p  ad=9.504p  ps=54.24u  pd=54.24u
+XMNCN    stagen  vbnc    lown    vss     sg13_lv_nmos w=39.6u l=0.5u ng=3
++        as=9.504p  ad=9.504p  ps=54.24u  pd=54.24u
 
-* cascode branch sinks, 10 uA
-XMBOTP   lowp    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
-XMBOTN   lown    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+* cascode branch sinks, 30 uA
+XMBOTP   lowp    ib      vss     vss     sg13_lv_nmos w=24u  l=4u   ng=3
++        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
+XMBOTN   lown    ib      vss     vss     sg13_lv_nmos w=24u  l=4u   ng=3
++        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
 
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
 
-* short channel for gm at 100 uA; its higher threshold, and the narrow W,
+* short channel for gm at 200 uA; its higher threshold, and the narrow W,
 * lift stagep/n above the two sink devices even at fast_hot
 XMOP     outp    stagep  vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
 XMON     outn    stagen  vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
 
-XMLP     outp    vbp     vdd     vdd     sg13_lv_pmos w=60u  l=1u   ng=10
-+        as=13.200p ad=11.400p ps=76.40u  pd=63.80u
-XMLN     outn    vbp     vdd     vdd     sg13_lv_pmos w=60u  l=1u   ng=10
-+        as=13.200p ad=11.400p ps=76.40u  pd=63.80u
+* 200 uA, for an output pole well above the crossing with the comparator's
+* 0.5 pF of gate beside the 2 pF ADC load
+XMLP     outp    vbp     vdd     vdd     sg13_lv_pmos w=120u l=1u   ng=20
++        as=24.600p ad=22.800p ps=140.20u pd=127.60u
+XMLN     outn    vbp     vdd     vdd     sg13_lv_pmos w=120u l=1u   ng=20
++        as=24.600p ad=22.800p ps=140.20u pd=127.60u
 
-* Miller compensation, zero resistor sets the zero near the follower pole
-XRZP     stagep  czp     vss     rppd w=1u l=12u
-XRZN     stagen  czn     vss     rppd w=1u l=12u
-XCCP     czp     outp    cap_cmim w=33.6u l=33.6u
-XCCN     czn     outn    cap_cmim w=33.6u l=33.6u
+* Miller compensation, zero resistor sets the zero near the fold pole. A
+* longer Rz trades slow_cold margin for fast_hot margin, and at 17 um the
+* slow_cold loop gain stays above 0 dB up to 100 MHz.
+XRZP     stagep  czp     vss     rppd w=1u l=16u
+XRZN     stagen  czn     vss     rppd w=1u l=16u
+XCCP     czp     outp    cap_cmim w=26u   l=26u
+XCCN     czn     outn    cap_cmim w=26u   l=26u
 
 * ------------------------------------------------------------------------------
 * Feedback string

@@ -8,23 +8,25 @@
 * Detector
 * ------------------------------------------------------------------------------
 
-* pair, one Nx = 1 device a side at about 19 uA, because each extra device
-* adds 2 Cpi of about 3 fF across the port (npn13g2_tt.csv, cin_f)
+* pair, one Nx = 1 device a side at about 20 uA, because each device puts
+* two Cpi across the port (npn13g2_tt.csv, cin_f)
 XQ1     det b1 e1 vss             npn13G2 Nx=1
 XQ2     det b2 e2 vss             npn13G2 Nx=1
 
-* coupling, each line to one base and the other emitter
-* 1 pF is 2 ohm at 79 GHz, and (Rb + 2 Rs) Cc = 2.2 ns for the base bias
-XCb1    rfp b1                    cap_cmim w=25.8u l=25.8u
-XCe2    rfp e2                    cap_cmim w=25.8u l=25.8u
-XCb2    rfn b2                    cap_cmim w=25.8u l=25.8u
-XCe1    rfn e1                    cap_cmim w=25.8u l=25.8u
+* Coupling, each line to one base and the other emitter. Every plate adds
+* its bottom-plate load to the port, so the base caps are the model's
+* smallest (7 um, 80 fF against about 5 fF of base), and the emitter caps,
+* which carry the match current into Re, are 17 um (0.45 pF, 4 ohm).
+XCb1    rfp b1                    cap_cmim w=7u l=7u
+XCe2    rfp e2                    cap_cmim w=17u l=17u
+XCb2    rfn b2                    cap_cmim w=7u l=7u
+XCe1    rfn e1                    cap_cmim w=17u l=17u
 
-* The emitter resistors terminate the line. At 55.7 ohm the rl bench gave the
-* best tt match, 13.4 dB at 76 GHz and 13.0 dB at 81 GHz on the schematic.
-* They are drawn 0.5 um wide to keep their own capacitance off the port.
-XRe1    e1 vss vss                rsil w=0.5u l=2.8u
-XRe2    e2 vss vss                rsil w=0.5u l=2.8u
+* The emitter resistors terminate the line. l = 3.0 um gave the best worst
+* corner with the plate loads below, 11.05 dB at 81 GHz (AC search, all
+* three corners, schematic).
+XRe1    e1 vss vss                rsil w=0.5u l=3.0u
+XRe2    e2 vss vss                rsil w=0.5u l=3.0u
 
 * base feed from the detector trim node, 1.0 kohm
 XRb1    trimd b1 vss              rhigh w=1u l=0.58u
@@ -56,22 +58,22 @@ XQ4g    rep b4g e4g vss           npn13G2 Nx=1
 XQ4h    rep b4h e4h vss           npn13G2 Nx=1
 
 * emitter resistors, as in the detector
-XRe3a   e3a vss vss               rsil w=0.5u l=2.8u
-XRe3b   e3b vss vss               rsil w=0.5u l=2.8u
-XRe3c   e3c vss vss               rsil w=0.5u l=2.8u
-XRe3d   e3d vss vss               rsil w=0.5u l=2.8u
-XRe3e   e3e vss vss               rsil w=0.5u l=2.8u
-XRe3f   e3f vss vss               rsil w=0.5u l=2.8u
-XRe3g   e3g vss vss               rsil w=0.5u l=2.8u
-XRe3h   e3h vss vss               rsil w=0.5u l=2.8u
-XRe4a   e4a vss vss               rsil w=0.5u l=2.8u
-XRe4b   e4b vss vss               rsil w=0.5u l=2.8u
-XRe4c   e4c vss vss               rsil w=0.5u l=2.8u
-XRe4d   e4d vss vss               rsil w=0.5u l=2.8u
-XRe4e   e4e vss vss               rsil w=0.5u l=2.8u
-XRe4f   e4f vss vss               rsil w=0.5u l=2.8u
-XRe4g   e4g vss vss               rsil w=0.5u l=2.8u
-XRe4h   e4h vss vss               rsil w=0.5u l=2.8u
+XRe3a   e3a vss vss               rsil w=0.5u l=3.0u
+XRe3b   e3b vss vss               rsil w=0.5u l=3.0u
+XRe3c   e3c vss vss               rsil w=0.5u l=3.0u
+XRe3d   e3d vss vss               rsil w=0.5u l=3.0u
+XRe3e   e3e vss vss               rsil w=0.5u l=3.0u
+XRe3f   e3f vss vss               rsil w=0.5u l=3.0u
+XRe3g   e3g vss vss               rsil w=0.5u l=3.0u
+XRe3h   e3h vss vss               rsil w=0.5u l=3.0u
+XRe4a   e4a vss vss               rsil w=0.5u l=3.0u
+XRe4b   e4b vss vss               rsil w=0.5u l=3.0u
+XRe4c   e4c vss vss               rsil w=0.5u l=3.0u
+XRe4d   e4d vss vss               rsil w=0.5u l=3.0u
+XRe4e   e4e vss vss               rsil w=0.5u l=3.0u
+XRe4f   e4f vss vss               rsil w=0.5u l=3.0u
+XRe4g   e4g vss vss               rsil w=0.5u l=3.0u
+XRe4h   e4h vss vss               rsil w=0.5u l=3.0u
 
 * base feed from the replica trim node
 XRb3a   trimr b3a vss             rhigh w=1u l=0.58u
@@ -91,43 +93,9 @@ XRb4f   trimr b4f vss             rhigh w=1u l=0.58u
 XRb4g   trimr b4g vss             rhigh w=1u l=0.58u
 XRb4h   trimr b4h vss             rhigh w=1u l=0.58u
 
-* Base and emitter capacitors go to vss. At 0.21 pF the sixteen bases behind
-* one Rs settle with the detector's 2.2 ns, (Rb + 16 Rs) Cr = (Rb + 2 Rs) Cc.
-XCb3a   b3a vss                   cap_cmim w=11.8u l=11.8u
-XCb3b   b3b vss                   cap_cmim w=11.8u l=11.8u
-XCb3c   b3c vss                   cap_cmim w=11.8u l=11.8u
-XCb3d   b3d vss                   cap_cmim w=11.8u l=11.8u
-XCb3e   b3e vss                   cap_cmim w=11.8u l=11.8u
-XCb3f   b3f vss                   cap_cmim w=11.8u l=11.8u
-XCb3g   b3g vss                   cap_cmim w=11.8u l=11.8u
-XCb3h   b3h vss                   cap_cmim w=11.8u l=11.8u
-XCb4a   b4a vss                   cap_cmim w=11.8u l=11.8u
-XCb4b   b4b vss                   cap_cmim w=11.8u l=11.8u
-XCb4c   b4c vss                   cap_cmim w=11.8u l=11.8u
-XCb4d   b4d vss                   cap_cmim w=11.8u l=11.8u
-XCb4e   b4e vss                   cap_cmim w=11.8u l=11.8u
-XCb4f   b4f vss                   cap_cmim w=11.8u l=11.8u
-XCb4g   b4g vss                   cap_cmim w=11.8u l=11.8u
-XCb4h   b4h vss                   cap_cmim w=11.8u l=11.8u
-XCe3a   e3a vss                   cap_cmim w=11.8u l=11.8u
-XCe3b   e3b vss                   cap_cmim w=11.8u l=11.8u
-XCe3c   e3c vss                   cap_cmim w=11.8u l=11.8u
-XCe3d   e3d vss                   cap_cmim w=11.8u l=11.8u
-XCe3e   e3e vss                   cap_cmim w=11.8u l=11.8u
-XCe3f   e3f vss                   cap_cmim w=11.8u l=11.8u
-XCe3g   e3g vss                   cap_cmim w=11.8u l=11.8u
-XCe3h   e3h vss                   cap_cmim w=11.8u l=11.8u
-XCe4a   e4a vss                   cap_cmim w=11.8u l=11.8u
-XCe4b   e4b vss                   cap_cmim w=11.8u l=11.8u
-XCe4c   e4c vss                   cap_cmim w=11.8u l=11.8u
-XCe4d   e4d vss                   cap_cmim w=11.8u l=11.8u
-XCe4e   e4e vss                   cap_cmim w=11.8u l=11.8u
-XCe4f   e4f vss                   cap_cmim w=11.8u l=11.8u
-XCe4g   e4g vss                   cap_cmim w=11.8u l=11.8u
-XCe4h   e4h vss                   cap_cmim w=11.8u l=11.8u
-
-* load Ro/8 as eight copies of Ro, each with its own copy of Cf so that
-* rep has the detector's output time constant
+* Load Ro/8 as eight copies of Ro. The replica sees no RF, so its bases and
+* emitters need no capacitors; one copy of Cf keeps the amplifier's two
+* inputs alike at high frequency.
 XRoa    vdd rep vss               rsil w=1u l=108u
 XRob    vdd rep vss               rsil w=1u l=108u
 XRoc    vdd rep vss               rsil w=1u l=108u
@@ -136,14 +104,7 @@ XRoe    vdd rep vss               rsil w=1u l=108u
 XRof    vdd rep vss               rsil w=1u l=108u
 XRog    vdd rep vss               rsil w=1u l=108u
 XRoh    vdd rep vss               rsil w=1u l=108u
-XCfa    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfb    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfc    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfd    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfe    rep vss                   cap_cmim w=25.8u l=25.8u
-XCff    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfg    rep vss                   cap_cmim w=25.8u l=25.8u
-XCfh    rep vss                   cap_cmim w=25.8u l=25.8u
+XCfr    rep vss                   cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -153,25 +114,29 @@ XCfh    rep vss                   cap_cmim w=25.8u l=25.8u
 * One diode device is enough. Its Vbe error and noise reach both trim nodes
 * alike and cancel in rep - det, so a second device would only add current.
 XQb     ibc ibc eb vss            npn13G2 Nx=1
-XReb    eb vss vss                rsil w=0.5u l=2.8u
+XReb    eb vss vss                rsil w=0.5u l=3.0u
 
 * trim resistors, 600 ohm each, set the base-side trim step
 XRsd    ibc trimd vss             rhigh w=2u l=0.73u
 XRsr    ibc trimr vss             rhigh w=2u l=0.73u
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Plate loads and estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Keep the layout of the RF nodes this tight. In AC runs at tt with the rl
-* bench's source, 5 fF more on rfp and rfn took the 81 GHz return loss from
-* 13.0 to 11.1 dB, and 5 fF more on all six RF nodes to 8.4 dB (schematic).
-XWrfp   rfp vss                   cparasitic c=2f
-XWrfn   rfn vss                   cparasitic c=2f
-XWb1    b1 vss                    cparasitic c=1f
-XWb2    b2 vss                    cparasitic c=1f
-XWe1    e1 vss                    cparasitic c=1f
-XWe2    e2 vss                    cparasitic c=1f
+* Bottom plates to substrate, 7.136 aF/um2 and 27.5 aF/um of edge (the kit's
+* Magic extraction rules): 1.12 fF for a 7 um plate, 3.93 fF for 17 um. The
+* wire allowance is what the drawn b, e and RF leads may add.
+XPb1    b1 vss                    cparasitic c=1.12f
+XPb2    b2 vss                    cparasitic c=1.12f
+XPe1    e1 vss                    cparasitic c=3.93f
+XPe2    e2 vss                    cparasitic c=3.93f
+XWrfp   rfp vss                   cparasitic c=1f
+XWrfn   rfn vss                   cparasitic c=1f
+XWb1    b1 vss                    cparasitic c=0.5f
+XWb2    b2 vss                    cparasitic c=0.5f
+XWe1    e1 vss                    cparasitic c=0.5f
+XWe2    e2 vss                    cparasitic c=0.5f
 XWdet   det vss                   cparasitic c=10f
 XWrep   rep vss                   cparasitic c=30f
 XWtrimd trimd vss                 cparasitic c=5f

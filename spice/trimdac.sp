@@ -8,7 +8,8 @@
 * Reference diode
 * ------------------------------------------------------------------------------
 
-* 16 units take iref (1.04 uA), so one unit is 65 nA.
+* 16 units take iref, so one unit is 58 nA at tt, 44 nA at slow_cold and
+* 81 nA at fast_hot (dac bench).
 xdiode     iref   iref vss trimdac_sink units=16
 
 * ------------------------------------------------------------------------------
@@ -73,9 +74,9 @@ xwire_gate  iref  vss cparasitic c=30f
 * ==============================================================================
 
 * A unit is 1u/40u, drawn as four 1u/10u devices in series; the kit's 3.9 mV um
-* gives it a threshold sigma of 0.62 mV. A diode of one unit at 65 nA has
-* gm/ID = 13.7 /V at tt and 16.7 /V at slow_cold (schematic, op runs beside
-* dac.sp), so a unit current has a sigma of 0.85 % and 1.0 %.
+* gives it a threshold sigma of 0.62 mV. A diode of one unit has gm/ID =
+* 14.2 /V at 58 nA and tt, and 19.2 /V at 44 nA and slow_cold (schematic, op
+* runs beside dac.sp), so a unit current has a sigma of 0.88 % and 1.2 %.
 * A weight of N units is one stack N fingers wide, which has the mismatch of
 * N separate units and keeps the netlist small for the long transients.
 .subckt trimdac_sink drain gate vss units=1

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from valdetect.squarelaw import (FitError, equivalent_dbm, errors_db,
-                                 fit_responsivity, worst)
+from valdetect.squarelaw import (FitError, equivalent_dbm, errors_db, fit_responsivity,
+                                 minus40_equivalent, worst)
 
 POWERS = np.arange(-30.0, -9.0, 2.0)
 RESPONSIVITY = 2.2                       # V/mW, about the typical core
@@ -76,3 +76,45 @@ def test_equivalent_power():
     assert equivalent_dbm(0.0, RESPONSIVITY) == -120.0
     with pytest.raises(FitError):
         equivalent_dbm(1e-3, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# -40 dBm equivalent
+# ------------------------------------------------------------------------------
+
+def test_minus40_equivalent_of_known_square_law():
+    powers = np.arange(-32.0, -7.0, 2.0)
+    assert minus40_equivalent(powers, square_law(powers)) == pytest.approx(RESPONSIVITY * 1e-4,
+                                                                            rel=1e-12)
+
+
+def test_minus40_equivalent_uses_only_the_two_lowest_points():
+    powers = np.arange(-32.0, -7.0, 2.0)
+    output = square_law(powers)
+    output[2:] *= 1.5                    # expansion above -30 dBm is ignored
+    assert minus40_equivalent(powers, output) == pytest.approx(RESPONSIVITY * 1e-4, rel=1e-12)
+
+
+def test_minus40_equivalent_catches_a_factor_of_two():
+    output = square_law([-32.0, -30.0]) * [2.0, 2.0]
+    assert minus40_equivalent([-32, -30], output) == pytest.approx(2 * RESPONSIVITY * 1e-4,
+                                                                   rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_minus40_equivalent_in_both_orders(order):
+    powers = np.array([-32.0, -30.0])
+    output = square_law(powers) * [1.1, 0.9]
+    expected = RESPONSIVITY * 1e-4 * np.sqrt(1.1 * 0.9)
+    assert minus40_equivalent(powers[order], output[order]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("powers", [[-30.0, -20.0], [-32.0, -32.0, -30.0], [-32.0]])
+def test_minus40_equivalent_needs_each_low_point_once(powers):
+    with pytest.raises(FitError, match="exactly one point"):
+        minus40_equivalent(powers, square_law(powers))
+
+
+def test_minus40_equivalent_refuses_a_negative_response():
+    with pytest.raises(FitError, match="not positive"):
+        minus40_equivalent([-32, -30], -square_law([-32.0, -30.0]))

@@ -7,6 +7,10 @@ import math
 import numpy as np
 
 
+LOW_POINTS_DBM = (-32.0, -30.0)
+MINUS40_MW = 1e-4
+
+
 class FitError(ValueError):
     pass
 
@@ -55,3 +59,20 @@ def equivalent_dbm(output, responsivity, floor_dbm=-120.0):
     if magnitude == 0:
         return floor_dbm
     return max(floor_dbm, 10.0 * math.log10(magnitude / responsivity))
+
+
+def minus40_equivalent(power_dbm, output):
+    """Output at -40 dBm, V(-40): the one-parameter square-law fit over the
+    band's two lowest points (-32 and -30 dBm), read at 1e-4 mW.  Both points
+    must be present, once each; other points are ignored."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if power_dbm.size != output.size:
+        raise FitError("power and output lists must be equal")
+    chosen = []
+    for level in LOW_POINTS_DBM:
+        index = np.flatnonzero(np.isclose(power_dbm, level))
+        if index.size != 1:
+            raise FitError(f"need exactly one point at {level:g} dBm, found {index.size}")
+        chosen.append(int(index[0]))
+    return fit_responsivity(power_dbm[chosen], output[chosen]) * MINUS40_MW

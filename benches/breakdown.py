@@ -1,0 +1,204 @@
+# ==============================================================================
+# breakdown.py   Pre-trim offset sigma broken down by device group
+# ==============================================================================
+
+# Each mismatch sample is run once with every device's mismatch and once for
+# each group alone, the others held at nominal by mm_ok=0. The offset is the
+# output at mid-code and measurement gain, at tt, in units of V(-40) from the
+# nominal -32 and -30 dBm points of the same deck.
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from valdetect.powerpoint import period_mean
+from valdetect.squarelaw import minus40_equivalent
+from valdetect.waveform import read_table
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+DEVICES = ("npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rhigh", "rppd", "cap_cmim")
+BLOCKS = ("biasgen", "detcore", "trimdac", "bbamp", "strongarm")
+
+# group: (subcircuit, instance-name pattern)
+GROUPS = {
+    "detector_hbt":  ("detcore", r"XQ[12]$"),
+    "replica_hbt":   ("detcore", r"XQ[34][a-h]$"),
+    "bias_hbt":      ("detcore", r"XQb$"),
+    "loads":         ("detcore", r"XRo[a-h]?$"),
+    "base_res":      ("detcore", r"XRb"),
+    "emitter_res":   ("detcore", r"XRe"),
+    "trim_res":      ("detcore", r"XRs[dr]$"),
+    "dac":           ("trimdac", r"."),
+    "amplifier":     ("bbamp", r"."),
+    "bias":          ("biasgen", r"."),
+}
+
+HEADER = """breakdown: pre-trim offset by device group
+.lib {models}/cornerMOSlv.lib mos_tt{suffix}
+.lib {models}/cornerMOShv.lib mos_tt{suffix}
+.lib {models}/cornerRES.lib res_typ{suffix}
+.lib {models}/cornerCAP.lib cap_typ{suffix}
+.lib {models}/cornerHBT.lib hbt_typ{suffix}
+.lib {models}/cornerDIO.lib dio_tt
+.option seed={seed}
+.temp 27
+.param vdd=1.2
+.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+"""
+
+BENCH = """
+Vdd     vdd 0 {vdd}
+Ibias   0 ibias 10u
+Ribias  ibias 0 1meg
+Cibias  ibias 0 1p
+Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
+Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
+Vb0     b0  0 0
+Vb1     b1  0 0
+Vb2     b2  0 0
+Vb3     b3  0 0
+Vb4     b4  0 0
+Vb5     b5  0 {vdd}
+Vcal    bc  0 0
+Vstb    bs  0 0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd 0                                              drivers
+Vrfp    srcp 0 dc 0 sin(0 0 79e9)
+Vrfn    srcn 0 dc 0 sin(0 0 79e9)
+Rsrcp   srcp rfp 50
+Rsrcn   srcn rfn 50
+Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
++       cal strobe comp vdd 0                                         channel
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+op
+let offset = v(outp) - v(outn)
+echo "offset $&offset" > {name}.txt
+{points}quit
+.endc
+.end
+"""
+
+POINTS = """foreach power -32 -30 99
+  let amplitude = 0
+  if $power < 50
+    let amplitude = sqrt(200e-3*10^($power/10))
+  end
+  let negative = -amplitude
+  alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
+  alter @vrfn[sin] = [ 0 $&negative 79e9 ]
+  tran 0.4p 10n 5.9n 0.4p
+  let core = v(outp) - v(outn)
+  wrdata {name}_$power.txt core
+  destroy all
+end
+"""
+
+
+def statements(lines):
+    """Lines grouped into statements, each with its continuation lines."""
+    grouped = []
+    for line in lines:
+        if line.startswith("+") and grouped:
+            grouped[-1].append(line)
+        else:
+            grouped.append([line])
+    return grouped
+
+
+def blocks(group):
+    """The block subcircuits, with mm_ok=0 on every kit device outside group
+    (no change for group None)."""
+    text = []
+    for block in BLOCKS:
+        cell = None
+        for statement in statements((ROOT / f"spice/{block}.sp").read_text().splitlines()):
+            first = statement[0]
+            match = re.match(r"\.subckt\s+(\S+)", first, re.I)
+            if match:
+                cell = match.group(1)
+            text.extend(statement)
+            words = first.split()
+            if group is None or not first[:1] in "xX":
+                continue
+            if not any(word in DEVICES for word in words[1:]):
+                continue
+            keep_cell, keep_name = GROUPS[group]
+            if not (cell == keep_cell and re.match(keep_name, words[0])):
+                text.append("+ mm_ok=0")
+    return "\n".join(text) + "\n"
+
+
+def deck(folder, name, seed, group, points=False):
+    mismatch = group is not None
+    text = HEADER.format(models=MODELS, kit=KIT, seed=seed, suffix="_mismatch" if mismatch else "")
+    text += blocks(None if group in (None, "all") else group)
+    for source in ("spice/channel.sp", "benches/fixture.sp"):
+        text += "\n".join(line for line in (ROOT / source).read_text().splitlines()
+                          if not line.lower().startswith(".include")) + "\n"
+    text += BENCH.replace("{name}", name).replace(
+        "{points}", POINTS.replace("{name}", name) if points else "")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / f"{name}.txt").is_file():
+        raise RuntimeError(f"ngspice failed on {name}; see {folder / name}.log")
+    return float((folder / f"{name}.txt").read_text().split()[1])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--out", default="build/breakdown")
+    args = parser.parse_args()
+    folder = ROOT / args.out
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+
+    nominal = deck(folder, "nominal", 1, None, points=True)
+    outputs = {}
+    for power in (-32, -30, 99):
+        table = read_table(folder / f"nominal_{power}.txt", ["time", "core"])
+        outputs[power] = period_mean(table["time"], table["core"], 79e9, 158)
+    m40 = minus40_equivalent([-32, -30], [outputs[-32] - outputs[99], outputs[-30] - outputs[99]])
+
+    jobs = [(f"{group}_{seed}", seed, group) for seed in range(1, args.samples + 1)
+            for group in ["all", *GROUPS]]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        values = dict(zip([job[0] for job in jobs],
+                          pool.map(lambda job: deck(folder, *job), jobs)))
+
+    print(f"m40_uv = {1e6 * m40:.3f}")
+    print(f"nominal_ratio = {nominal / m40:.3f}")
+    full = np.array([values[f"all_{seed}"] for seed in range(1, args.samples + 1)]) / m40
+    print(f"pretrim mean {full.mean():+7.3f}  sigma {full.std(ddof=1):6.3f}  (V(-40))")
+    total = 0.0
+    for group in ["all", *GROUPS]:
+        ratios = np.array([values[f"{group}_{seed}"] - nominal
+                           for seed in range(1, args.samples + 1)]) / m40
+        sigma = ratios.std(ddof=1)
+        if group != "all":
+            total += sigma ** 2
+        print(f"{group:14s} mean {ratios.mean():+7.3f}  sigma {sigma:6.3f}  (V(-40))")
+    print(f"{'sum of groups':14s} sigma {np.sqrt(total):6.3f}  (V(-40), in quadrature)")
+
+
+if __name__ == "__main__":
+    main()
