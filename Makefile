@@ -51,7 +51,7 @@ build/rtl/cal_sar_tb.vvp: tests/cal_sar_tb.sv rtl/cal_sar.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -29,7 +29,7 @@ MODELS = KIT / "libs.tech/ngspice/models"
 DEVICES = ("npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rhigh", "rppd", "cap_cmim")
 BLOCKS = ("biasgen", "detcore", "trimdac", "bbamp", "strongarm")
 
-# group: (subcircuit, instance-name pattern)
+# group: (subcircuit name or its prefix, instance-name pattern)
 GROUPS = {
     "detector_hbt":  ("detcore", r"XQ[12]$"),
     "replica_hbt":   ("detcore", r"XQ[34][a-h]$"),
@@ -102,7 +102,7 @@ POINTS = """foreach power -32 -30 99
   alter @vrfn[sin] = [ 0 $&negative 79e9 ]
   tran 0.4p 10n 5.9n 0.4p
   let core = v(outp) - v(outn)
-  wrdata {name}_$power.txt core
+  wrdata {name}_{$power}.txt core
   destroy all
 end
 """
@@ -137,7 +137,7 @@ def blocks(group):
             if not any(word in DEVICES for word in words[1:]):
                 continue
             keep_cell, keep_name = GROUPS[group]
-            if not (cell == keep_cell and re.match(keep_name, words[0])):
+            if not (cell.startswith(keep_cell) and re.match(keep_name, words[0])):
                 text.append("+ mm_ok=0")
     return "\n".join(text) + "\n"
 
@@ -171,6 +171,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
 
     nominal = deck(folder, "nominal", 1, None, points=True)
     outputs = {}

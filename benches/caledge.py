@@ -16,9 +16,9 @@ import deck
 from valdetect.scalars import read_scalars
 from valdetect.waveform import read_table
 
-CODES = 64
-CARRY = 48                              # true code lands on 47, next to 48
-PROBE = 100e-9                          # A, for the offset gain
+TARGET = 47.5                           # crossing between 47 and the carry to 48
+GUESS = 2e-6                            # A, first offset current
+SECANT_STEPS = 3
 
 SWEEP = """
 * ------------------------------------------------------------------------------
@@ -61,33 +61,54 @@ Ioffset xch.trimd 0 dc 0
 set num_threads=1
 option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
-let out_sweep = vector(64)
-let row = 0
-let value = 0
+let found = 0
+let weight = 0
+let trial = 0
+let below = 0
+let above = 0
+let pass = 0
 
-* output at calibration gain over the codes, with no offset and with the
-* probe current at the carry's lower code
-foreach current 0 {probe}
+* For each offset current: the search as the logic makes it, then the
+* output at the found code and the next one, at calibration gain.
+echo "current code below above" > crossing.txt
+foreach current {currents}
   alter ioffset dc = $current
-  let code = 0
-  while code < 64
-    let rest = code
+  let found = 0
+  let weight = 32
+  while weight >= 1
+    let trial = found + weight
+    let rest = trial
     foreach index 0 1 2 3 4 5
       let level = (rest - 2*floor(rest/2))*supply
       let rest = floor(rest/2)
       alter vb$index dc = $&level
     end
     op
-    let out_sweep[code] = v(outp) - v(outn)
-    let code = code + 1
+    if v(outp) - v(outn) < 0
+      let found = trial
+    end
+    let weight = weight/2
   end
-  echo "code out" > sweep_{$current}.txt
-  let row = 0
-  while row < 64
-    let value = out_sweep[row]
-    echo "$&row $&value" >> sweep_{$current}.txt
-    let row = row + 1
+  let pass = 0
+  while pass < 2
+    let rest = found + pass
+    if rest gt 63
+      let rest = 63
+    end
+    foreach index 0 1 2 3 4 5
+      let level = (rest - 2*floor(rest/2))*supply
+      let rest = floor(rest/2)
+      alter vb$index dc = $&level
+    end
+    op
+    if pass = 0
+      let below = v(outp) - v(outn)
+    else
+      let above = v(outp) - v(outn)
+    end
+    let pass = pass + 1
   end
+  echo "$current $&found $&below $&above" >> crossing.txt
 end
 quit
 .endc
@@ -149,40 +170,41 @@ quit
 """
 
 
-def search(levels, threshold=0.0):
-    """The code that the logic finds: keep a bit while the output is below
-    the threshold."""
-    code = 0
-    for weight in (32, 16, 8, 4, 2, 1):
-        if levels[code + weight] < threshold:
-            code += weight
-    return code
-
-
-def sweep(folder, current):
-    values = read_table(folder / f"sweep_{current:g}.txt", ["code", "out"])["out"]
-    if values.size != CODES:
-        sys.exit(f"sweep_{current:g}.txt holds {values.size} codes, not {CODES}")
-    return values
+def crossings(folder, name, currents):
+    """Found code and fractional zero crossing for each offset current."""
+    sources = ["spice/channel.sp", "benches/fixture.sp"]
+    listed = " ".join(f"{current:.6g}" for current in currents)
+    deck.run(folder, name, deck.assemble(f"caledge: code search, {name}", sources,
+                                         SWEEP.replace("{currents}", listed)))
+    table = read_table(folder / "crossing.txt", ["current", "code", "below", "above"])
+    if table["code"].size != len(currents):
+        sys.exit(f"{name}: {table['code'].size} searches for {len(currents)} currents")
+    below, above = table["below"], table["above"]
+    position = table["code"] + np.where(above > below, -below / (above - below), 0.0)
+    return table["code"], position
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    sources = ["spice/channel.sp", "benches/fixture.sp"]
 
-    # offset gain, then the offset that centres the crossing between 47 and 48
-    deck.run(folder, "sweep", deck.assemble("caledge: code sweep at calibration gain", sources,
-                                            SWEEP.replace("{probe}", f"{PROBE:g}")))
-    plain = sweep(folder, 0)
-    probed = sweep(folder, PROBE)
-    gain = (probed[CARRY - 1] - plain[CARRY - 1]) / PROBE
-    offset = -(plain[CARRY - 1] + plain[CARRY]) / 2 / gain
+    # offset current that puts the crossing half a code below the carry, by
+    # the secant rule from no offset and a first guess
+    codes, positions = crossings(folder, "start", [0.0, GUESS])
+    currents = [0.0, GUESS]
+    for attempt in range(SECANT_STEPS):
+        slope = (positions[-1] - positions[-2]) / (currents[-1] - currents[-2])
+        if slope == 0:
+            sys.exit("the offset current does not move the crossing")
+        currents.append(currents[-1] + (TARGET - positions[-1]) / slope)
+        code, position = crossings(folder, f"secant{attempt}", [currents[-1]])
+        codes = np.append(codes, code)
+        positions = np.append(positions, position)
+        if abs(positions[-1] - TARGET) < 0.25:
+            break
+    offset = currents[-1]
+    true = int(codes[-1])
     if offset < 0:
         sys.exit(f"offset current {offset:.3g} A would need a source, not a sink")
-    deck.run(folder, "check", deck.assemble("caledge: code sweep with the offset", sources,
-                                            SWEEP.replace("{probe}", f"{offset:g}")))
-    levels = sweep(folder, offset)
-    true = search(levels)
 
     # whole circuit, its own calibration
     deck.run(folder, "calibration", deck.assemble(
@@ -192,6 +214,7 @@ def main():
     scalars = read_scalars(folder / "scalars.txt", ["cycles", "found"])
 
     print(f"offset_ua = {1e6 * offset:.4f}")
+    print(f"crossing_code = {positions[-1]:.3f}")
     print(f"true_code = {true}")
     print(f"found_code = {scalars['found']:.0f}")
     print(f"code_error = {scalars['found'] - true:.0f}")

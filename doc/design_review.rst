@@ -99,7 +99,7 @@ typical corner.
 ================
 
 A second reading of the plan gave four more cases. Each held for the plan as
-written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
+written. S2 to S4 are fixed in the circuits, and S1 is fixed at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +115,14 @@ written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
        follower on outp must reach 0.17 V above vdd, so feedback is lost on
        that side.
      - serious
-     - Output common mode lowered and the StrongARM given PMOS inputs. The
-       common mode is still 0.38 V at tt and 0.42 V at slow_cold. With
-       0.4 V across the outputs at slow_cold the follower keeps 68 mV below
-       vdd and the gain is 0.23 dB above unity, 0.18 dB of it already at
-       small signal (DC sweep of bbamp). Open, and listed as pending.
-     - ppe DC transfer, channel_corners
+     - Output common mode lowered and the StrongARM given PMOS inputs. With
+       the small coupling plates of L1 the core's -8 dBm output at slow_cold
+       is 0.31 V, not 0.42 V, and there the followers keep 0.135 V below vdd
+       with a transfer gain error of 0.013 dB (ppe bench). Closed at
+       slow_cold. At fast_hot the same transfer expands by 0.33 dB at the
+       top point, which stays open as follower_gain.
+     - follower_headroom (ppe.follower_margin_v), follower_gain
+       (ppe.transfer_error_db), every corner
    * - S2
      - Any corner. With bit = 1 steering to trimd the half-step shift has the
        wrong sign, and the search stops 0.5 to 1.5 steps above zero.
@@ -142,3 +144,70 @@ written. S2 to S4 are fixed in the circuits, and S1 is only partly fixed.
      - Rb cut to about 1 kohm and Rs to 600 ohm, so the time constant is
        about 2 ns.
      - ppe_settled (ppe.settle_db), power_point_error
+
+3. Review of the built channel
+==============================
+
+The channel as first built was reviewed by reading its netlists, benches and
+sign-off results. The findings and where each is covered are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Extracted core, every corner. Each 1 pF coupling plate adds about
+       7.6 fF of bottom-plate load, which the schematic left out, and takes
+       81 GHz to about 8.5 dB.
+     - serious
+     - Plate loads and a wiring allowance put into the schematic as
+       cparasitic, base plates cut to 7 µm and emitter plates to 17 µm
+       (failures 1.10). The schematic reads 10.84 dB at slow_cold, 0.16 dB
+       short of the 11 dB asked before drawing. The drawn core is DRC and
+       LVS clean, but its RF and emitter nodes carry 1.8 and 1 fF more than
+       the allowance, and it reads 9.13 dB at worst after three attempts
+       (failures 3.4). Open.
+     - return_loss_76, return_loss_81 (schematic), core_return_loss_81
+       (extracted core)
+   * - L2
+     - Corners. The trim unit was temperature independent while the step
+       goes as unit times Rs times T, so trim_lsb read 0.648 at slow_cold.
+     - serious
+     - Vbe/R reference through rhigh of Rs's width, with a pedestal that
+       steepens its fall with temperature, and a start-up shown at every
+       corner (failures 1.11).
+     - trim_lsb with range_ratio beside it, trim_reference_startup
+   * - L3
+     - Calibration at every corner. The loop at calibration gain settled
+       with a 290 to 413 ns time constant against an 800 ns bit slot.
+     - serious
+     - Amplifier widened (failures 1.12). The time constant is 119 to
+       137 ns. The caledge bench calibrates the whole circuit with its true
+       code next to the carry from 47 to 48.
+     - calibration_settling (pm), calibration_edge (caledge), every corner
+   * - L4
+     - Measurement. V(-40) was taken three ways, from different fits.
+     - serious
+     - One definition in valdetect/squarelaw.py (minus40_equivalent), the
+       fit over the -32 and -30 dBm points, used by ppe, whole, trim and
+       noise and tested in tests/test_squarelaw.py.
+     - trim_lsb, residual rows, unit tests
+   * - L5
+     - Whole circuit, a calibration of 61 to 64 cycles. The zero window and
+       bursts were fixed to a 56-cycle calibration.
+     - serious
+     - Zero window from 6.80 µs, after the latest legal done (6.75 µs), and
+       the post script fails when done rises later.
+     - whole bench, every corner
+   * - L6
+     - Calibrated at 27 C, used at -40 C or 125 C. Part of the pre-trim
+       offset returns.
+     - minor
+     - Reported per mismatch sample as the residual at the code found at
+       27 C, in that temperature's own V(-40).
+     - trim.residual_cold_ratio, trim.residual_hot_ratio

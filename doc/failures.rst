@@ -179,15 +179,166 @@ Attempts on the way, on the noise and pm benches:
 1.9 Comparator offset under mismatch
 ------------------------------------
 
-This one is still open. Over the 20 mismatch samples of the trim bench at tt
-the StrongARM's trip point spread with a sigma of about 4.6 mV (from −7.3 mV
-to +8.2 mV), against the 1 mV that its 16/1 µm PMOS input pair was sized
-for. Referred through the 30 dB calibration gain that is about 0.9 V(−40) of
-sigma at the core, and it alone takes the residual of 10 samples beyond
-1 V(−40), while 18 of the 20 pre-trim offsets are within the trim range.
-Mismatch of the latch devices, which the weak input pair at a 0.38 V common
-mode does not overcome, is the likely cause and has not been separated yet.
-A larger input pair or a preamplifier is the fix to try.
+Over the 20 mismatch samples of the trim bench at tt the first StrongARM's
+trip point spread with a sigma of about 4.6 mV (from -7.3 mV to +8.2 mV),
+against the 1 mV that its 16/1 µm PMOS input pair was sized for. The latch
+devices were not the main cause. The fast 8u/0.13u tail left the input pair
+about 0.5 V over threshold at a 0.3 V common mode, so the pair's current
+factor mismatch dominated. A current-limiting 2u/1u tail, a 64u/1u input pair
+and latch devices of 8u/0.5u (PMOS) and 8u/1u (NMOS) brought the sigma to
+0.57 mV at a 0.30 V common mode and 0.52 mV at 0.45 V (comp_offset bench, 20
+samples at tt). The decision still completes in 10.3 ns at slow_cold.
+
+The attempts, as trip sigma over 20 samples at tt at a 0.30 V and a 0.45 V
+common mode, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - 0.30 V
+     - 0.45 V
+   * - First build (same bench)
+     - 3.65 mV
+     - 2.30 mV
+   * - Larger pair and latch, tail 32u/0.13u
+     - 3.46 mV
+     - 2.14 mV
+   * - Tail 4u/1u
+     - 0.715 mV
+     - 0.595 mV
+   * - Tail 2u/1u, kept
+     - 0.572 mV
+     - 0.519 mV
+
+1.10 Input network with plate loads
+-----------------------------------
+
+The first build coupled each line through 1 pF plates (25.8 µm). Its
+schematic carried no bottom-plate load, which extraction adds at 7.136 aF/µm²
+and 27.5 aF/µm of edge (the kit's Magic rules), 7.6 fF for each plate. With
+those loads on the base and emitter nodes and a wiring allowance of 2 fF on
+rfp and rfn and 1 fF on each base and emitter, an AC deck of the core at tt
+read 8.74 dB at 76 GHz and 8.34 dB at 81 GHz. The port is capacitive
+(57 - j47 ohm at 81 GHz), and about half of that capacitance is the devices'
+own, because each Cbe sits across the port.
+
+The search went as follows, all on AC decks of the core with ideal bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Network
+     - 81 GHz, worst corner
+     - Note
+   * - Equal plates 8 to 20 µm, Re 2.4 to 3.6 µm
+     - 9.86 dB (14 µm, Re 2.4 µm, tt)
+     - plates still too large
+   * - Base plates 5 µm, emitter plates 18 µm, Re 2.5 µm, allowance 1 fF
+       and 0.5 fF
+     - 11.16 dB (slow_cold)
+     - base plate under the model's 7 µm minimum
+   * - Base plates 7 µm, emitter plates 17 µm, Re 3.0 µm
+     - 11.05 dB (slow_cold)
+     - kept
+   * - The same in the rl bench with the channel
+     - 10.84 dB (slow_cold)
+     - cparasitic scales with the cap corner
+
+The small base plate costs little response, because it still has 80 fF
+against about 5 fF of base. Around the kept network the rl deck at slow_cold
+moved only down: Re 3.4 µm gave 10.83 dB, emitter plates of 20 or 14 µm
+10.71 dB, base plates of 10 µm 10.50 dB, and Rb from 0.5 to 4 kohm 10.80 to
+10.86 dB. The 11 dB that the plan asks of the schematic before drawing is
+missed by 0.16 dB at slow_cold, and no resistive network of this topology
+was found that reaches it. The replica's base and emitter capacitors were
+removed at the same time, because the replica sees no RF and the calibration
+waits 800 ns per bit.
+
+1.11 Trim reference
+-------------------
+
+The trim unit was a copy of the temperature-independent bench current, while
+the step over V(-40) goes as the unit times Rs times T. It is now a Vbe/R
+current with R of rhigh at Rs's width, made by a self-biased loop in biasgen
+with its own start-up, and a small pedestal from the bench current is taken
+out of it to steepen its fall with temperature. The trimstart bench shows the
+start-up at every corner. The attempts, as step over V(-40) at tt, slow_cold
+and fast_hot from channel operating points against the -32 and -30 dBm
+points, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pedestal, output device
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 8u, 5u
+     - 0.522
+     - 0.520
+     - 0.577
+   * - 4u, 3.75u
+     - 0.485
+     - 0.505
+     - 0.523
+   * - 2u, 3.3u
+     - 0.470
+     - 0.497
+     - 0.5003
+   * - 2u, 3.25u, kept
+     - 0.465
+     - 0.491
+     - 0.495
+
+1.12 Amplifier bandwidth
+------------------------
+
+The low-noise amplifier of 1.8 crossed at 17 MHz at tt and 11 MHz at
+fast_hot, so the calibration loop settled with a 293 to 413 ns time
+constant, longer than the 150 ns that an 800 ns bit slot needs. At fast_hot
+the fold sources sat at the edge of triode with more gds than the cascode's
+gm, and their drain capacitance put a pole near 25 MHz. The cascode branch
+was raised from 10 to 30 µA, the fold sources shortened from 3.5 to 2 µm,
+the Miller capacitors cut to 26 µm, Rz set to rppd 16 µm, the degeneration
+cut to 2.2 kohm and its capacitor to 15 µm, and the output stages raised to
+200 µA to carry the StrongARM's larger input pair. The pm bench, which now
+loads both amplifier copies with a StrongARM, reads a GBW of 61, 84 and
+38 MHz and a calibration time constant of 119, 132 and 137 ns at tt,
+slow_cold and fast_hot. The noise at tt is -45.43 dBm. Switching Miller
+capacitance out in calibration was not needed.
+
+The attempts, on a scratch pm deck, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Figure
+   * - Miller capacitors 24 µm, otherwise as built
+     - GBW 28.7 / 18.3 MHz, margin 53 / 44 deg (tt / fast_hot)
+   * - Miller capacitors 18 µm
+     - margin 27 / 22 deg, CMFB 20 / 43 deg
+   * - Cascode branch 30 µA, Miller capacitors 33.6 µm
+     - GBW 29.2 / 19.0 MHz, tau 215 / 244 ns
+   * - The same with 24 µm
+     - margin 48 / 35 deg
+   * - Fold sources 1.75 µm long
+     - fast_hot GBW 38.6 MHz, but tt margin 36 deg and 51 µV of noise
+   * - Fold sources 2.5 µm long
+     - 47.7 µV, tt margin 43 deg
+   * - Fold sources 2 µm, Miller 26 µm, Rz 15 µm, Cd 22 µm
+     - GBW 50 / 88 / 34 MHz, fast_hot margin 56.5 deg, noise 50 µV
+   * - With the new StrongARM on the outputs
+     - fast_hot GBW 33.5 MHz, margin 55.5 deg
+   * - Outputs 150 µA, Cd 18 µm, Miller 24 µm
+     - CMFB in calibration 50 deg at fast_hot
+   * - Outputs 200 µA, degeneration 2.2 kohm, Cd 15 µm, Rz 16 µm
+     - kept (figures above)
 
 2. Benches
 ==========

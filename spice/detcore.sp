@@ -23,8 +23,9 @@ XCb2    rfn b2                    cap_cmim w=7u l=7u
 XCe1    rfn e1                    cap_cmim w=17u l=17u
 
 * The emitter resistors terminate the line. l = 3.0 um gave the best worst
-* corner with the plate loads below, 11.05 dB at 81 GHz (AC search, all
-* three corners, schematic).
+* corner with the allowances below, 10.84 dB at 81 GHz at slow_cold (rl
+* bench, schematic). 2.6 um reads 0.24 dB better on the extracted core but
+* costs 0.33 dB of response, which the noise row cannot spare.
 XRe1    e1 vss vss                rsil w=0.5u l=3.0u
 XRe2    e2 vss vss                rsil w=0.5u l=3.0u
 
