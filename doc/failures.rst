@@ -420,31 +420,132 @@ own points.
 3. Limits still missed
 ======================
 
-Each attempt names the change, the figure and the run. All runs are
-`signoff run signoff/valdetect.toml` on the schematic.
+Each attempt names the change, the figure and the run. Runs are
+`signoff sim signoff/valdetect.toml BENCH` at the named corner, on the
+schematic unless the extracted core is named.
 
 3.1 residual_zero_mismatch
 --------------------------
 
 1. The design as built, with n_r = 8, amplifier pairs of 151 µm², a trim
    unit of 68 nA through 600 ohm and a 16/1 µm StrongARM input pair:
-   −34.79 dBm at worst against −40 dBm, 11 of 20 samples outside (run of
-   2026-12-22). Two samples have a pre-trim offset beyond the trim range, and
-   the comparator's offset (1.9) moves most of the others.
+   -34.79 dBm at worst against -40 dBm, 11 of 20 samples outside (run of
+   2026-12-22). Two samples had a pre-trim offset beyond the trim range, and
+   the comparator's offset (1.9) moved most of the others.
+2. The Vbe/R trim reference (1.11), the StrongARM of 1.9 (trip sigma
+   0.61 mV in this run), the widened amplifier of 1.12 and the input network
+   of 1.10: -26.55 dBm at worst, 7 of 20 samples outside, all of them
+   because their pre-trim offset lies beyond the trim range of about
+   +-14.6 V(-40) (trim bench, 20 samples at tt). The residual of every
+   sample inside the range is at most -44.0 dBm, so the comparator no
+   longer limits it. The pre-trim offsets, in V(-40), were +20.7, +2.6,
+   -28.5, +38.2, -16.1, +15.6, -0.1, +13.5, +15.0, -3.4, -33.0, -10.7, -3.3,
+   -28.7, +18.0, +9.5, -11.2, +12.7, -18.3 and +9.6 for seeds 1 to 20
+   (mean +0.1, sigma 18.9).
+
+The breakdown (`make breakdown`, 20 samples at tt with one device group's
+mismatch at a time, the others held by mm_ok=0) gave the sigma of each
+group in V(-40) below. The groups add in quadrature to 21.7 against 21.2
+with every device drawn, so the groups are independent and the list is
+complete.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Sigma
+     - Mean shift
+   * - Detector HBTs (one per side)
+     - 15.7
+     - -6.8
+   * - Amplifier (bbamp)
+     - 13.3
+     - +3.0
+   * - Replica HBTs (eight per side)
+     - 6.7
+     - +1.2
+   * - Trim resistors Rs
+     - 0.6
+     - +0.3
+   * - Bias HBT, loads, emitter and base resistors, DAC, biasgen
+     - under 0.6 each
+     - under 0.3 each
+
+The nominal channel sits at +2.1 V(-40) at mid-code, so the range is
+centred within a tenth of a sigma, and the sample means above are what 20
+samples give for these sigmas (the standard error of each mean is sigma
+over 4.5). No systematic shift worth centring on was found. The amplifier
+is the one contributor that the specification leaves free and that is
+comparable to the detector. Its offset comes from the fold sources and
+tails referred through the degenerated pairs, and it grew when the fold
+sources were shortened to 2 µm for bandwidth (1.12). With the detector's
+15.7 alone against +-14.6 V(-40) a sample lands in range with a
+probability of 0.65, and all 20 with 2e-4. With the present 21.2, the
+figures are 0.51 and 1e-6. The third attempt, fold sources and tails long
+enough to bring the amplifier under a third of the detector, is not made
+yet, so the row stays pending.
 
 3.2 whole_settled
 -----------------
 
-1. Bursts of 70 ns with the low-noise amplifier of 1.8, whose bandwidth at
-   measurement gain is 11 MHz at fast_hot: 0.0504 dB at fast_hot against
-   0.05 dB, and 0.0019 dB at tt (run of 2026-12-22).
+1. Bursts of 70 ns with the low-noise amplifier of 1.8: 0.0504 dB at
+   fast_hot against 0.05 dB (run of 2026-12-22).
+2. Bursts of 40 ns at -32, -30, -20 and -10 dBm after the latest legal done,
+   with the widened amplifier: 0.0412 dB at tt (whole bench at tt, first
+   revision of 1.12). The bench took 34 minutes at tt, of which 477,000 of
+   533,000 time steps fall in the 160 ns of bursts.
 
 3.3 trim_lsb
 ------------
 
 1. A trim unit of 68 nA through 600 ohm of rhigh: 0.648 at slow_cold against
-   0.5, 0.490 at tt and 0.351 at fast_hot (ppe deck at each corner with the
-   kit's corner models, 2026-12-22). The unit was sized at tt, while the step
-   over the −40 dBm equivalent grows with rhigh's wcs sheet and with 1/V_T at
-   −40 C. A unit near 50 nA meets the limit at slow_cold but narrows a trim
-   range that already misses two of the 20 mismatch samples.
+   0.5, 0.490 at tt and 0.351 at fast_hot (2026-12-22).
+2. The Vbe/R reference of 1.11: 0.476 at slow_cold and 0.460 at fast_hot
+   (ppe bench), met.
+
+3.4 Return loss of the extracted core
+-------------------------------------
+
+The drawn core (layout/detcore.py) is DRC and LVS clean. On its extracted
+netlist rfp and rfn carry 2.8 fF to vss against the 1 fF allowance, mostly
+the fringe of the MIM top plates, and each emitter node 1 fF more than
+allowed, because the emitter leads cross between the two sides.
+
+1. First floorplan, with TopMetal2 feed straps between the plates: 7.18 dB
+   at 81 GHz at tt (core_rl, extracted).
+2. Plates restacked above their devices, leads on Metal5 plate tabs:
+   9.12, 9.13 and 8.89 dB at tt, slow_cold and fast_hot (core_rl,
+   extracted), against 10 dB.
+3. Re retuned to 2.6 µm against the extracted loads: 9.31, 9.13 and
+   9.24 dB. Not kept, because it lowered the response by 0.33 dB and left
+   the noise row 0.1 dB inside its limit.
+
+The remaining capacitance is the devices' own Cbe across the port and the
+plates' fringe, and no resistive network of this topology was found that
+reaches 10 dB with it. Until the drawn core meets the row, the channel's
+benches simulate the schematic with its allowances.
+
+3.5 follower_gain
+-----------------
+
+At fast_hot the DC transfer at 0 dB expands by 0.34 dB at the core's
+-8 dBm output against a limit of 0.1 dB (ppe bench), while tt and slow_cold
+read 0.05 and 0.013 dB. The feedback pair is not the cause. The signal pair
+sits at the edge of triode at fast_hot (vds 0.265 V against a vdsat of
+0.271 V), because the fold nodes are held 0.176 V below vdd, and as det
+falls with the signal its sources fall too and its gain rises. Driving the
+input symmetrically turns the error to -0.22 dB, which confirms it.
+
+1. Signal tails cascoded from the follower sources, which matched the tail
+   currents: +0.42 dB at 0.30 V.
+2. Fold nodes raised by a shorter fold bias resistor (rppd 28, 26 and
+   24 µm): +0.22, +0.17 and +0.13 dB, but the GBW fell to 31 MHz, the
+   calibration time constant rose to 165 ns and the slow_cold follower
+   margin fell to 0.09 V.
+3. Fold sources 1 µm long or 1.5 times wider: +0.24 to +0.15 dB, with the
+   follower margin at 0.06 V or the GBW at 28 MHz.
+
+A cascode branch with more current, so that the fold sources can sit deeper
+in triode, or a fold bias referred to the signal pair's sources are the
+next steps. Neither is built.

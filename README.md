@@ -78,11 +78,12 @@ The table below lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block: detcore, biasgen, trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
+| spice/ | one subcircuit a block: detcore, biasgen (with the trim reference), trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
 | rtl/ | cal_sar in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts: rl, ppe, whole, trim, noise, pm, and the block benches comp, dac, sar and trip |
-| valdetect/ | power-point extraction and square-law fit |
+| layout/ | detcore.py, the KLayout script that draws the core on the kit's PCells, and picture.py, which renders doc/detcore_layout.png from the built GDS |
+| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, and the breakdown of the pre-trim offset (`make breakdown`) |
+| valdetect/ | power-point extraction, square-law fit and the -40 dBm equivalent |
 | sizing/ | gm/ID and gm/IC table generators and their tables |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations (valdetect, detcore), locked limits and the pending list |
+| doc/ | design review, design failures and the layout picture |
 | tests/ | product tests, logic bench, test cases and planted faults |
