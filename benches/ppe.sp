@@ -77,12 +77,16 @@ let core_step = 0
 * Code search at calibration gain, by DC
 * ------------------------------------------------------------------------------
 
-* Same rule as the logic: keep a bit while outp - outn is negative.
-alter vcal dc = $&supply
+* Same rule as the logic: keep a bit while outp - outn is negative. Every
+* operating point starts afresh (reset, then cal and the code again),
+* because from the previous solution the op failed at tt in the trim
+* reference's self-biased loop.
 let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
+  reset
+  alter vcal dc = $&supply
   let rest = trial
   foreach index 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*supply
@@ -108,6 +112,8 @@ let next = code + 1
 if code = 63
   let next = code - 1
 end
+reset
+alter vcal dc = $&supply
 let rest = next
 foreach index 0 1 2 3 4 5
   let level = (rest - 2*floor(rest/2))*supply
@@ -116,6 +122,8 @@ foreach index 0 1 2 3 4 5
 end
 op
 let core_next = v(rep) - v(det)
+reset
+alter vcal dc = $&supply
 let rest = code
 foreach index 0 1 2 3 4 5
   let level = (rest - 2*floor(rest/2))*supply

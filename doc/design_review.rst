@@ -119,7 +119,7 @@ written. S2 to S4 are fixed in the circuits, and S1 is fixed at slow_cold.
        the small coupling plates of L1 the core's -8 dBm output at slow_cold
        is 0.31 V, not 0.42 V, and there the followers keep 0.135 V below vdd
        with a transfer gain error of 0.013 dB (ppe bench). Closed at
-       slow_cold. At fast_hot the same transfer expands by 0.33 dB at the
+       slow_cold. At fast_hot the same transfer expands by 0.34 dB at the
        top point, which stays open as follower_gain.
      - follower_headroom (ppe.follower_margin_v), follower_gain
        (ppe.transfer_error_db), every corner

@@ -436,7 +436,8 @@ schematic unless the extracted core is named.
    0.61 mV in this run), the widened amplifier of 1.12 and the input network
    of 1.10: -26.55 dBm at worst, 7 of 20 samples outside, all of them
    because their pre-trim offset lies beyond the trim range of about
-   +-14.6 V(-40) (trim bench, 20 samples at tt). The residual of every
+   +-13.3 V(-40) (trim bench, 20 samples at tt, range from the ppe bench's
+   range_ratio of 26.6 at tt). The residual of every
    sample inside the range is at most -44.0 dBm, so the comparator no
    longer limits it. The pre-trim offsets, in V(-40), were +20.7, +2.6,
    -28.5, +38.2, -16.1, +15.6, -0.1, +13.5, +15.0, -3.4, -33.0, -10.7, -3.3,
@@ -480,9 +481,9 @@ is the one contributor that the specification leaves free and that is
 comparable to the detector. Its offset comes from the fold sources and
 tails referred through the degenerated pairs, and it grew when the fold
 sources were shortened to 2 µm for bandwidth (1.12). With the detector's
-15.7 alone against +-14.6 V(-40) a sample lands in range with a
-probability of 0.65, and all 20 with 2e-4. With the present 21.2, the
-figures are 0.51 and 1e-6. The third attempt, fold sources and tails long
+15.7 alone against +-13.3 V(-40) a sample lands in range with a
+probability of 0.60, and all 20 with 4e-5. With the present 21.2, the
+figures are 0.47 and 3e-7. The third attempt, fold sources and tails long
 enough to bring the amplifier under a third of the detector, is not made
 yet, so the row stays pending.
 
@@ -492,9 +493,17 @@ yet, so the row stays pending.
 1. Bursts of 70 ns with the low-noise amplifier of 1.8: 0.0504 dB at
    fast_hot against 0.05 dB (run of 2026-12-22).
 2. Bursts of 40 ns at -32, -30, -20 and -10 dBm after the latest legal done,
-   with the widened amplifier: 0.0412 dB at tt (whole bench at tt, first
-   revision of 1.12). The bench took 34 minutes at tt, of which 477,000 of
-   533,000 time steps fall in the 160 ns of bursts.
+   with the widened amplifier: 0.0363, 0.1287 and 0.0042 dB at tt,
+   slow_cold and fast_hot (whole bench in the CI run of the same design).
+   At slow_cold every burst still rises by 2 to 3 % over its last 10 ns
+   (the -10 dBm burst reads 189.6, 193.9 and 198.8 mV in its last three
+   10 ns windows), while the ppe bench at slow_cold moves by only 0.009 dB
+   between its 2 ns windows at the core. The slow tail therefore lies
+   between the core and the outputs, in the amplifier's settling at
+   -40 C, which the pm bench's small-signal margins do not show. Its cause
+   is not found yet. At tt the bench
+   took 34 minutes, of which 477,000 of 533,000 time steps fall in the
+   160 ns of bursts.
 
 3.3 trim_lsb
 ------------

@@ -60,10 +60,27 @@ The sign-off command `signoff` must be on PATH. The project needs it and does
 not ship it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
+The Python packages of the post scripts and tests (requirements.txt) are
+installed by the Makefile into a virtual environment in build/venv, because
+the system's python3 refuses pip installs. KLayout, Magic, Netgen, ngspice
+and Icarus Verilog are the machine's own.
+
 Run the whole channel at the typical corner (calibration, code, residual and
-readings at -30, -20 and -10 dBm). It is one ngspice run of about 40 minutes:
+readings at -32, -30, -20 and -10 dBm). It is one ngspice run of about
+35 minutes, and its results go to build/signoff/valdetect.sim.whole:
 
     make whole
+
+Draw the detector core into build/layout/detcore.gds, and render its
+picture into doc/detcore_layout.png:
+
+    make layout
+    make layout-picture
+
+Break the pre-trim offset down by device group over 20 mismatch samples at
+tt (about 15 minutes, results on the terminal, decks in build/breakdown):
+
+    make breakdown
 
 Run the tests (product tests, the logic bench and `signoff run` on every
 configuration in signoff/):
