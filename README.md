@@ -22,37 +22,56 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-The table below gives the figures of one `signoff run signoff/valdetect.toml`
-on 2026-12-22 at the typical corner (tt, 1.2 V, 27 C). Every figure comes from
-the schematic with estimated wire loads; nothing is drawn or extracted yet, and
-no figure comes from a model.
+The table below gives the figures of one `bash .ci/run` on a fresh clone of
+commit ab2e01e on 2026-12-23 (run 1), at tt (1.2 V, 27 C), slow_cold (ss,
+1.14 V, -40 C) and fast_hot (ff, 1.26 V, 125 C). Every figure comes from the
+schematic with estimated wire loads and the coupling plates' bottom-plate
+loads. The core is drawn, DRC and LVS clean, but its return loss misses the
+limit on the extracted netlist, so no channel figure comes from the
+extracted core yet (the last row is the only extracted one). No figure
+comes from a model. In run 1 signoff voided the ppe bench at tt and
+slow_cold, because an operating point of its code search failed; the ppe
+figures of those two corners (marked *) come from its post script run by
+hand on the same run's files, and the code search now starts every
+operating point afresh.
 
-| Quantity | Limit | Figure | Bench |
-|---|---|---|---|
-| Differential return loss, 76 GHz | at least 10 dB | 13.44 dB | rl |
-| Differential return loss, 81 GHz | at least 10 dB | 13.03 dB | rl |
-| Power-point error, -30 to -10 dBm, against the fit | at most 1 dB | 0.514 dB | ppe |
-| Trim step over the -40 dBm equivalent | at most 0.5 | 0.488 | ppe |
-| Responsivity at the output | | 1.806 V/mW | ppe |
-| Calibration, clock cycles from start to done | at most 64 | 56 | whole |
-| Trim code found | | 29 | whole |
-| Residual zero-input output after calibration | at most -40 dBm | -53.31 dBm | whole |
-| Readings at -30, -20 and -10 dBm | | 1.690, 17.73 and 204.9 mV | whole |
-| Error of those readings against their own fit | at most 1 dB | 0.488 dB | whole |
-| Supply current, largest of zero input and -10 dBm | at most 2 mA | 1.50 mA | whole |
-| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.72 dBm (44.8 µV) | noise |
-| Phase margin, measurement gain | at least 55 deg | 78.0 deg | pm |
-| Phase margin, calibration gain | at least 55 deg | 90.0 deg | pm |
-| Calibration gain | 29.5 to 30.5 dB | 30.16 dB | pm |
-| Residual after the code search, 20 mismatch samples | at most -40 dBm | -34.79 dBm at worst, 11 samples outside | trim |
-| Offset before trim, 20 mismatch samples | reported | -36.36 to -26.64 dBm | trim |
+| Quantity | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Differential return loss, 76 GHz | at least 10 dB | 11.63 dB | 11.16 dB | 11.70 dB | rl |
+| Differential return loss, 81 GHz | at least 10 dB | 11.30 dB | 10.84 dB | 11.41 dB | rl |
+| Power-point error, -30 to -10 dBm | at most 1 dB | 0.468 dB* | 0.134 dB* | 0.834 dB | ppe |
+| Trim step over V(-40) | at most 0.5 | 0.422* | 0.477* | 0.460 | ppe |
+| Trim range, 63 steps, in V(-40) | | 26.6* | 30.0* | 29.0 | ppe |
+| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole |
+| Residual after calibration | at most -40 dBm | -47.79 dBm | -46.14 dBm | -50.54 dBm | whole |
+| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.468 dB | 0.044 dB | 0.753 dB | whole |
+| Readings at -30, -20, -10 dBm | | 1.60, 16.97, 193.5 mV | 1.96, 19.93, 198.8 mV | 1.24, 12.83, 163.4 mV | whole |
+| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.036 dB | 0.129 dB | 0.004 dB | whole |
+| Calibration next to the carry 47 to 48, code error | within 1 | 0 | 0 | 0 | caledge |
+| Supply current | at most 2 mA | 1.78 mA | | | whole |
+| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.43 dBm | | | noise |
+| Phase margin, measurement gain | at least 55 deg | 63.8 deg | 65.6 deg | 59.1 deg | pm |
+| Phase margin, calibration gain | at least 55 deg | 90.6 deg | 91.2 deg | 90.6 deg | pm |
+| Amplifier GBW, measurement gain | at least 35 MHz | 61.0 MHz | 84.3 MHz | 38.4 MHz | pm |
+| Calibration settling time constant | at most 150 ns | 119 ns | 132 ns | 137 ns | pm |
+| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.305 V* | 0.134 V* | 0.519 V | ppe |
+| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.047 dB* | 0.008 dB* | 0.337 dB | ppe |
+| StrongARM trip sigma, 20 samples, 0.30 V common mode | at most 1 mV | 0.57 mV | | | comp_offset |
+| Residual after the code search, 20 samples | at most -40 dBm | -26.55 dBm, 7 outside | | | trim |
+| Offset before trim, 20 samples | reported | -50.7 to -24.2 dBm | | | trim |
+| Return loss at 81 GHz, extracted core alone | at least 10 dB | 9.12 dB | 9.13 dB | 8.89 dB | core_rl |
 
-The same run holds the slow_cold and fast_hot corners. There the whole
-channel calibrates in 56 cycles and reads within 0.81 dB of its fit, but the
-trim step reaches 0.648 of the -40 dBm equivalent at slow_cold, and the last
-burst of the whole bench settles to 0.0504 dB at fast_hot against 0.05 dB.
-These rows and every other open item are listed with their figures in
-signoff/pending, which CI prints.
+The misses are listed with their figures and reasons in signoff/pending,
+which CI prints, and their attempts in doc/failures.rst. Bench wall times in
+run 1 (8 cores, all benches sharing them): whole 38 to 40 minutes a corner,
+ppe 21 to 22, trim 12 to 15 a sample, rl 6, noise 4, caledge 4, and under a
+minute each for pm, dac, trimstart, comp and comp_offset. The whole run took
+70 minutes.
+
+![detcore layout](doc/detcore_layout.png)
+
+The picture shows the drawn core (about 160 by 96 µm), rendered from
+build/layout/detcore.gds by layout/picture.py.
 
 ## 2. Use
 
