@@ -436,8 +436,8 @@ schematic unless the extracted core is named.
    0.61 mV in this run), the widened amplifier of 1.12 and the input network
    of 1.10: -26.55 dBm at worst, 7 of 20 samples outside, all of them
    because their pre-trim offset lies beyond the trim range of about
-   +-13.3 V(-40) (trim bench, 20 samples at tt, range from the ppe bench's
-   range_ratio of 26.6 at tt). The residual of every
+   +-15.5 V(-40) (trim bench, 20 samples at tt, range from the ppe bench's
+   range_ratio of 31.1 at tt). The residual of every
    sample inside the range is at most -44.0 dBm, so the comparator no
    longer limits it. The pre-trim offsets, in V(-40), were +20.7, +2.6,
    -28.5, +38.2, -16.1, +15.6, -0.1, +13.5, +15.0, -3.4, -33.0, -10.7, -3.3,
@@ -481,9 +481,9 @@ is the one contributor that the specification leaves free and that is
 comparable to the detector. Its offset comes from the fold sources and
 tails referred through the degenerated pairs, and it grew when the fold
 sources were shortened to 2 µm for bandwidth (1.12). With the detector's
-15.7 alone against +-13.3 V(-40) a sample lands in range with a
-probability of 0.60, and all 20 with 4e-5. With the present 21.2, the
-figures are 0.47 and 3e-7. The third attempt, fold sources and tails long
+15.7 alone against +-15.5 V(-40) a sample lands in range with a
+probability of 0.68, and all 20 with 4e-4. With the present 21.2, the
+figures are 0.54 and 4e-6. The third attempt, fold sources and tails long
 enough to bring the amplifier under a third of the detector, is not made
 yet, so the row stays pending.
 

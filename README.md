@@ -30,18 +30,18 @@ loads. The core is drawn, DRC and LVS clean, but its return loss misses the
 limit on the extracted netlist, so no channel figure comes from the
 extracted core yet (the last row is the only extracted one). No figure
 comes from a model. In run 1 signoff voided the ppe bench at tt and
-slow_cold, because an operating point of its code search failed; the ppe
-figures of those two corners (marked *) come from its post script run by
-hand on the same run's files, and the code search now starts every
-operating point afresh.
+slow_cold, because an operating point of its code search failed. The code
+search now starts every operating point afresh, and the ppe figures of
+those two corners (marked *) come from run 2, the same run on commit
+592fef7.
 
 | Quantity | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Differential return loss, 76 GHz | at least 10 dB | 11.63 dB | 11.16 dB | 11.70 dB | rl |
 | Differential return loss, 81 GHz | at least 10 dB | 11.30 dB | 10.84 dB | 11.41 dB | rl |
 | Power-point error, -30 to -10 dBm | at most 1 dB | 0.468 dB* | 0.134 dB* | 0.834 dB | ppe |
-| Trim step over V(-40) | at most 0.5 | 0.422* | 0.477* | 0.460 | ppe |
-| Trim range, 63 steps, in V(-40) | | 26.6* | 30.0* | 29.0 | ppe |
+| Trim step over V(-40) | at most 0.5 | 0.494* | 0.477* | 0.460 | ppe |
+| Trim range, 63 steps, in V(-40) | | 31.1* | 30.0* | 29.0 | ppe |
 | Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole |
 | Residual after calibration | at most -40 dBm | -47.79 dBm | -46.14 dBm | -50.54 dBm | whole |
 | Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.468 dB | 0.044 dB | 0.753 dB | whole |
