@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/cal_sar_cosim.vvp
 RTL     := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all test unit logic signoff whole breakdown tables layout layout-picture clean
+.PHONY: all test unit logic signoff whole breakdown numerics tables layout layout-picture clean
 
 all: $(VVP) $(PACKAGES)
 
@@ -61,8 +61,9 @@ signoff: all layout
 # Main job: the whole channel at the typical corner
 # ------------------------------------------------------------------------------
 
-whole: all
-	signoff sim signoff/valdetect.toml whole --corner tt
+whole: all layout
+	signoff sim signoff/valdetect.toml whole --corner tt --out build/whole
+	@echo "results above; decks, logs and values in build/whole"
 
 # ------------------------------------------------------------------------------
 # Pre-trim offset by device group, 20 samples at tt (about 15 minutes)
@@ -71,6 +72,11 @@ whole: all
 breakdown: $(PACKAGES)
 	$(PY) benches/breakdown.py --samples 20 --out build/breakdown
 	@echo "results above; decks and logs in build/breakdown"
+
+numerics: $(PACKAGES) layout
+	signoff extract signoff/valdetect.toml detcore
+	$(PY) benches/numerics.py
+	@echo "results above; decks and logs in build/numerics"
 
 # ------------------------------------------------------------------------------
 # Detector core layout
@@ -82,7 +88,6 @@ layout: build/layout/detcore.gds
 
 build/layout/detcore.gds: layout/detcore.py spice/detcore.sp
 	@mkdir -p $(dir $@)
-	grep -v cparasitic spice/detcore.sp > build/layout/detcore.sp
 	$(KLAYOUT) -r layout/detcore.py
 
 layout-picture: build/layout/detcore.gds

@@ -143,13 +143,16 @@ Rsrcn   rfn 0 50
 * Whole circuit with the offset current
 * ------------------------------------------------------------------------------
 
+* The offset current ramps in over the first 50 ns, 200 ns before start, so
+* that the operating point is the whole bench's.
 Xdut    rfp rfn outp outn ibias clk start done code0 code1 code2 code3 code4 code5
 +       vdd 0                                                         valdetect
-Ioffset xdut.xchannel.trimd 0 dc {offset}
+Ioffset xdut.xchannel.trimd 0 pwl(0 0 50n {offset})
 
 .control
 set num_threads=1
-option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* KLU: Sparse 1.3 missed this operating point at fast_hot (failures 2.11).
+option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 1n 6.8u
 let half = @vdd[dc]/2

@@ -46,7 +46,16 @@ def run(folder, name, text):
                             text=True)
     log = Path(folder) / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
-    failed = [line for line in result.stdout.splitlines()
-              if line.lstrip().lower().startswith("error")]
+    output = (result.stdout + result.stderr).splitlines()
+    failed = [line for line in output
+              if line.lstrip().lower().startswith("error") or "aborted" in line.lower()]
     if result.returncode != 0 or failed:
         sys.exit(f"ngspice failed on {name} with code {result.returncode}; see {log}")
+
+
+def write_spiceinit(folder):
+    """The .spiceinit that a deck run outside signoff needs: the kit's OSDI
+    models, and no model check."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))

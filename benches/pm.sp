@@ -1,6 +1,6 @@
 bbamp loop stability and closed-loop gain
 * ==============================================================================
-* pm.sp   bbamp loop gain, phase margin and gain
+* pm.sp   bbamp loop gain, phase margin, gain and peaking
 * ==============================================================================
 
 .include spice/bbamp.sp
@@ -63,9 +63,12 @@ XCOP     loutp   0       cap_cmim w=36.5u l=36.5u
 XCON     loutn   0       cap_cmim w=36.5u l=36.5u
 Xcmpo    loutp   loutn   strobe  qo      qbo     vdd     0       strongarm
 
+* Options on a dot line, because reset drops those set in .control
+* (failures 2.12).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+
 .control
 set num_threads=1
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
 save v(outp) v(outn) v(swp) v(swn) v(gfp) v(gfn) v(cm) v(cmg)
 
 * measurement gain
@@ -76,6 +79,23 @@ let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/20m
 let measure_gain_db = db(gain)
 print measure_gain_db
 
+* closed-loop peaking at measurement gain
+* The loop gain read at the break is loaded above about 300 MHz by the
+* follower gates, so a shelf there shows only in the closed amplifier.
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vrep[acmag] = 1
+ac dec 40 100 10g
+let closed_db = db(v(outp)-v(outn))
+let closed_rise = closed_db - closed_db[0]
+meas ac peak_measure max closed_rise
+let peaking_measure_db = peak_measure
+print peaking_measure_db
+alter @vrep[acmag] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+
+* differential loop gain
 ac dec 40 100 10g
 let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
 let loop_db = db(loop)
@@ -116,6 +136,21 @@ let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/2m
 let cal_gain_db = db(gain)
 print cal_gain_db
 
+* closed-loop peaking at calibration gain
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vrep[acmag] = 1
+ac dec 40 100 10g
+let closed_db = db(v(outp)-v(outn))
+let closed_rise = closed_db - closed_db[0]
+meas ac peak_calibrate max closed_rise
+let peaking_calibrate_db = peak_calibrate
+print peaking_calibrate_db
+alter @vrep[acmag] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+
+* differential loop gain
 ac dec 40 100 10g
 let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
 let loop_db = db(loop)

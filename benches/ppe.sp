@@ -58,11 +58,20 @@ Vshift  det detamp 0
 Xamp    rep detamp outp outn cal iamp vdd 0                           bbamp
 Xcomp   outp outn strobe comp compb vdd 0                             strongarm
 
+XWdet   det 0                     cparasitic c=10f
+XWrep   rep 0                     cparasitic c=30f
+XWtrimd trimd 0                   cparasitic c=5f
+XWtrimr trimr 0                   cparasitic c=10f
+XWibc   ibc 0                     cparasitic c=5f
+
+* Options on a dot line, because reset drops those set in .control
+* (failures 2.12). KLU: as Sparse 1.3 to five digits, faster (failures 2.9).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
 let frf = 79e9
 

@@ -20,7 +20,7 @@ WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4.1 ns
 POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
 CODES = 64
-TYPICAL_RESPONSIVITY = 1.81              # V/mW at the output, tt schematic (ppe run)
+TYPICAL_RESPONSIVITY = 1.64              # V/mW at the output, tt, extracted core (signoff sim of ppe, 2026-12-23)
 
 
 def window_means(path):

@@ -65,7 +65,8 @@ Xloadn  outn 0    cap_cmim w=36.5u l=36.5u
 * Numerical floor, schematic at tt, measured on an earlier form of this deck
 * with the core alone: the -30 dBm response read 1.5334 mV with these settings
 * and 1.5374 mV with reltol=1e-6 and a 0.02 ps step, a change of 0.011 dB.
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* KLU: as Sparse 1.3 to five digits, faster (failures 2.9, 2.11).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .save v(sp) v(sn) v(rfp) v(rfn) v(xch.det) v(xch.rep)
 
 .control
@@ -100,14 +101,16 @@ foreach point 76 81
   echo rl_{$point}_db = $&rl
 end
 
-* 79 GHz point and zero input, 158 whole periods after 8 ns
+* 79 GHz point and zero input, 158 whole periods after 4 ns. The -30 dBm
+* point only scales the zero-input floor; in the CI run of commit 5401c35
+* that floor read 2e-8 to 1.3e-6 (limit 0.1) with an 8 ns lead.
 alterparam frequency = 79g
 foreach level 1 0
   alterparam drive = $level
   reset
   let step = 1 / (79e9 * 64)
-  let stop = 8e-9 + 158 / 79e9
-  tran $&step $&stop 8n $&step
+  let stop = 4e-9 + 158 / 79e9
+  tran $&step $&stop 4n $&step
   linearize v(xch.rep) v(xch.det)
   let last = length(time) - 2
   let average = mean(v(xch.rep)[0, last] - v(xch.det)[0, last])

@@ -20,6 +20,7 @@ from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158
+DRIFT_SAMPLES = 5                       # seeds that also read the -40 C points
 
 BENCH = """
 * ------------------------------------------------------------------------------
@@ -200,15 +201,41 @@ echo "core_zero $&core_zero" >> scalars.txt
 echo "gain $&gain" >> scalars.txt
 
 * ------------------------------------------------------------------------------
-* Power points at the found code, at 27 C and at both ends of the range
+* Power points at the found code, at 27 C and at -40 C
 * ------------------------------------------------------------------------------
 
 * The found code stays set while the temperature moves, as on a chip that
 * was calibrated at 27 C. Each temperature gets its own zero and its own
 * -32 and -30 dBm points, so the drift is read in that temperature's V(-40).
-* Same circuit, settings and step as the ppe points; the zero-input run for
-* the numerical floor is made at 27 C only.
-foreach temperature 27 -40 125
+* Same circuit and settings as the ppe points, with 16 steps a period where
+* ppe takes 32: on the extracted core 16 paced steps read -30 dBm 1.2 %
+* under a reference of 32 steps and reltol 1e-6
+* (make numerics, failures 2.9), 0.05 dB in the residual's dBm, and the
+* seven points of a sample take half the time. The zero-input run for the
+* numerical floor is made at 27 C only.
+* 125 C is left out: there the operating point of some samples fails while
+* ngspice's VBIC self-heating limiter receives NaN, and the failed sample
+* lost every figure (failures 2.10); the hot drift is listed in
+* signoff/pending.
+* The -40 C points run for the first DRIFT_SAMPLES seeds only; the rows of
+* this bench read 27 C, and the drift is a reported figure. They took about
+* 5 of the 17 minutes of a sample in CI, where the run had to stay within
+* its time limit.
+* Each temperature starts from a fresh operating point: reset clears the
+* last solution and the alterations, so the measurement gain and the found
+* code are set again (the mismatch values stay). Started from the -40 C
+* solution, the 125 C operating point of some samples failed, and the -40 C
+* one came out 15 % apart from a fresh start (failures 2.10).
+foreach temperature {temperatures}
+  reset
+  option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+  alter vcal dc = 0
+  let rest = found
+  foreach index 0 1 2 3 4 5
+    let level = (rest - 2*floor(rest/2))*supply
+    let rest = floor(rest/2)
+    alter vb$index dc = $&level
+  end
   option temp=$temperature
   op
   let out_zero = v(outp) - v(outn)
@@ -227,7 +254,7 @@ foreach temperature 27 -40 125
     let negative = -amplitude
     alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
     alter @vrfn[sin] = [ 0 $&negative 79e9 ]
-    tran 0.4p 10n 5.9n 0.4p
+    tran 0.7911p 10n 5.9n 0.7911p
     let core = v(xch.rep) - v(xch.det)
     wrdata point_{$temperature}_{$power}.txt core
     destroy all
@@ -243,13 +270,15 @@ quit
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    temperatures = (27, -40) if int(os.environ["SIGNOFF_SEED"]) <= DRIFT_SAMPLES else (27,)
+    listed = " ".join(str(temperature) for temperature in temperatures)
+    bench = BENCH.replace("{temperatures}", listed)
     deck.run(folder, "trim", deck.assemble("trim: code search for one mismatch sample",
-                                           ["spice/channel.sp", "benches/fixture.sp"], BENCH))
-    report(folder)
+                                           ["spice/channel.sp", "benches/fixture.sp"], bench))
+    report(folder, temperatures)
 
 
-def report(folder):
-    temperatures = (27, -40, 125)
+def report(folder, temperatures):
     scalars = read_scalars(folder / "scalars.txt",
                            ["found", "trip", "pretrim", "residual", "core_zero", "gain"]
                            + [f"{kind}_zero_{t}" for t in temperatures for kind in ("out", "core")])
@@ -288,10 +317,10 @@ def report(folder):
     print(f"in_range = {int(in_range)}")
     print(f"monotonic = {int(np.all(np.diff(sweep) > 0))}")
     print(f"zero_ratio = {zero_ratio:.4f}")
-    for temperature, name in ((-40, "cold"), (125, "hot")):
-        drift = scalars[f"out_zero_{temperature}"]
-        print(f"residual_{name}_ratio = {drift / m40[temperature]:.4f}")
-        print(f"residual_{name}_dbm = {equivalent_dbm(drift, m40[temperature] / MINUS40_MW):.2f}")
+    if -40 in temperatures:
+        drift = scalars["out_zero_-40"]
+        print(f"residual_cold_ratio = {drift / m40[-40]:.4f}")
+        print(f"residual_cold_dbm = {equivalent_dbm(drift, m40[-40] / MINUS40_MW):.2f}")
 
 if __name__ == "__main__":
     main()

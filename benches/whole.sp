@@ -51,10 +51,10 @@ Vn10    n3    0  sin(0 -96.6996m 79e9 7.02u)
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
-* Triangle source that paces the time step during the bursts, 16 steps a
-* period.
-Vpace   pace 0 pulse(0 1 6.89u 0.7911p 0.7911p 0 1.5823p)
-Rpace   pace 0 1k
+* The bursts need no pacing source: the step control of reltol 1e-5 sets
+* the steps at 79 GHz, and a triangle with a breakpoint every 16th of a period
+* or every quarter period changed no reading by more than 0.01 % (make
+* numerics, failures 2.9).
 
 .include benches/pacing.sp
 
@@ -69,7 +69,9 @@ Xdut    rfp rfn outp outn ibias clk start done code0 code1 code2 code3 code4 cod
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* KLU read as Sparse 1.3 to five digits in the numerics deck, in about two
+* thirds of the time (failures 2.9).
+option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 save v(outp) v(outn) v(start) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 1n 7.06u
 

@@ -119,8 +119,9 @@ written. S2 to S4 are fixed in the circuits, and S1 is fixed at slow_cold.
        the small coupling plates of L1 the core's -8 dBm output at slow_cold
        is 0.31 V, not 0.42 V, and there the followers keep 0.135 V below vdd
        with a transfer gain error of 0.013 dB (ppe bench). Closed at
-       slow_cold. At fast_hot the same transfer expands by 0.34 dB at the
-       top point, which stays open as follower_gain.
+       slow_cold. At fast_hot the same transfer expands by 0.259 dB at the
+       top point on the extracted core (ppe, 2026-12-23), which stays open
+       as follower_gain.
      - follower_headroom (ppe.follower_margin_v), follower_gain
        (ppe.transfer_error_db), every corner
    * - S2
@@ -170,10 +171,11 @@ sign-off results. The findings and where each is covered are listed below.
        (failures 1.10). The schematic reads 10.84 dB at slow_cold, 0.16 dB
        short of the 11 dB asked before drawing. The drawn core is DRC and
        LVS clean, but its RF and emitter nodes carry 1.8 and 1 fF more than
-       the allowance, and it reads 9.13 dB at worst after three attempts
-       (failures 3.4). Open.
-     - return_loss_76, return_loss_81 (schematic), core_return_loss_81
-       (extracted core)
+       the allowance. Every channel bench now simulates the extracted core,
+       which reads 9.26 dB at 76 GHz and 8.93 dB at 81 GHz at worst after
+       three attempts (failures 3.4). Open.
+     - return_loss_76, return_loss_81, core_return_loss_81 (extracted
+       core)
    * - L2
      - Corners. The trim unit was temperature independent while the step
        goes as unit times Rs times T, so trim_lsb read 0.648 at slow_cold.
@@ -186,8 +188,8 @@ sign-off results. The findings and where each is covered are listed below.
      - Calibration at every corner. The loop at calibration gain settled
        with a 290 to 413 ns time constant against an 800 ns bit slot.
      - serious
-     - Amplifier widened (failures 1.12). The time constant is 119 to
-       137 ns. The caledge bench calibrates the whole circuit with its true
+     - Amplifier widened (failures 1.12, 1.13). The time constant is 119
+       to 135 ns. The caledge bench calibrates the whole circuit with its true
        code next to the carry from 47 to 48.
      - calibration_settling (pm), calibration_edge (caledge), every corner
    * - L4
@@ -210,4 +212,15 @@ sign-off results. The findings and where each is covered are listed below.
      - minor
      - Reported per mismatch sample as the residual at the code found at
        27 C, in that temperature's own V(-40).
-     - trim.residual_cold_ratio, trim.residual_hot_ratio
+     - trim.residual_cold_ratio, for the first five mismatch samples; the
+       125 C figure is in signoff/pending (failures 2.10, 2.11)
+   * - L7
+     - slow_cold, measurement gain. The loop gain lies on a shelf near
+       -2 dB above its first crossing, so the closed amplifier peaks by
+       11.4 dB at 160 MHz while the phase margin reads 65 deg, and the
+       bursts ring for longer than their 40 ns.
+     - serious
+     - Miller zero moved above the crossing (Rz 10.5 µm), fold sources
+       shortened and followers raised to hold fast_hot (failures 1.13).
+       Peaking 0.20 to 1.83 dB over the corners.
+     - amplifier_peaking, amplifier_peaking_calibrate (pm), whole_settled

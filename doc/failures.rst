@@ -8,7 +8,7 @@ Failures
 
 Each entry gives what failed, the run that showed it, the cause and the fix.
 Attempts at a limit that is still missed are numbered under the row's name.
-All figures are from the schematic.
+Figures are from the schematic unless an entry names the extracted core.
 
 1. Blocks
 =========
@@ -340,6 +340,32 @@ The attempts, on a scratch pm deck, are listed below.
    * - Outputs 200 µA, degeneration 2.2 kohm, Cd 15 µm, Rz 16 µm
      - kept (figures above)
 
+1.13 Amplifier closed-loop peaking
+----------------------------------
+
+At slow_cold the channel's output rang at about 160 MHz after every burst
+step and lost only 40 % of its amplitude a cycle, so the bursts still rose
+by 2 to 3 % in their last 10 ns (3.2). The pm bench read a 65 deg phase
+margin at its 84 MHz crossing, but above that crossing the loop gain lay on
+a shelf near -2 dB from 150 to 500 MHz while its phase passed -180 deg. The
+closed amplifier peaked by 4.9, 11.4 and 1.6 dB at tt, slow_cold and
+fast_hot. The Miller zero of Rz = 16 µm sat far below the output pole and
+flattened the loop gain at about gm1 Rz, and the degeneration capacitor
+lifted that shelf at cold, where gm is highest.
+
+Rz was cut to 10.5 µm, which puts the zero above the crossing. To hold
+fast_hot's GBW and margin with the smaller zero, the fold sources were
+shortened from 2 to 1.5 µm and the followers raised from 66 to 100 µA, with
+followers a third wider than their sources to keep the headroom. The
+closed-loop peaking at measurement gain is now 0.20, 1.83 and 0.70 dB, the
+phase margin 68.5, 84.7 and 58.1 deg and the GBW 46.3, 46.0 and 36.2 MHz at
+tt, slow_cold and fast_hot (pm bench). A 0.2 V step of the closed amplifier
+settles to 0.5 % in 26 ns at slow_cold and 22 ns at fast_hot, against 50
+and 21 ns before (scratch transient). The pm bench prints the peaking at
+both gains, which the amplifier_peaking rows hold under 2 dB. Note that the
+loop gain read at the injection point is loaded above about 300 MHz by the
+follower gates, so the closed amplifier is the figure to trust there.
+
 2. Benches
 ==========
 
@@ -417,6 +443,168 @@ DC part and a -10 dBm point then ran at slow_cold without an error. The code
 step is also taken at the core in calibration mode now, next to the search's
 own points.
 
+2.9 Numerical floor of the bursts
+---------------------------------
+
+The whole bench took about 40 minutes a corner against the 20 minutes
+aimed for, and 90 % of its time steps fall in the 79 GHz bursts, so the
+solver's tolerance was the first thing tried. `make numerics` (run of
+2026-12-23 on the extracted core, tt, code 29, -30 dBm for 20 ns and then
+-10 dBm for 20 ns, readings over the last 5 ns of each) compares the whole
+bench's settings with a tenfold looser reltol and with a reference of
+reltol 1e-6 and twice the paced steps. The readings were 1.589, 1.412 and
+1.608 mV at -30 dBm and 182.49, 179.35 and 182.63 mV at -10 dBm, in 14.9,
+8.3 and 30.6 minutes. The bench's settings read -1.18 % and -0.08 % against
+the reference, and reltol 1e-4 reads -12.2 % and -1.8 %, which is 0.56 dB
+at -30 dBm against a 1 dB limit. The bench keeps reltol 1e-5, and its time
+stays an open item in signoff/pending.
+
+With the extracted core and the amplifier of 1.13 the whole bench no longer
+finished in 90 minutes (three corners side by side on 8 cores, 2026-12-23).
+A copy of its tt deck, stopped every 20 ns, took 6.2 minutes for the
+calibration up to 6.89 µs and then 6.4 to 8.1 minutes for each 20 ns of
+bursts, the larger bursts being the slower. The trim bench's 10 ns points,
+limited by a plain maximum step of the same 16 steps a period, take 1.5
+minutes, which is about half the time per nanosecond. The whole bench paces
+its steps with a triangle source whose corners are breakpoints, and after
+every breakpoint ngspice cuts the next step to a tenth of the spacing and
+restarts at first order, so each 0.79 ps interval takes several steps. A
+pacing without breakpoints is the next step for the bench's time; it is not
+built.
+
+That reading of the breakpoints was wrong. Two more variants of the numerics
+deck (run of 2026-12-23, extracted core, tt, side by side) put a triangle
+corner every quarter period in place of every 16th, or no pacing source at
+all: both read 1.5892 mV at -30 dBm and 182.498 mV at -10 dBm, the same as
+the paced bench to 0.01 %, in 12.6 and 13.3 minutes against 14.9. So the
+step control of reltol 1e-5 sets the steps at 79 GHz, not the pacing, and
+the whole bench now has no pacing source in its bursts (the comparator's
+pacing after each clock edge stays). The same deck with the KLU solver in
+place of Sparse 1.3 (`option klu`, with the pacing) read 1.5893 and
+182.498 mV in 9.3 minutes on its own. The whole, ppe and rl benches and
+caledge's whole-circuit calibration now use KLU; the noise bench keeps
+Sparse 1.3, because ngspice 45 runs no noise analysis with KLU, and trim
+and caledge's code search keep it for the reason in 2.11.
+
+In the CI run of commit 5401c35 (fresh clone, empty HOME, 2026-12-23, from
+16:22, eight benches side by side) the whole bench, on KLU and without the
+burst pacing, took 86, 91 and 83 minutes at tt, slow_cold and fast_hot
+(from its folders' file times) for 533923 time points at tt, about 40
+points a 79 GHz period over its bursts: the step control of reltol 1e-5
+sets them, and neither solver nor pacing changes that count much. Its
+readings matched the runs of the table in the README to the printed digits
+(tt 1.5427 mV at -30 dBm and 185.03 mV at -10 dBm). The bench's time stays
+in signoff/pending.
+
+2.10 Operating points between the temperatures
+----------------------------------------------
+
+In a two-sample trim run (2026-12-23, extracted core) the 125 C operating
+point of sample 2 failed after the -40 C points, with ngspice reporting
+trouble in the trim reference's HBT, and the sample gave no figures. The
+same sample's -40 C output offset read 0.778 mV when started from the
+27 C transient and 0.674 mV from a fresh start or from the 27 C operating
+point. Fresh operating points of that sample and of the nominal circuit at
+60, 80 and 100 C failed as well, with ngspice reporting that the VBIC
+self-heating temperature limiter received NaN, while 27, -40 and 125 C
+converged. With selft=0 (self-heating off) in a copy of the kit's HBT
+library, the nominal operating point at 80 C converged at once (0.333 mV
+at the output), so the failure lies in the model's self-heating path and
+not in a missing solution of the circuit. Turning it off on the
+reference HBT alone (instance parameter selft=0 in biasgen; at 5.7 µA its
+rise is a few mK) gave the same 0.333 mV, and the nominal operating points
+at 60 and 100 C then converged too (0.318 and 0.344 mV). The kit's library
+is not changed.
+
+In the CI run of commit 4d92c1b, which carried that change and the reset,
+the 125 C operating point of trim samples 1 and 3 still failed, and each
+lost all its figures. For sample 1 it failed from a fresh start, from the
+27 C and from the -40 C operating point, with rshunt of 1e10 or 1e12 ohm
+and with gmin of 1e-10, and with the reference HBT's self-heating back on;
+with self-heating off in every HBT (a copy of the kit's HBT library, a test
+only) it converged at once (0.265 mV at the output). The trim bench now
+reads the drift at -40 C only, so that a sample keeps its 27 C figures,
+and the hot drift stays listed in signoff/pending with a reason that
+starts with 'tool:'. A way to read it with the kit's models as they are is
+not found yet. With that bench, samples 1 to 3 at tt all gave their figures
+(signoff sim of trim with --samples 3, 2026-12-23, 14 minutes for the
+three side by side): residuals -51.65 to -46.76 dBm, zero_ratio 0, cold
+drift -40.36 to -34.61 dBm. The trim bench now resets the
+circuit before each temperature and sets the measurement gain and the
+found code again, which the mismatch values survive (the 27 C output at
+the found code repeats to all printed digits).
+
+2.11 Calibration edge at fast_hot
+---------------------------------
+
+The CI run of commit 33ccf50 read calibration_edge as -47 at fast_hot: the
+whole circuit's operating point had failed, the transient never ran, and
+the deck still wrote a code of 0 and 0 cycles, which caledge printed as a
+figure. deck.run looked for ngspice's error lines on standard output only,
+and ngspice writes them on standard error; it now reads both and also
+fails on an aborted analysis, so a failed simulation stops the bench.
+
+The operating point of the calibration deck (no RF, the whole circuit,
+copies of the fast_hot deck run by hand, 2026-12-23) failed with and
+without the offset current, and at 27 C with the fast_hot models as well:
+ngspice reported a singular matrix at the internal base node of a dummy HBT
+(base, emitter and collector all on vss), the VBIC self-heating limiter
+received NaN, and gmin and source stepping failed. It converged after
+dynamic gmin stepping with the three dummies taken out or their collectors
+on vdd (layout not changed), with gmin of 1e-10, with a smaller pivot
+tolerance, and with the KLU solver. The decks use KLU for its speed
+(2.9) as well; with KLU, caledge at fast_hot found code 47 for a true code
+of 47 in 56 cycles (signoff sim, extracted core, 5.8 minutes). The whole
+bench at fast_hot had met the same singular matrix at another dummy and
+recovered by chance.
+
+KLU is not better everywhere. In the CI run of commit 5401c35, with KLU in
+the trim deck, 1 to 5 of the 64 operating points of the DC code sweep
+failed in 12 of the 20 trim samples (each such sample then stopped, as
+deck.run now makes it), and one operating point of caledge's code search
+failed at slow_cold; with Sparse 1.3, the three-sample trim run of 2.10
+had no failed operating point. Both decks go on from the last solution
+without a reset. trim
+and caledge's code search are back on Sparse 1.3; caledge's calibration
+deck keeps KLU, without which its fast_hot operating point fails.
+
+The dummies are not the one cause. With KLU and the 125 C points put back,
+trim sample 1 still lost its 125 C operating point (signoff sim of trim
+with 20 samples, stopped after the first eight had run, 2026-12-23). A
+bare 125 C operating point of that sample's trim deck, run by hand with
+KLU, met singular matrices at a replica HBT's base and emitter nodes and
+converged after dynamic gmin stepping; with the dummies' collectors on vdd
+it met more of them and dynamic gmin stepping failed. Far from the
+solution the kit's rhigh resistors (r3_cmc) warn of voltages above their
+vmax, and a node between such a resistor and an HBT base then carries no
+conductance. Whether an operating point at 125 C converges thus turns on
+the path of the iterations, not on one device, and the trim bench keeps
+its 27 C and -40 C points (2.10). The dummies stay as drawn.
+
+2.12 Options lost at reset
+--------------------------
+
+The CI run of commit 5401c35 showed the ppe bench solving with Sparse 1.3
+although its deck set KLU. ngspice's reset re-reads the circuit and drops
+every option that the control section set, and the ppe deck resets before
+each operating point and each power point: since those resets came in, its
+analyses ran with the header's reltol of 1e-5 but with trapezoidal
+integration, vntol 1e-6 and abstol 1e-12, not the gear, 1e-8 and 1e-14 that
+its comments gave. A four-line deck confirmed it (option method=gear, reset,
+then the option listing reads trapezoidal). The ppe and pm decks now set
+their options on a .option line, which reset keeps; rl and core_rl already
+did, and trim sets its options again after each reset. pm read the same
+figures to all printed digits at the three corners after the change
+(signoff sim, 2026-12-23). ppe at fast_hot, extracted core, moved from
+0.785 to 0.789 dB (power_point_error), 0.947 to 0.965 dB (error_band_wide),
+0.454 to 0.456 (trim_lsb) and 0.259 to 0.259 dB (transfer error), in 46
+minutes beside a CI run (signoff sim of the changed deck, against the
+stopped CI run of commit 4d92c1b). At tt and slow_cold (signoff sim,
+extracted core, against the CI run of commit 5401c35) power_point_error
+moved from 0.461 to 0.470 and 0.164 to 0.165 dB, error_band_wide from
+0.451 to 0.458 and 0.193 to 0.190 dB, and trim_lsb from 0.477 to 0.480
+and 0.484 to 0.487; no operating point failed with KLU.
+
 3. Limits still missed
 ======================
 
@@ -483,9 +671,42 @@ tails referred through the degenerated pairs, and it grew when the fold
 sources were shortened to 2 µm for bandwidth (1.12). With the detector's
 15.7 alone against +-15.5 V(-40) a sample lands in range with a
 probability of 0.68, and all 20 with 4e-4. With the present 21.2, the
-figures are 0.54 and 4e-6. The third attempt, fold sources and tails long
-enough to bring the amplifier under a third of the detector, is not made
-yet, so the row stays pending.
+figures are 0.54 and 4e-6. These were the figures before the third attempt:
+
+3. The amplifier's offset shrunk (1.13 and bbamp.sp): fold sources and
+   their bias 1.5 µm long, cascode sinks 72/8 µm from a diode of their own,
+   and 2.6 kohm of degeneration under the common-mode sinks. With every
+   channel bench on the extracted core, the trim bench (20 samples at tt,
+   the 27 C part of a signoff sim run of 2026-12-23, whose temperature
+   points were cut by the bench's time-out) gave -27.45 dBm at worst and 8
+   of 20 samples outside, each with a pre-trim offset beyond the trim range
+   of about +-15.4 V(-40). The pre-trim offsets, in V(-40), were -0.3,
+   -12.1, +3.9, -25.2, -16.4, -24.9, +7.2, -27.4, -14.2, +15.3, -8.8, +12.8,
+   -31.5, -32.7, +13.3, +0.3, +26.9, +26.1, -20.8 and +6.3 for seeds 1 to 20
+   (mean -5.1, sigma 18.8).
+
+The 20 samples leave sigma uncertain by about 16 % and the mean by 4 V(-40),
+so the breakdown was repeated over 100 other samples (seeds 101 to 200,
+`benches/breakdown.py --samples 100 --first-seed 101`, schematic core,
+2026-12-23). Against the nominal channel the offsets had a mean of
+-0.0 +- 1.7 V(-40) and a sigma of 16.9. One group at a time, the detector
+HBTs gave 11.7 (mean +0.6 +- 1.2), the amplifier 7.8, the replica HBTs 4.2
+and every other group under 0.5. The groups add in quadrature to 14.7; the
+difference from 16.9 is not explained yet. There is no systematic mean to
+centre the range on: the nominal channel finds code 28 or 29, next to the
+middle, and the mean of the 100 samples is zero within its error. The kit
+draws each HBT's area with a sigma of 10 % per instance whatever its size
+(agauss(1, 0.1) in the kit's HBT mismatch library), about 2.6 mV of Vbe,
+so a larger detector device does not help, and return loss fixes one
+device per side.
+
+For sigma 16.9 and a range of +-15.4 V(-40), a sample lands in range with a
+probability of 0.64, and all 20 with 1.2e-4. With the amplifier's share
+removed altogether, the detector's 11.7 still gives 0.81 and 0.015. A
+range that holds 20 of 20 samples with even odds, about +-2.1 sigma of the
+detector alone, is +-25 V(-40), while the trim_lsb limit of 0.5 V(-40)
+allows at most +-15.75 with 63 steps. With three attempts recorded, the
+row stays pending with its best figure.
 
 3.2 whole_settled
 -----------------
@@ -504,6 +725,12 @@ yet, so the row stays pending.
    is not found yet. At tt the bench
    took 34 minutes, of which 477,000 of 533,000 time steps fall in the
    160 ns of bursts.
+3. The amplifier's closed-loop peaking removed (1.13), on the extracted
+   core: 0.0189, 0.0397 and 0.0106 dB at tt, slow_cold and fast_hot
+   (signoff sim of the whole bench at slow_cold and fast_hot, 2026-12-23;
+   at tt the same deck stopped every 20 ns, read by whole_post.py). Met at
+   every corner. The slow tail at slow_cold was the ringing of the
+   peaking closed loop.
 
 3.3 trim_lsb
 ------------
@@ -532,8 +759,11 @@ allowed, because the emitter leads cross between the two sides.
 
 The remaining capacitance is the devices' own Cbe across the port and the
 plates' fringe, and no resistive network of this topology was found that
-reaches 10 dB with it. Until the drawn core meets the row, the channel's
-benches simulate the schematic with its allowances.
+reaches 10 dB with it. The channel's benches now simulate the extracted
+core, where the rl bench reads 9.50, 9.49 and 9.26 dB at 76 GHz and 9.15,
+9.15 and 8.93 dB at 81 GHz at tt, slow_cold and fast_hot (signoff sim of
+the rl bench on the design of attempt 2), so return_loss_76 and
+return_loss_81 stay open with core_return_loss_81.
 
 3.5 follower_gain
 -----------------
@@ -557,4 +787,7 @@ input symmetrically turns the error to -0.22 dB, which confirms it.
 
 A cascode branch with more current, so that the fold sources can sit deeper
 in triode, or a fold bias referred to the signal pair's sources are the
-next steps. Neither is built.
+next steps. Neither is built. After the amplifier of 1.13 (fold sources of
+1.5 µm), the ppe bench on the extracted core reads 0.259 dB at fast_hot
+(signoff sim of ppe at fast_hot, 2026-12-23), with the followers 0.547 V
+below vdd.

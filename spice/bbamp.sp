@@ -33,13 +33,19 @@ XMN3     vbpc    ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
 XMN4     vbt     ib      vss     vss     sg13_lv_nmos w=8u   l=4u   ng=1
 +        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
 
+* cascode sink bias, a 10 uA copy into an L = 8 diode
+XMP6     vbn     vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
+XMBT     vbn     vbn     vss     vss     sg13_lv_nmos w=24u  l=8u   ng=3
++        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
+
 * PMOS source bias, 1.7 uA/um at L = 1 keeps the fold sources out of triode
 XMPB     vbp     vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
 
-* fold source bias, one 26/2 finger per 10 uA. The fold sources must use
+* fold source bias, one 26/1.5 finger per 10 uA. The fold sources must use
 * the same finger width, because the model's current is not linear in ng.
-XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=26u   l=2u   ng=1
+XMPT0    vbt     vbt     vdd     vdd     sg13_lv_pmos w=26u   l=1.5u ng=1
 +        as=8.840p  ad=8.840p  ps=52.68u  pd=52.68u
 
 * follower source bias, 0.3 uA/um so the sources saturate at 0.1 V
@@ -119,11 +125,12 @@ XMTFN    sfn     ib      vss     vss     sg13_lv_nmos w=60u  l=4u   ng=6
 
 * fold sources, 210 uA = both pairs, the 30 uA cascode branch and about
 * 20 uA for the common-mode sinks. They sit at the edge of triode, where
-* their drain capacitance sets the fold pole, so L = 2 is the compromise
-* between that pole (fast_hot margin) and flicker noise.
-XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=2u   ng=21
+* their drain capacitance sets the fold pole. At L = 2 that pole held
+* fast_hot's GBW under 35 MHz, and L = 1 raised their offset by half, so
+* L = 1.5 is the compromise, with flicker noise still inside its budget.
+XMTFXP   foldp   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=1.5u ng=21
 +        as=107.640p ad=107.640p ps=580.28u pd=580.28u
-XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=2u   ng=21
+XMTFXN   foldn   vbt     vdd     vdd     sg13_lv_pmos w=546u  l=1.5u ng=21
 +        as=107.640p ad=107.640p ps=580.28u pd=580.28u
 
 * cascodes at 30 uA, three fingers of the bias diodes' size. The cascode gm
@@ -139,11 +146,13 @@ XMNCP    stagep  vbnc    lowp    vss     sg13_lv_nmos w=39.6u l=0.5u ng=3
 XMNCN    stagen  vbnc    lown    vss     sg13_lv_nmos w=39.6u l=0.5u ng=3
 +        as=9.504p  ad=9.504p  ps=54.24u  pd=54.24u
 
-* cascode branch sinks, 30 uA
-XMBOTP   lowp    ib      vss     vss     sg13_lv_nmos w=24u  l=4u   ng=3
-+        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
-XMBOTN   lown    ib      vss     vss     sg13_lv_nmos w=24u  l=4u   ng=3
-+        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
+* cascode branch sinks, 30 uA. Their mismatch lands on the fold nodes, so
+* they are long and large (576 um^2 each), with W/L = 9 to stay out of
+* triode at fast_hot.
+XMBOTP   lowp    vbn     vss     vss     sg13_lv_nmos w=72u  l=8u   ng=9
++        as=14.880p ad=14.880p ps=83.72u  pd=83.72u
+XMBOTN   lown    vbn     vss     vss     sg13_lv_nmos w=72u  l=8u   ng=9
++        as=14.880p ad=14.880p ps=83.72u  pd=83.72u
 
 * ------------------------------------------------------------------------------
 * Output stages
@@ -163,13 +172,16 @@ XMLP     outp    vbp     vdd     vdd     sg13_lv_pmos w=120u l=1u   ng=20
 XMLN     outn    vbp     vdd     vdd     sg13_lv_pmos w=120u l=1u   ng=20
 +        as=24.600p ad=22.800p ps=140.20u pd=127.60u
 
-* Miller compensation, zero resistor sets the zero near the fold pole. A
-* longer Rz trades slow_cold margin for fast_hot margin, and at 17 um the
-* slow_cold loop gain stays above 0 dB up to 100 MHz.
-XRZP     stagep  czp     vss     rppd w=1u l=16u
-XRZN     stagen  czn     vss     rppd w=1u l=16u
-XCCP     czp     outp    cap_cmim w=26u   l=26u
-XCCN     czn     outn    cap_cmim w=26u   l=26u
+* Miller compensation. Above the zero the loop gain flattens at about
+* gm1 x Rz, and the output, follower and fold poles at 100 to 200 MHz turn
+* its phase past -180 deg. At 16 um that shelf sat near -2 dB at slow_cold
+* and the closed loop peaked by 11 dB, while the phase margin read 65 deg.
+* 10.5 um holds the peaking under 2 dB at every corner. Cc trades
+* fast_hot's GBW against its phase margin.
+XRZP     stagep  czp     vss     rppd w=1u l=10.5u
+XRZN     stagen  czn     vss     rppd w=1u l=10.5u
+XCCP     czp     outp    cap_cmim w=26.25u l=26.25u
+XCCN     czn     outn    cap_cmim w=26.25u l=26.25u
 
 * ------------------------------------------------------------------------------
 * Feedback string
@@ -204,16 +216,19 @@ XSWIN    tapn    cal     swn     vss     sg13_lv_nmos w=6u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 
 * weak inversion keeps VSG near 0.45 V at slow_cold, so fbp/fbn stay
-* 0.1 V below vdd with 0.42 V across the outputs
-XMFOLP   vss     gfp     fbp     fbp     sg13_lv_pmos w=192u l=0.5u ng=12
-+        as=41.280p ad=36.480p ps=229.16u pd=196.56u
-XMFOLN   vss     gfn     fbn     fbn     sg13_lv_pmos w=192u l=0.5u ng=12
-+        as=41.280p ad=36.480p ps=229.16u pd=196.56u
+* 0.1 V below vdd with 0.42 V across the outputs. 100 uA each, because the
+* follower pole against the feedback pair's gates sets fast_hot's margin.
+* The followers are a third wider than their sources, which takes back the
+* VSG that the higher current adds.
+XMFOLP   vss     gfp     fbp     fbp     sg13_lv_pmos w=384u l=0.5u ng=24
++        as=77.760p ad=72.960p ps=425.72u pd=393.12u
+XMFOLN   vss     gfn     fbn     fbn     sg13_lv_pmos w=384u l=0.5u ng=24
++        as=77.760p ad=72.960p ps=425.72u pd=393.12u
 
-XMFSP    fbp     vbf     vdd     vdd     sg13_lv_pmos w=192u l=0.5u ng=12
-+        as=41.280p ad=36.480p ps=229.16u pd=196.56u
-XMFSN    fbn     vbf     vdd     vdd     sg13_lv_pmos w=192u l=0.5u ng=12
-+        as=41.280p ad=36.480p ps=229.16u pd=196.56u
+XMFSP    fbp     vbf     vdd     vdd     sg13_lv_pmos w=288u l=0.5u ng=18
++        as=59.520p ad=54.720p ps=327.44u pd=294.84u
+XMFSN    fbn     vbf     vdd     vdd     sg13_lv_pmos w=288u l=0.5u ng=18
++        as=59.520p ad=54.720p ps=327.44u pd=294.84u
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -239,13 +254,20 @@ XMCR     vss     vref    csrcr   vdd     sg13_lv_pmos w=24u  l=1u   ng=3
 XRCM     csrcs   csrcr   vss     rhigh w=0.5u l=1.2u
 
 * sinks straight off the sense diode, so the loop has no pole below the
-* output pole
-XMCDR    cref    cref    vss     vss     sg13_lv_nmos w=4u   l=1u   ng=1
+* output pole. The sinks feed the fold nodes, and 2.6 kohm under each
+* (10.4 kohm under the diode) halves their offset without adding gate
+* capacitance at cref. Twice that resistance stopped the channel's operating
+* point from converging.
+XMCDR    cref    cref    crd     vss     sg13_lv_nmos w=4u   l=1u   ng=1
 +        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMCKP    foldp   cref    vss     vss     sg13_lv_nmos w=16u  l=1u   ng=4
+XMCKP    foldp   cref    ckp     vss     sg13_lv_nmos w=16u  l=1u   ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
-XMCKN    foldn   cref    vss     vss     sg13_lv_nmos w=16u  l=1u   ng=4
+XMCKN    foldn   cref    ckn     vss     sg13_lv_nmos w=16u  l=1u   ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
+
+XRCDR    crd     vss     vss     rppd w=0.5u l=20u
+XRCKP    ckp     vss     vss     rppd w=1u   l=10u
+XRCKN    ckn     vss     vss     rppd w=1u   l=10u
 
 * ------------------------------------------------------------------------------
 * Low-state catch

@@ -57,16 +57,21 @@ XMPq    va   pref vdd vdd         sg13_lv_pmos w=20u l=2u ng=4
 +                                 as=3.74p ad=3.74p ps=23.5u pd=23.5u
 XMPr    vr   pref vdd vdd         sg13_lv_pmos w=20u l=2u ng=4
 +                                 as=3.74p ad=3.74p ps=23.5u pd=23.5u
-XQv     va   va   vss vss         npn13G2 Nx=1
+* Self-heating off: at 5.7 uA its rise is a few mK, and with it on the
+* VBIC temperature limiter in ngspice received NaN and the nominal operating
+* point failed at 60 to 100 C. Some mismatch samples still fail at 125 C
+* through the core's HBTs (failures 2.10).
+XQv     va   va   vss vss         npn13G2 Nx=1 selft=0
 * Rv = 125 kohm at tt, so Vbe/Rv = 5.7 uA
 XRv     vr   vss  vss             rhigh w=2u l=176u
 * pedestal 0.4 uA, a fifth of a 5u/2u finger
 XMPp    vr   pgate vdd vdd        sg13_lv_pmos w=2u l=2u ng=1
 +                                 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* itrim = 16 trim units, 0.89 uA at tt (op)
-XMPt    itrim pref vdd vdd        sg13_lv_pmos w=3.25u l=2u ng=1
-+                                 as=1.1p ad=1.1p ps=7.18u pd=7.18u
+* itrim = 16 trim units, 0.83 uA at tt (op). The width is set against the
+* extracted core, whose V(-40) is 6 to 10 % below the schematic's.
+XMPt    itrim pref vdd vdd        sg13_lv_pmos w=3u l=2u ng=1
++                                 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Loop amplifier, an NMOS pair because va sits at 0.5 to 0.8 V. Its output
 * rises with vr, and 0.15 pF on pref keeps that node's pole dominant.

@@ -27,4 +27,14 @@ Xamp    rep det outp outn cal iamp vdd vss                            bbamp
 * sign of the output during calibration
 Xcomp   outp outn strobe comp compb vdd vss                           strongarm
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ------------------------------------------------------------------------------
+
+XWdet   det vss                   cparasitic c=10f
+XWrep   rep vss                   cparasitic c=30f
+XWtrimd trimd vss                 cparasitic c=5f
+XWtrimr trimr vss                 cparasitic c=10f
+XWibc   ibc vss                   cparasitic c=5f
+
 .ends channel

@@ -121,27 +121,4 @@ XReb    eb vss vss                rsil w=0.5u l=3.0u
 XRsd    ibc trimd vss             rhigh w=2u l=0.73u
 XRsr    ibc trimr vss             rhigh w=2u l=0.73u
 
-* ------------------------------------------------------------------------------
-* Plate loads and estimated wire loads
-* ------------------------------------------------------------------------------
-
-* Bottom plates to substrate, 7.136 aF/um2 and 27.5 aF/um of edge (the kit's
-* Magic extraction rules): 1.12 fF for a 7 um plate, 3.93 fF for 17 um. The
-* wire allowance is what the drawn b, e and RF leads may add.
-XPb1    b1 vss                    cparasitic c=1.12f
-XPb2    b2 vss                    cparasitic c=1.12f
-XPe1    e1 vss                    cparasitic c=3.93f
-XPe2    e2 vss                    cparasitic c=3.93f
-XWrfp   rfp vss                   cparasitic c=1f
-XWrfn   rfn vss                   cparasitic c=1f
-XWb1    b1 vss                    cparasitic c=0.5f
-XWb2    b2 vss                    cparasitic c=0.5f
-XWe1    e1 vss                    cparasitic c=0.5f
-XWe2    e2 vss                    cparasitic c=0.5f
-XWdet   det vss                   cparasitic c=10f
-XWrep   rep vss                   cparasitic c=30f
-XWtrimd trimd vss                 cparasitic c=5f
-XWtrimr trimr vss                 cparasitic c=10f
-XWibc   ibc vss                   cparasitic c=5f
-
 .ends detcore

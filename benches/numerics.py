@@ -1,0 +1,163 @@
+# ==============================================================================
+# numerics.py   Numerical floor of the 79 GHz readings
+# ==============================================================================
+
+# The channel at its nominal code (29) and measurement gain, at tt, takes
+# -30 dBm for 20 ns and then -10 dBm for 20 ns with the whole bench's
+# settings, with the Sparse 1.3 solver in place of KLU, with a pacing
+# triangle of 16 steps a period, with reltol loosened tenfold, and with
+# reltol tightened tenfold and a triangle of 32 steps a period as the
+# reference. `python benches/numerics.py NAME ...` runs some of them.
+# The core is the extracted netlist that `signoff extract` writes.
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck
+from valdetect.powerpoint import period_mean
+from valdetect.waveform import read_table
+
+FREQUENCY = 79e9
+WINDOW_PERIODS = 395
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+BLOCKS = ("biasgen", "trimdac", "bbamp", "strongarm", "channel")
+CORE = ROOT / "build/extracted/detcore.spice"
+
+# name: simulator options, half period of the pacing triangle (a corner,
+# and so a breakpoint, every half period), or None for no pacing source
+VARIANTS = {
+    "bench":     ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "sparse":    ("reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "paced":     ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", "0.7911p"),
+    "loose":     ("klu reltol=1e-4 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "reference": ("klu reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear", "0.3956p"),
+}
+
+DECK = """numerics: {name}
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+{blocks}
+
+* ------------------------------------------------------------------------------
+* Supply, bias, loads and code 29
+* ------------------------------------------------------------------------------
+
+Vdd     vdd 0 {{vdd}}
+Ibias   0 ibias 10u
+Ribias  ibias 0 1meg
+Cibias  ibias 0 1p
+Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
+Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
+Vb0     b0  0 {{vdd}}
+Vb1     b1  0 0
+Vb2     b2  0 {{vdd}}
+Vb3     b3  0 {{vdd}}
+Vb4     b4  0 {{vdd}}
+Vb5     b5  0 0
+Vcal    bc  0 0
+Vstb    bs  0 0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd 0                                              drivers
+
+* ------------------------------------------------------------------------------
+* -30 dBm, then -10 dBm from 20 ns
+* ------------------------------------------------------------------------------
+
+Vp30    srcp  p1 sin(0 14.1421m 79e9 0)
+Vp10    p1    0  sin(0 127.279m 79e9 20n)
+Vn30    srcn  n1 sin(0 -14.1421m 79e9 0)
+Vn10    n1    0  sin(0 -127.279m 79e9 20n)
+Rsrcp   srcp rfp 50
+Rsrcn   srcn rfn 50
+{pace}
+
+Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
++       cal strobe comp vdd 0                                         channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option {options}
+save v(outp) v(outn)
+tran 1n 40n
+let out = v(outp) - v(outn)
+wrdata {name}.txt out
+.endc
+.end
+"""
+
+
+def blocks():
+    if not CORE.is_file():
+        sys.exit(f"{CORE} is missing; run signoff extract signoff/valdetect.toml detcore")
+    text = CORE.read_text().splitlines()
+    text += [deck.without_includes(ROOT / f"spice/{block}.sp") for block in BLOCKS]
+    text.append(deck.without_includes(ROOT / "benches/fixture.sp"))
+    return "\n".join(text)
+
+
+def run(folder, name):
+    folder = folder / name
+    folder.mkdir(exist_ok=True)
+    deck.write_spiceinit(folder)
+    options, half = VARIANTS[name]
+    pace = "* no pacing source"
+    if half:
+        period = f"{2 * float(half[:-1]):.4f}p"
+        pace = f"Vpace   pace 0 pulse(0 1 0 {half} {half} 0 {period})\nRpace   pace 0 1k"
+    text = DECK.format(name=name, models=MODELS, kit=KIT, blocks=blocks(), options=options,
+                       pace=pace)
+    (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    minutes = (time.monotonic() - start) / 60
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / f"{name}.txt").is_file():
+        raise RuntimeError(f"ngspice failed on {name}; see {folder / name}.log")
+    table = read_table(folder / f"{name}.txt", ["time", "out"])
+    return [period_mean(table["time"], table["out"], FREQUENCY, WINDOW_PERIODS, end)
+            for end in (20e-9, 40e-9)] + [minutes]
+
+
+def main():
+    folder = ROOT / "build/numerics"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = sys.argv[1:] or list(VARIANTS)
+    unknown = [name for name in names if name not in VARIANTS]
+    if unknown:
+        sys.exit(f"unknown variants: {', '.join(unknown)}; known: {', '.join(VARIANTS)}")
+    with ThreadPoolExecutor(len(names)) as pool:
+        readings = dict(zip(names, pool.map(lambda name: run(folder, name), names)))
+
+    for name, (at30, at10, minutes) in readings.items():
+        print(f"{name:10s} out_30_mv = {1e3 * at30:.5f}  out_10_mv = {1e3 * at10:.4f}  "
+              f"minutes = {minutes:.1f}")
+    if "reference" not in readings:
+        return
+    for name in [name for name in readings if name != "reference"]:
+        for index, power in enumerate((30, 10)):
+            ratio = readings[name][index] / readings["reference"][index]
+            print(f"{name}_error_{power}_pct = {100 * (ratio - 1):+.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -22,51 +22,67 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-The table below gives the figures of one `bash .ci/run` on a fresh clone of
-commit ab2e01e on 2026-12-23 (run 1), at tt (1.2 V, 27 C), slow_cold (ss,
-1.14 V, -40 C) and fast_hot (ff, 1.26 V, 125 C). Every figure comes from the
-schematic with estimated wire loads and the coupling plates' bottom-plate
-loads. The core is drawn, DRC and LVS clean, but its return loss misses the
-limit on the extracted netlist, so no channel figure comes from the
-extracted core yet (the last row is the only extracted one). No figure
-comes from a model. In run 1 signoff voided the ppe bench at tt and
-slow_cold, because an operating point of its code search failed. The code
-search now starts every operating point afresh, and the ppe figures of
-those two corners (marked *) come from run 2, the same run on commit
-592fef7.
+Every figure below comes from a transistor-level run, with the detector core
+taken from its extracted layout (capacitance only) except in runs B and A;
+no figure comes from a model. The runs, all of 2026-12-23, are:
 
-| Quantity | Limit | tt | slow_cold | fast_hot | Bench |
+- D: the CI run of commit 5401c35 (`bash .ci/run` on a fresh clone with an
+  empty HOME, from 16:22, 2 hours), from build/signoff/valdetect/spec. It
+  ended SIGNOFF FAIL: with the KLU solver in the trim deck, operating points
+  of the code sweep failed in 12 of the 20 trim samples, and one of
+  caledge's code search at slow_cold (failures 2.11). Both decks are back on
+  Sparse 1.3. Its ppe decks had lost their solver options at reset
+  (failures 2.12); the ppe figures below come from run S.
+- S: `signoff sim signoff/valdetect.toml BENCH --corner CORNER` of the
+  present decks, one bench at a time: ppe, caledge and rl, beside other runs;
+- T: the 27 C part of a trim run of 20 samples at tt, read with trim.py's
+  definitions, an earlier run whose temperature points the bench's time-out
+  cut (failures 3.1);
+- B: `benches/breakdown.py --groups channel --samples 100 --first-seed 101`
+  (schematic core);
+- A: the pm bench on bbamp alone (no core).
+
+| Quantity | Limit | tt | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|
-| Differential return loss, 76 GHz | at least 10 dB | 11.63 dB | 11.16 dB | 11.70 dB | rl |
-| Differential return loss, 81 GHz | at least 10 dB | 11.30 dB | 10.84 dB | 11.41 dB | rl |
-| Power-point error, -30 to -10 dBm | at most 1 dB | 0.468 dB* | 0.134 dB* | 0.834 dB | ppe |
-| Trim step over V(-40) | at most 0.5 | 0.494* | 0.477* | 0.460 | ppe |
-| Trim range, 63 steps, in V(-40) | | 31.1* | 30.0* | 29.0 | ppe |
-| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole |
-| Residual after calibration | at most -40 dBm | -47.79 dBm | -46.14 dBm | -50.54 dBm | whole |
-| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.468 dB | 0.044 dB | 0.753 dB | whole |
-| Readings at -30, -20, -10 dBm | | 1.60, 16.97, 193.5 mV | 1.96, 19.93, 198.8 mV | 1.24, 12.83, 163.4 mV | whole |
-| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.036 dB | 0.129 dB | 0.004 dB | whole |
-| Calibration next to the carry 47 to 48, code error | within 1 | 0 | 0 | 0 | caledge |
-| Supply current | at most 2 mA | 1.78 mA | | | whole |
-| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.43 dBm | | | noise |
-| Phase margin, measurement gain | at least 55 deg | 63.8 deg | 65.6 deg | 59.1 deg | pm |
-| Phase margin, calibration gain | at least 55 deg | 90.6 deg | 91.2 deg | 90.6 deg | pm |
-| Amplifier GBW, measurement gain | at least 35 MHz | 61.0 MHz | 84.3 MHz | 38.4 MHz | pm |
-| Calibration settling time constant | at most 150 ns | 119 ns | 132 ns | 137 ns | pm |
-| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.305 V* | 0.134 V* | 0.519 V | ppe |
-| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.047 dB* | 0.008 dB* | 0.337 dB | ppe |
-| StrongARM trip sigma, 20 samples, 0.30 V common mode | at most 1 mV | 0.57 mV | | | comp_offset |
-| Residual after the code search, 20 samples | at most -40 dBm | -26.55 dBm, 7 outside | | | trim |
-| Offset before trim, 20 samples | reported | -50.7 to -24.2 dBm | | | trim |
-| Return loss at 81 GHz, extracted core alone | at least 10 dB | 9.12 dB | 9.13 dB | 8.89 dB | core_rl |
+| Differential return loss, 76 GHz | at least 10 dB | 9.50 dB | 9.49 dB | 9.27 dB | rl, D |
+| Differential return loss, 81 GHz | at least 10 dB | 9.16 dB | 9.16 dB | 8.93 dB | rl, D |
+| Power-point error, -30 to -10 dBm | at most 1 dB | 0.470 dB | 0.165 dB | 0.789 dB | ppe, S |
+| Power-point error, -32 to -8 dBm | at most 1 dB | 0.458 dB | 0.190 dB | 0.965 dB | ppe, S |
+| Responsivity at the output, against the typical 1.64 V/mW | within 1.5 dB | 1.635 V/mW (-0.01 dB) | 1.877 V/mW (+0.59 dB) | 1.268 V/mW (-1.12 dB) | ppe, S |
+| Trim step over V(-40) | at most 0.5 | 0.480 | 0.487 | 0.456 | ppe, S |
+| Trim range, 63 steps, in V(-40) | | 30.2 | 30.7 | 28.7 | ppe, S |
+| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.327 V | 0.147 V | 0.547 V | ppe, S |
+| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.046 dB | 0.007 dB | 0.259 dB | ppe, S |
+| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole, D |
+| Code found | | 28 | 27 | 30 | whole, D |
+| Residual after calibration | at most -40 dBm | -55.75 dBm | -51.59 dBm | -47.84 dBm | whole, D |
+| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.456 dB | 0.140 dB | 0.704 dB | whole, D |
+| Readings at -30, -20, -10 dBm | | 1.54, 16.19, 185.0 mV | 1.82, 19.03, 191.9 mV | 1.19, 12.29, 154.5 mV | whole, D |
+| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.019 dB | 0.040 dB | 0.011 dB | whole, D |
+| Supply current | at most 2 mA | 1.85 mA | 1.79 mA | 1.87 mA | whole, D |
+| Calibration with the true code at 47, found less true | within 1 code | 0 | 0 | 0 | caledge, S |
+| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.19 dBm | | | noise, D |
+| Closed-loop peaking, measurement gain | at most 2 dB | 0.20 dB | 1.83 dB | 0.70 dB | pm, D |
+| Phase margin, measurement gain | at least 55 deg | 68.5 deg | 84.7 deg | 58.1 deg | pm, D |
+| Amplifier GBW, measurement gain | at least 35 MHz | 46.3 MHz | 46.0 MHz | 36.2 MHz | pm, D |
+| Calibration settling time constant | at most 150 ns | 119 ns | 135 ns | 135 ns | pm, D |
+| Comparator trip spread, 20 samples, 0.30 and 0.45 V | at most 1 mV | 0.57, 0.52 mV | | | comp_offset, D |
+| Trim DAC largest step error | at most 0.1 | 0.0002 | 0.0006 | 0.0002 | dac, D |
+| Trim reference start time | at most 10 us | 2.86 us | 3.07 us | 2.66 us | trimstart, D |
+| Residual after the code search, 20 samples | at most -40 dBm | -27.45 dBm, 8 outside | | | trim, T |
+| Offset before trim, sigma | reported | 18.8 V(-40) (20 samples), 16.9 (100 samples) | | | trim, T; breakdown, B |
+
+Run D's detcore configuration ended SIGNOFF OPEN (DRC, LVS and PEX pass;
+core_rl open as listed). No CI run of the present commit has finished.
 
 The misses are listed with their figures and reasons in signoff/pending,
-which CI prints, and their attempts in doc/failures.rst. Bench wall times in
-run 1 (8 cores, all benches sharing them): whole 38 to 40 minutes a corner,
-ppe 21 to 22, trim 12 to 15 a sample, rl 6, noise 4, caledge 4, and under a
-minute each for pm, dac, trimstart, comp and comp_offset. The whole run took
-70 minutes.
+which CI prints, and their attempts in doc/failures.rst. Wall times in run
+D, from the file times of signoff's run folders, with eight benches side
+by side: whole 83 to 91 minutes a corner, ppe 53 to 56, trim 10.5 to 19
+minutes a sample (17.4 on average), rl 12.4 (8.1 in run S with its shorter
+lead), noise 9.9, caledge 6 to 7, comp_offset, pm, dac, trimstart and comp
+under 0.5 minutes a run; the faults stage, which reruns rl at the three
+corners with the planted fault, took 17 minutes after them.
 
 ![detcore layout](doc/detcore_layout.png)
 
@@ -85,8 +101,9 @@ the system's python3 refuses pip installs. KLayout, Magic, Netgen, ngspice
 and Icarus Verilog are the machine's own.
 
 Run the whole channel at the typical corner (calibration, code, residual and
-readings at -32, -30, -20 and -10 dBm). It is one ngspice run of about
-35 minutes, and its results go to build/signoff/valdetect.sim.whole:
+readings at -32, -30, -20 and -10 dBm) on the extracted core. It is one
+ngspice run of more than an hour on one core, and its results go to
+build/whole:
 
     make whole
 
@@ -100,6 +117,19 @@ Break the pre-trim offset down by device group over 20 mismatch samples at
 tt (about 15 minutes, results on the terminal, decks in build/breakdown):
 
     make breakdown
+
+`benches/breakdown.py --groups hbt --samples 100 --first-seed 101` draws
+other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
+down.
+
+Compare the whole bench's solver settings (KLU, reltol 1e-5, no pacing
+source in the bursts) with Sparse 1.3, with a pacing triangle, with a
+looser reltol and with a tighter reference, on the extracted core (five
+ngspice runs side by side, one core each; the reference took 30.6
+minutes with Sparse 1.3; results on the terminal, decks in build/numerics;
+`build/venv/bin/python benches/numerics.py NAME ...` runs some of them):
+
+    make numerics
 
 Run the tests (product tests, the logic bench and `signoff run` on every
 configuration in signoff/):
@@ -117,7 +147,7 @@ The table below lists where each part lives.
 | spice/ | one subcircuit a block: detcore, biasgen (with the trim reference), trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
 | rtl/ | cal_sar in SystemVerilog and its d_cosim wrapper |
 | layout/ | detcore.py, the KLayout script that draws the core on the kit's PCells, and picture.py, which renders doc/detcore_layout.png from the built GDS |
-| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, and the breakdown of the pre-trim offset (`make breakdown`) |
+| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, the breakdown of the pre-trim offset (`make breakdown`) and the numerical floor (`make numerics`) |
 | valdetect/ | power-point extraction, square-law fit and the -40 dBm equivalent |
 | sizing/ | gm/ID and gm/IC table generators and their tables |
 | signoff/ | sign-off configurations (valdetect, detcore), locked limits and the pending list |
