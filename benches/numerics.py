@@ -4,10 +4,12 @@
 
 # The channel at its nominal code (29) and measurement gain, at tt, takes
 # -30 dBm for 20 ns and then -10 dBm for 20 ns with the whole bench's
-# settings, with the Sparse 1.3 solver in place of KLU, with a pacing
-# triangle of 16 steps a period, with reltol loosened tenfold, and with
-# reltol tightened tenfold and a triangle of 32 steps a period as the
-# reference. `python benches/numerics.py NAME ...` runs some of them.
+# settings (trapezoidal, reltol 3e-5), with reltol 1e-5 and 1e-4, with the
+# earlier Gear settings (reltol 1e-5 and 3e-5, with Sparse 1.3 and with a
+# pacing triangle of 16 steps a period), and with two references of
+# reltol 1e-6 and a triangle of 32 steps a period, Gear and trapezoidal.
+# Errors are given against the Gear reference. With no names it runs them
+# all; `python benches/numerics.py NAME ...` runs some of them.
 # The core is the extracted netlist that `signoff extract` writes.
 
 import os
@@ -36,10 +38,14 @@ CORE = ROOT / "build/extracted/detcore.spice"
 # name: simulator options, half period of the pacing triangle (a corner,
 # and so a breakpoint, every half period), or None for no pacing source
 VARIANTS = {
-    "bench":     ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "bench":     ("klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap", None),
+    "trap":      ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap", None),
+    "loose":     ("klu reltol=1e-4 vntol=1e-8 abstol=1e-14 method=trap", None),
+    "gear":      ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "gear_3e5":  ("klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
     "sparse":    ("reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
     "paced":     ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", "0.7911p"),
-    "loose":     ("klu reltol=1e-4 vntol=1e-8 abstol=1e-14 method=gear", None),
+    "trap_reference": ("klu reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap", "0.3956p"),
     "reference": ("klu reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear", "0.3956p"),
 }
 
@@ -145,7 +151,7 @@ def main():
     unknown = [name for name in names if name not in VARIANTS]
     if unknown:
         sys.exit(f"unknown variants: {', '.join(unknown)}; known: {', '.join(VARIANTS)}")
-    with ThreadPoolExecutor(len(names)) as pool:
+    with ThreadPoolExecutor(min(len(names), os.cpu_count() or 1)) as pool:
         readings = dict(zip(names, pool.map(lambda name: run(folder, name), names)))
 
     for name, (at30, at10, minutes) in readings.items():

@@ -65,8 +65,10 @@ XWtrimr trimr 0                   cparasitic c=10f
 XWibc   ibc 0                     cparasitic c=5f
 
 * Options on a dot line, because reset drops those set in .control
-* (failures 2.12). KLU: as Sparse 1.3 to five digits, faster (failures 2.9).
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* (failures 2.12). KLU: as Sparse 1.3 to five digits, faster. Trapezoidal:
+* in the numerics deck as close to the reference as Gear, in fewer steps
+* (failures 2.9).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
 
 .control
 set num_threads=1
@@ -181,6 +183,9 @@ wrdata transfer.txt vin vout follower follower_n
 * Numerical floor, schematic at tt, with the first bbamp: the -30 dBm point
 * read 1.6155 mV with these settings and 1.6228 mV with reltol=1e-6 and a
 * 0.04 ps step, a change of 0.020 dB.
+* Trapezoidal integration in place of Gear, extracted core at tt: ppe_db
+* 0.461 against 0.470 dB and lsb_ratio 0.4773 against 0.480, in 21 minutes
+* beside four other runs (failures 2.9).
 
 * Each point starts from the DC operating point with RF off; 99 stands for no RF.
 reset

@@ -66,7 +66,10 @@ Xloadn  outn 0    cap_cmim w=36.5u l=36.5u
 * with the core alone: the -30 dBm response read 1.5334 mV with these settings
 * and 1.5374 mV with reltol=1e-6 and a 0.02 ps step, a change of 0.011 dB.
 * KLU: as Sparse 1.3 to five digits, faster (failures 2.9, 2.11).
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* Trapezoidal at 32 steps a period in place of Gear at 64: 9.5032 and
+* 9.1553 dB at tt against 9.50 and 9.16 dB, in 1.9 minutes against 8.1
+* (failures 2.9).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
 .save v(sp) v(sn) v(rfp) v(rfn) v(xch.det) v(xch.rep)
 
 .control
@@ -82,7 +85,7 @@ foreach point 76 81
   alterparam frequency = {$point}g
   reset
   let period = 1 / ($point * 1e9)
-  let step = period / 64
+  let step = period / 32
   let stop = 2e-9 + 40 * period
   tran $&step $&stop 2n $&step
   linearize v(sp) v(sn) v(rfp) v(rfn)
@@ -108,7 +111,7 @@ alterparam frequency = 79g
 foreach level 1 0
   alterparam drive = $level
   reset
-  let step = 1 / (79e9 * 64)
+  let step = 1 / (79e9 * 32)
   let stop = 4e-9 + 158 / 79e9
   tran $&step $&stop 4n $&step
   linearize v(xch.rep) v(xch.det)

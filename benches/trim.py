@@ -207,11 +207,13 @@ echo "gain $&gain" >> scalars.txt
 * The found code stays set while the temperature moves, as on a chip that
 * was calibrated at 27 C. Each temperature gets its own zero and its own
 * -32 and -30 dBm points, so the drift is read in that temperature's V(-40).
-* Same circuit and settings as the ppe points, with 16 steps a period where
-* ppe takes 32: on the extracted core 16 paced steps read -30 dBm 1.2 %
-* under a reference of 32 steps and reltol 1e-6
-* (make numerics, failures 2.9), 0.05 dB in the residual's dBm, and the
-* seven points of a sample take half the time. The zero-input run for the
+* Same circuit and settings as the ppe points (trapezoidal integration),
+* with 16 steps a period where ppe takes 32: on the extracted core 16 paced
+* Gear steps read -30 dBm 1.2 % under a reference of 32 steps and reltol
+* 1e-6 (make numerics, failures 2.9), 0.05 dB in the residual's dBm, and the
+* seven points of a sample take half the time. With trapezoidal steps in
+* place of Gear, samples 1 and 2 read their residuals 0.11 dB lower, so
+* V(-40) 2.6 % higher (failures 2.9). The zero-input run for the
 * numerical floor is made at 27 C only.
 * 125 C is left out: there the operating point of some samples fails while
 * ngspice's VBIC self-heating limiter receives NaN, and the failed sample
@@ -228,7 +230,7 @@ echo "gain $&gain" >> scalars.txt
 * one came out 15 % apart from a fresh start (failures 2.10).
 foreach temperature {temperatures}
   reset
-  option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+  option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
   alter vcal dc = 0
   let rest = found
   foreach index 0 1 2 3 4 5

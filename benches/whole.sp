@@ -51,10 +51,10 @@ Vn10    n3    0  sin(0 -96.6996m 79e9 7.02u)
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
-* The bursts need no pacing source: the step control of reltol 1e-5 sets
-* the steps at 79 GHz, and a triangle with a breakpoint every 16th of a period
-* or every quarter period changed no reading by more than 0.01 % (make
-* numerics, failures 2.9).
+* The bursts need no pacing source: the step control sets the steps at
+* 79 GHz, and with Gear at reltol 1e-5 a triangle with a breakpoint every
+* 16th of a period or every quarter period changed no reading by more than
+* 0.01 % (make numerics, failures 2.9).
 
 .include benches/pacing.sp
 
@@ -70,8 +70,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * KLU read as Sparse 1.3 to five digits in the numerics deck, in about two
-* thirds of the time (failures 2.9).
-option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* thirds of the time. Trapezoidal integration at reltol 3e-5 read -30 and
+* -10 dBm 0.8 % and 0.3 % over a Gear reference of reltol 1e-6 there, where
+* Gear at 1e-5 read 1.2 % and 0.1 % under it, with 0.55 times the time
+* points at tt in the whole bench (failures 2.9).
+option klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap
 save v(outp) v(outn) v(start) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 1n 7.06u
 

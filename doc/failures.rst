@@ -496,6 +496,43 @@ readings matched the runs of the table in the README to the printed digits
 (tt 1.5427 mV at -30 dBm and 185.03 mV at -10 dBm). The bench's time stays
 in signoff/pending.
 
+Gear's second-order formula damps a driven 79 GHz wave and reads its
+capacitor currents with an error of a few parts in a thousand at 40 steps a
+period; the trapezoidal formula does not damp it and has a smaller local
+error, so its step control takes longer steps for the same reltol. Six more
+variants of the numerics deck (run of 2026-12-23, extracted core, tt, side
+by side, KLU) read, at -30 and -10 dBm, against the Gear reference of
+reltol 1e-6 and 32 paced steps a period (1.60814 and 182.639 mV, 10.6
+minutes):
+
+=====================================  =========  =========  =========  =======
+variant                                -30 dBm    -10 dBm    minutes    points
+=====================================  =========  =========  =========  =======
+trapezoidal, reltol 1e-6, 32 paced     +0.33 %    -0.01 %    7.8        110614
+trapezoidal, reltol 1e-5               +1.10 %    +0.05 %    4.3        53649
+trapezoidal, reltol 3e-5               +0.84 %    +0.29 %    3.6        38437
+trapezoidal, reltol 1e-4               -5.26 %    -0.22 %    2.5        25287
+Gear, reltol 3e-5                      -3.83 %    -0.51 %    4.6        52451
+=====================================  =========  =========  =========  =======
+
+against -1.18 % and -0.08 % for the bench's earlier Gear at reltol 1e-5.
+The two references agree to 0.33 %. The whole bench now integrates by the
+trapezoidal rule at reltol 3e-5. In `signoff sim` at tt (2026-12-23, beside
+four to six other runs) it took 23.4 minutes for 294663 time points, and
+30.7 minutes for 399295 at reltol 1e-5, against 533923 points with Gear at
+1e-5; code 28, 56 cycles, residual -55.80 dBm (Gear, run D: -55.75),
+readings 1.558, 16.25 and 185.1 mV at -30, -20 and -10 dBm (1.543, 16.19
+and 185.03), error 0.438 dB (0.456) and settling 0.019 dB (0.019). The ppe
+points (0.4 ps step limit, reltol 1e-5) read ppe_db 0.461 dB against 0.470
+and lsb_ratio 0.4773 against 0.480 with the trapezoidal rule, in 20.6
+minutes; with a 0.79 ps limit they read 0.476 dB and 0.4788 in 15.3
+minutes, and the bench keeps 0.4 ps. The trim points, held by their 0.79 ps
+limit, took as long as with Gear; samples 1 and 2 read their residuals
+0.11 dB lower (-47.32 and -46.87 dBm against -47.21 and -46.76), so V(-40)
+2.6 % higher. The rl bench's fixed steps went from 64 a period with Gear to
+32 with the trapezoidal rule: 9.5032 and 9.1553 dB at 76 and 81 GHz at tt
+against 9.50 and 9.16 dB, in 1.9 minutes against 8.1.
+
 2.10 Operating points between the temperatures
 ----------------------------------------------
 

@@ -102,8 +102,8 @@ and Icarus Verilog are the machine's own.
 
 Run the whole channel at the typical corner (calibration, code, residual and
 readings at -32, -30, -20 and -10 dBm) on the extracted core. It is one
-ngspice run of more than an hour on one core, and its results go to
-build/whole:
+ngspice run of about 25 minutes on one core (23.4 at tt beside four to
+six other runs, 2026-12-23), and its results go to build/whole:
 
     make whole
 
@@ -122,12 +122,13 @@ tt (about 15 minutes, results on the terminal, decks in build/breakdown):
 other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
 down.
 
-Compare the whole bench's solver settings (KLU, reltol 1e-5, no pacing
-source in the bursts) with Sparse 1.3, with a pacing triangle, with a
-looser reltol and with a tighter reference, on the extracted core (five
-ngspice runs side by side, one core each; the reference took 30.6
-minutes with Sparse 1.3; results on the terminal, decks in build/numerics;
-`build/venv/bin/python benches/numerics.py NAME ...` runs some of them):
+Compare the whole bench's solver settings (KLU, trapezoidal, reltol 3e-5,
+no pacing source in the bursts) with reltol 1e-5 and 1e-4, with the
+earlier Gear settings and with Gear and trapezoidal references of reltol
+1e-6, on the extracted core (nine ngspice runs, at most one a core; the
+Gear reference took 10.6 minutes beside five other runs; results on the
+terminal, decks in build/numerics; `build/venv/bin/python
+benches/numerics.py NAME ...` runs some of them):
 
     make numerics
 
