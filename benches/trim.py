@@ -71,11 +71,18 @@ Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
 Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
 Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm
 
+* Options on a dot line, because reset drops those set in .control
+* (failures 2.12); the power points set their own after each reset. The
+* kit's default abstol of 1 pA, because with 1e-14 the operating point at
+* one code failed in samples 11 and 14 of a CI run, in the trim reference's
+* HBT, while 1 pA reads the other codes to the printed 6 digits at
+* calibration gain (failures 2.13).
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 let supply = @vdd[dc]
 let half = supply/2
 
@@ -99,10 +106,13 @@ let gain = 0
 * Output at calibration gain over the 64 codes
 * ------------------------------------------------------------------------------
 
-alter vcal dc = $&supply
+* Every operating point starts afresh (reset, then cal and the code again),
+* as in the ppe deck, so that no code's solution depends on the one before.
 let out_cal = vector(64)
 let code = 0
 while code < 64
+  reset
+  alter vcal dc = $&supply
   let rest = code
   foreach index 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*supply
@@ -175,9 +185,10 @@ let codes[1] = found
 let codes[2] = neighbour
 let out_measure = vector(3)
 let core_measure = vector(3)
-alter vcal dc = 0
 let row = 0
 while row < 3
+  reset
+  alter vcal dc = 0
   let rest = codes[row]
   foreach index 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*supply

@@ -642,6 +642,32 @@ moved from 0.461 to 0.470 and 0.164 to 0.165 dB, error_band_wide from
 0.451 to 0.458 and 0.193 to 0.190 dB, and trim_lsb from 0.477 to 0.480
 and 0.484 to 0.487; no operating point failed with KLU.
 
+2.13 Operating points of the trim sweep
+---------------------------------------
+
+In the CI run of commit fe5ab13 (fresh clone, empty HOME, 2026-12-23,
+from 22:55) samples 11 and 14 of the trim bench gave no value: in the
+64-code sweep at calibration gain, on Sparse 1.3, the operating point at
+one code (9 in sample 11, 58 in sample 14) failed through Newton, gmin
+stepping, source stepping and the transient start, with ngspice naming
+the trim reference's HBT in biasgen. Sample 14 is the one whose residual,
+-27.35 dBm, was the worst of the CI run of commit 33ccf50, whose deck did
+not yet fail on an aborted op. Starting each op afresh (reset) did not help: sample
+11 failed at code 9 again. A deck of sample 11's codes 0 to 11 (each
+from a reset) failed at code 9 with abstol 1e-14, with or without vntol
+1e-8, and passed with the kit's default abstol of 1e-12, with or without
+vntol 1e-8; the codes that passed read the same to the 6 printed digits
+(one code moved by 1 uV at calibration gain, 0.03 uV at the output at
+measurement gain). The trim deck's sweep, comparator bisection and
+operating points at measurement gain now run with abstol 1e-12 and vntol
+1e-8, set on a .option line that reset keeps, and every op starts from a
+reset as in the ppe deck; the power points keep abstol 1e-14. Run with
+the CI run's netlists (2026-12-23), sample 11 found code 49 with a
+residual of -52.29 dBm, sample 14 code 63 with -27.46 dBm (pre-trim
+-32.6 V(-40), beyond the range, so its earlier figure was no artefact),
+and sample 1 read every figure as in the CI run (-46.87 dBm, -38.98 dBm at
+-40 C).
+
 3. Limits still missed
 ======================
 
