@@ -520,18 +520,24 @@ The two references agree to 0.33 %. The whole bench now integrates by the
 trapezoidal rule at reltol 3e-5. In `signoff sim` at tt (2026-12-23, beside
 four to six other runs) it took 23.4 minutes for 294663 time points, and
 30.7 minutes for 399295 at reltol 1e-5, against 533923 points with Gear at
-1e-5; code 28, 56 cycles, residual -55.80 dBm (Gear, run D: -55.75),
-readings 1.558, 16.25 and 185.1 mV at -30, -20 and -10 dBm (1.543, 16.19
-and 185.03), error 0.438 dB (0.456) and settling 0.019 dB (0.019). The ppe
+1e-5; code 28, 56 cycles, residual -55.80 dBm (Gear, CI run of commit
+5401c35: -55.75), readings 1.558, 16.25 and 185.1 mV at -30, -20 and
+-10 dBm (1.543, 16.19 and 185.03), error 0.438 dB (0.456) and settling 0.019 dB (0.019). The ppe
 points (0.4 ps step limit, reltol 1e-5) read ppe_db 0.461 dB against 0.470
 and lsb_ratio 0.4773 against 0.480 with the trapezoidal rule, in 20.6
 minutes; with a 0.79 ps limit they read 0.476 dB and 0.4788 in 15.3
 minutes, and the bench keeps 0.4 ps. The trim points, held by their 0.79 ps
 limit, took as long as with Gear; samples 1 and 2 read their residuals
-0.11 dB lower (-47.32 and -46.87 dBm against -47.21 and -46.76), so V(-40)
+0.11 dB lower (-46.87 and -47.32 dBm against -46.76 and -47.21), so V(-40)
 2.6 % higher. The rl bench's fixed steps went from 64 a period with Gear to
 32 with the trapezoidal rule: 9.5032 and 9.1553 dB at 76 and 81 GHz at tt
 against 9.50 and 9.16 dB, in 1.9 minutes against 8.1.
+
+In the CI run of commit 2ffb62a (fresh clone, empty HOME, 2026-12-23, from
+23:57, eight runs side by side, 36 minutes in all) the whole bench took
+21.2, 22.3 and 21.0 minutes at tt, slow_cold and fast_hot, still over the
+20 minutes aimed for, and read the figures above at tt; its time stays in
+signoff/pending. ppe took 18.8 to 19.8 minutes a corner and rl 1.8 to 1.9.
 
 2.10 Operating points between the temperatures
 ----------------------------------------------

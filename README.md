@@ -24,65 +24,60 @@ StrongARM comparator reads its sign.
 
 Every figure below comes from a transistor-level run, with the detector core
 taken from its extracted layout (capacitance only) except in runs B and A;
-no figure comes from a model. The runs, all of 2026-12-23, are:
+no figure comes from a model. The runs, all of 2026-12-23 and 24, are:
 
-- D: the CI run of commit 5401c35 (`bash .ci/run` on a fresh clone with an
-  empty HOME, from 16:22, 2 hours), from build/signoff/valdetect/spec. It
-  ended SIGNOFF FAIL: with the KLU solver in the trim deck, operating points
-  of the code sweep failed in 12 of the 20 trim samples, and one of
-  caledge's code search at slow_cold (failures 2.11). Both decks are back on
-  Sparse 1.3. Its ppe decks had lost their solver options at reset
-  (failures 2.12); the ppe figures below come from run S.
-- S: `signoff sim signoff/valdetect.toml BENCH --corner CORNER` of the
-  present decks, one bench at a time: ppe, caledge and rl, beside other runs;
-- T: the 27 C part of a trim run of 20 samples at tt, read with trim.py's
-  definitions, an earlier run whose temperature points the bench's time-out
-  cut (failures 3.1);
+- F: the CI run of commit 2ffb62a (`bash .ci/run` on a fresh clone with an
+  empty HOME, from 23:57, 36 minutes), from build/signoff/valdetect/spec.
+  Both configurations ended SIGNOFF OPEN: every failure is in
+  signoff/pending.
 - B: `benches/breakdown.py --groups channel --samples 100 --first-seed 101`
   (schematic core);
 - A: the pm bench on bbamp alone (no core).
 
 | Quantity | Limit | tt | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|
-| Differential return loss, 76 GHz | at least 10 dB | 9.50 dB | 9.49 dB | 9.27 dB | rl, D |
-| Differential return loss, 81 GHz | at least 10 dB | 9.16 dB | 9.16 dB | 8.93 dB | rl, D |
-| Power-point error, -30 to -10 dBm | at most 1 dB | 0.470 dB | 0.165 dB | 0.789 dB | ppe, S |
-| Power-point error, -32 to -8 dBm | at most 1 dB | 0.458 dB | 0.190 dB | 0.965 dB | ppe, S |
-| Responsivity at the output, against the typical 1.64 V/mW | within 1.5 dB | 1.635 V/mW (-0.01 dB) | 1.877 V/mW (+0.59 dB) | 1.268 V/mW (-1.12 dB) | ppe, S |
-| Trim step over V(-40) | at most 0.5 | 0.480 | 0.487 | 0.456 | ppe, S |
-| Trim range, 63 steps, in V(-40) | | 30.2 | 30.7 | 28.7 | ppe, S |
-| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.327 V | 0.147 V | 0.547 V | ppe, S |
-| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.046 dB | 0.007 dB | 0.259 dB | ppe, S |
-| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole, D |
-| Code found | | 28 | 27 | 30 | whole, D |
-| Residual after calibration | at most -40 dBm | -55.75 dBm | -51.59 dBm | -47.84 dBm | whole, D |
-| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.456 dB | 0.140 dB | 0.704 dB | whole, D |
-| Readings at -30, -20, -10 dBm | | 1.54, 16.19, 185.0 mV | 1.82, 19.03, 191.9 mV | 1.19, 12.29, 154.5 mV | whole, D |
-| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.019 dB | 0.040 dB | 0.011 dB | whole, D |
-| Supply current | at most 2 mA | 1.85 mA | 1.79 mA | 1.87 mA | whole, D |
-| Calibration with the true code at 47, found less true | within 1 code | 0 | 0 | 0 | caledge, S |
-| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.19 dBm | | | noise, D |
-| Closed-loop peaking, measurement gain | at most 2 dB | 0.20 dB | 1.83 dB | 0.70 dB | pm, D |
-| Phase margin, measurement gain | at least 55 deg | 68.5 deg | 84.7 deg | 58.1 deg | pm, D |
-| Amplifier GBW, measurement gain | at least 35 MHz | 46.3 MHz | 46.0 MHz | 36.2 MHz | pm, D |
-| Calibration settling time constant | at most 150 ns | 119 ns | 135 ns | 135 ns | pm, D |
-| Comparator trip spread, 20 samples, 0.30 and 0.45 V | at most 1 mV | 0.57, 0.52 mV | | | comp_offset, D |
-| Trim DAC largest step error | at most 0.1 | 0.0002 | 0.0006 | 0.0002 | dac, D |
-| Trim reference start time | at most 10 us | 2.86 us | 3.07 us | 2.66 us | trimstart, D |
-| Residual after the code search, 20 samples | at most -40 dBm | -27.45 dBm, 8 outside | | | trim, T |
-| Offset before trim, sigma | reported | 18.8 V(-40) (20 samples), 16.9 (100 samples) | | | trim, T; breakdown, B |
+| Differential return loss, 76 GHz | at least 10 dB | 9.50 dB | 9.49 dB | 9.26 dB | rl, F |
+| Differential return loss, 81 GHz | at least 10 dB | 9.16 dB | 9.16 dB | 8.93 dB | rl, F |
+| Power-point error, -30 to -10 dBm | at most 1 dB | 0.461 dB | 0.164 dB | 0.785 dB | ppe, F |
+| Power-point error, -32 to -8 dBm | at most 1 dB | 0.451 dB | 0.193 dB | 0.947 dB | ppe, F |
+| Responsivity at the output, against the typical 1.64 V/mW | within 1.5 dB | 1.643 V/mW (+0.01 dB) | 1.887 V/mW (+0.61 dB) | 1.274 V/mW (-1.10 dB) | ppe, F |
+| Trim step over V(-40) | at most 0.5 | 0.477 | 0.484 | 0.454 | ppe, F |
+| Trim range, 63 steps, in V(-40) | | 30.1 | 30.5 | 28.6 | ppe, F |
+| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.327 V | 0.147 V | 0.547 V | ppe, F |
+| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.046 dB | 0.007 dB | 0.259 dB | ppe, F |
+| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole, F |
+| Code found | | 28 | 27 | 30 | whole, F |
+| Residual after calibration | at most -40 dBm | -55.80 dBm | -51.63 dBm | -47.87 dBm | whole, F |
+| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.438 dB | 0.113 dB | 0.698 dB | whole, F |
+| Readings at -30, -20, -10 dBm | | 1.56, 16.25, 185.1 mV | 1.84, 19.09, 192.0 mV | 1.20, 12.30, 154.5 mV | whole, F |
+| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.019 dB | 0.040 dB | 0.011 dB | whole, F |
+| Supply current | at most 2 mA | 1.85 mA | 1.79 mA | 1.87 mA | whole, F |
+| Calibration with the true code at 47, found less true | within 1 code | 0 | 0 | 0 | caledge, F |
+| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.19 dBm | | | noise, F |
+| Closed-loop peaking, measurement gain | at most 2 dB | 0.20 dB | 1.83 dB | 0.70 dB | pm, F |
+| Phase margin, measurement gain | at least 55 deg | 68.5 deg | 84.7 deg | 58.1 deg | pm, F |
+| Amplifier GBW, measurement gain | at least 35 MHz | 46.3 MHz | 46.0 MHz | 36.2 MHz | pm, F |
+| Calibration settling time constant | at most 150 ns | 119 ns | 135 ns | 135 ns | pm, F |
+| Comparator trip spread, 20 samples, 0.30 and 0.45 V | at most 1 mV | 0.57, 0.52 mV | | | comp_offset, F |
+| Trim DAC largest step error | at most 0.1 | 0.0002 | 0.0006 | 0.0002 | dac, F |
+| Trim reference start time | at most 10 us | 2.86 us | 3.07 us | 2.66 us | trimstart, F |
+| Residual after the code search, 20 samples | at most -40 dBm | -27.46 dBm, 9 over the limit, 10 beyond the trim range | | | trim, F |
+| Offset before trim, mean and sigma | reported | -5.1 and 18.8 V(-40) (20 samples); sigma 16.9 (100 samples) | | | trim, F; breakdown, B |
+| Residual at -40 C with the code found at 27 C, samples 1 to 5 | reported | -40.46 to -34.71 dBm | | | trim, F |
 
-Run D's detcore configuration ended SIGNOFF OPEN (DRC, LVS and PEX pass;
-core_rl open as listed). No CI run of the present commit has finished.
+Run F's detcore configuration ended SIGNOFF OPEN (DRC, LVS and PEX pass;
+core_rl open as listed).
 
 The misses are listed with their figures and reasons in signoff/pending,
 which CI prints, and their attempts in doc/failures.rst. Wall times in run
-D, from the file times of signoff's run folders, with eight benches side
-by side: whole 83 to 91 minutes a corner, ppe 53 to 56, trim 10.5 to 19
-minutes a sample (17.4 on average), rl 12.4 (8.1 in run S with its shorter
-lead), noise 9.9, caledge 6 to 7, comp_offset, pm, dac, trimstart and comp
-under 0.5 minutes a run; the faults stage, which reruns rl at the three
-corners with the planted fault, took 17 minutes after them.
+F, from the file times of signoff's run folders, with eight runs side by
+side: whole 21.2, 22.3 and 21.0 minutes at tt, slow_cold and fast_hot, ppe
+18.8 to 19.8, trim 5.4 to 7.7 minutes a sample (6.0 on average; samples 1
+to 5 also read -40 C), noise 4.1, caledge 3.1 to 3.3, rl 1.8 to 1.9, dac
+0.2, comp_offset, pm, trimstart and comp 0.1 or less a run; the valdetect
+spec stage took 2032 s and the faults stage, which reruns rl at the three
+corners with the planted fault, 109 s after it. The detcore configuration
+took under a minute before them.
 
 ![detcore layout](doc/detcore_layout.png)
 
