@@ -11,9 +11,7 @@
 # gain, because the amplifier has not settled 10 ns after the RF starts.
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,8 +28,6 @@ from valdetect.powerpoint import period_mean
 from valdetect.squarelaw import minus40_equivalent
 from valdetect.waveform import read_table
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
 DEVICES = ("npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rhigh", "rppd", "cap_cmim")
 BLOCKS = ("biasgen", "detcore", "trimdac", "bbamp", "strongarm")
 
@@ -67,19 +63,6 @@ AMPLIFIER_GROUPS = {
     "amp_bias":             ("bbamp", r"(XMBT?|XMN[1-4C]|XMP[BFC4-6]|XMPT0|XR[PN]C|XRREF)$"),
 }
 GROUPS.update(AMPLIFIER_GROUPS)
-
-HEADER = """breakdown: pre-trim offset by device group
-.lib {models}/cornerMOSlv.lib mos_tt{suffix}
-.lib {models}/cornerMOShv.lib mos_tt{suffix}
-.lib {models}/cornerRES.lib res_typ{suffix}
-.lib {models}/cornerCAP.lib cap_typ{suffix}
-.lib {models}/cornerHBT.lib hbt_typ{suffix}
-.lib {models}/cornerDIO.lib dio_tt
-.option seed={seed}
-.temp 27
-.param vdd=1.2
-.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-"""
 
 BENCH = """
 Vdd     vdd 0 {vdd}
@@ -177,20 +160,14 @@ def blocks(group):
 
 
 def deck(folder, name, seed, group, points=False):
-    mismatch = group is not None
-    text = HEADER.format(models=MODELS, kit=KIT, seed=seed, suffix="_mismatch" if mismatch else "")
+    text = deck_module.typical_header("breakdown: pre-trim offset by device group",
+                                      None if group is None else seed)
     text += blocks(None if group in (None, "all") else group)
     for source in ("spice/channel.sp", "benches/fixture.sp"):
         text += deck_module.without_includes(ROOT / source) + "\n"
     text += BENCH.replace("{name}", name).replace(
         "{points}", POINTS.replace("{name}", name) if points else "")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / f"{name}.txt").is_file():
-        raise RuntimeError(f"ngspice failed on {name}; see {folder / name}.log")
+    deck_module.run(folder, name, text)
     return float((folder / f"{name}.txt").read_text().split()[1])
 
 

@@ -78,11 +78,7 @@ foreach current {currents}
   while weight >= 1
     let trial = found + weight
     let rest = trial
-    foreach index 0 1 2 3 4 5
-      let level = (rest - 2*floor(rest/2))*supply
-      let rest = floor(rest/2)
-      alter vb$index dc = $&level
-    end
+    {code_bits}
     op
     if v(outp) - v(outn) < 0
       let found = trial
@@ -95,11 +91,7 @@ foreach current {currents}
     if rest gt 63
       let rest = 63
     end
-    foreach index 0 1 2 3 4 5
-      let level = (rest - 2*floor(rest/2))*supply
-      let rest = floor(rest/2)
-      alter vb$index dc = $&level
-    end
+    {code_bits}
     op
     if pass = 0
       let below = v(outp) - v(outn)
@@ -177,8 +169,8 @@ def crossings(folder, name, currents):
     """Found code and fractional zero crossing for each offset current."""
     sources = ["spice/channel.sp", "benches/fixture.sp"]
     listed = " ".join(f"{current:.6g}" for current in currents)
-    deck.run(folder, name, deck.assemble(f"caledge: code search, {name}", sources,
-                                         SWEEP.replace("{currents}", listed)))
+    bench = deck.with_code_bits(SWEEP.replace("{currents}", listed))
+    deck.run(folder, name, deck.assemble(f"caledge: code search, {name}", sources, bench))
     table = read_table(folder / "crossing.txt", ["current", "code", "below", "above"])
     if table["code"].size != len(currents):
         sys.exit(f"{name}: {table['code'].size} searches for {len(currents)} currents")

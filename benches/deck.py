@@ -9,8 +9,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Control lines that set the code drivers vb0 to vb5 (bit 0 first) from the
+# vector rest, which they use up; the deck defines supply. A bench writes
+# {code_bits} where they go.
+CODE_BITS = """foreach index 0 1 2 3 4 5
+  let level = (rest - 2*floor(rest/2))*supply
+  let rest = floor(rest/2)
+  alter vb$index dc = $&level
+end"""
 
 
 def subcircuits(text):
@@ -38,6 +47,25 @@ def assemble(title, sources, bench, kit_cells=("sg13g2_buf_1", "sg13g2_buf_2")):
     return text.replace("$ROOT", str(ROOT))
 
 
+def with_code_bits(text):
+    return text.replace("{code_bits}", CODE_BITS)
+
+
+def typical_header(title, seed=None):
+    """Title and typical-corner lines (27 C, 1.2 V) for a deck run outside
+    signoff; with a seed, the kit's mismatch libraries and that seed."""
+    models = KIT / "libs.tech/ngspice/models"
+    suffix = "" if seed is None else "_mismatch"
+    lines = [title] + [f".lib {models}/{library}.lib {corner}{suffix}" for library, corner in (
+        ("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"),
+        ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"))]
+    lines.append(f".lib {models}/cornerDIO.lib dio_tt")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [".temp 27", ".param vdd=1.2", f".include {KIT_CELLS}"]
+    return "\n".join(lines) + "\n"
+
+
 def run(folder, name, text):
     """Run one deck in folder with ngspice; exit on any error."""
     path = Path(folder) / f"{name}.sp"
@@ -56,6 +84,6 @@ def run(folder, name, text):
 def write_spiceinit(folder):
     """The .spiceinit that a deck run outside signoff needs: the kit's OSDI
     models, and no model check."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = KIT / "libs.tech/ngspice/osdi"
     (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
         f"osdi {osdi / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))

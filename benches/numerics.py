@@ -13,7 +13,6 @@
 # The core is the extracted netlist that `signoff extract` writes.
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -30,8 +29,6 @@ from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 395
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
 BLOCKS = ("biasgen", "trimdac", "bbamp", "strongarm", "channel")
 CORE = ROOT / "build/extracted/detcore.spice"
 
@@ -49,17 +46,7 @@ VARIANTS = {
     "reference": ("klu reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear", "0.3956p"),
 }
 
-DECK = """numerics: {name}
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
-.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-{blocks}
+DECK = """{blocks}
 
 * ------------------------------------------------------------------------------
 * Supply, bias, loads and code 29
@@ -120,25 +107,23 @@ def blocks():
     return "\n".join(text)
 
 
-def run(folder, name):
-    folder = folder / name
-    folder.mkdir(exist_ok=True)
-    deck.write_spiceinit(folder)
+def deck_text(name):
     options, half = VARIANTS[name]
     pace = "* no pacing source"
     if half:
         period = f"{2 * float(half[:-1]):.4f}p"
         pace = f"Vpace   pace 0 pulse(0 1 0 {half} {half} 0 {period})\nRpace   pace 0 1k"
-    text = DECK.format(name=name, models=MODELS, kit=KIT, blocks=blocks(), options=options,
-                       pace=pace)
-    (folder / f"{name}.sp").write_text(text)
+    return deck.typical_header(f"numerics: {name}") + DECK.format(
+        name=name, blocks=blocks(), options=options, pace=pace)
+
+
+def run(folder, name):
+    folder = folder / name
+    folder.mkdir(exist_ok=True)
+    deck.write_spiceinit(folder)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True)
+    deck.run(folder, name, deck_text(name))
     minutes = (time.monotonic() - start) / 60
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / f"{name}.txt").is_file():
-        raise RuntimeError(f"ngspice failed on {name}; see {folder / name}.log")
     table = read_table(folder / f"{name}.txt", ["time", "out"])
     return [period_mean(table["time"], table["out"], FREQUENCY, WINDOW_PERIODS, end)
             for end in (20e-9, 40e-9)] + [minutes]

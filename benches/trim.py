@@ -114,11 +114,7 @@ while code < 64
   reset
   alter vcal dc = $&supply
   let rest = code
-  foreach index 0 1 2 3 4 5
-    let level = (rest - 2*floor(rest/2))*supply
-    let rest = floor(rest/2)
-    alter vb$index dc = $&level
-  end
+  {code_bits}
   op
   let out_cal[code] = v(outp) - v(outn)
   let common = (v(outp) + v(outn))/2
@@ -190,11 +186,7 @@ while row < 3
   reset
   alter vcal dc = 0
   let rest = codes[row]
-  foreach index 0 1 2 3 4 5
-    let level = (rest - 2*floor(rest/2))*supply
-    let rest = floor(rest/2)
-    alter vb$index dc = $&level
-  end
+  {code_bits}
   op
   let out_measure[row] = v(outp) - v(outn)
   let core_measure[row] = v(xch.rep) - v(xch.det)
@@ -244,11 +236,7 @@ foreach temperature {temperatures}
   option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
   alter vcal dc = 0
   let rest = found
-  foreach index 0 1 2 3 4 5
-    let level = (rest - 2*floor(rest/2))*supply
-    let rest = floor(rest/2)
-    alter vb$index dc = $&level
-  end
+  {code_bits}
   option temp=$temperature
   op
   let out_zero = v(outp) - v(outn)
@@ -285,7 +273,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperatures = (27, -40) if int(os.environ["SIGNOFF_SEED"]) <= DRIFT_SAMPLES else (27,)
     listed = " ".join(str(temperature) for temperature in temperatures)
-    bench = BENCH.replace("{temperatures}", listed)
+    bench = deck.with_code_bits(BENCH.replace("{temperatures}", listed))
     deck.run(folder, "trim", deck.assemble("trim: code search for one mismatch sample",
                                            ["spice/channel.sp", "benches/fixture.sp"], bench))
     report(folder, temperatures)
