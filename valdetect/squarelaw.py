@@ -76,3 +76,29 @@ def minus40_equivalent(power_dbm, output):
             raise FitError(f"need exactly one point at {level:g} dBm, found {index.size}")
         chosen.append(int(index[0]))
     return fit_responsivity(power_dbm[chosen], output[chosen]) * MINUS40_MW
+
+
+def expansion_fit(power_dbm, output):
+    """Responsivity k and expansion e of output = k P (1 + e P), with P in mW,
+    through exactly two points."""
+    power = dbm_to_mw(power_dbm)
+    output = np.asarray(output, dtype=float)
+    if power.size != 2 or output.size != 2:
+        raise FitError("the expansion fit takes exactly two points")
+    if power[0] == power[1]:
+        raise FitError("the two points must be at different powers")
+    if np.any(output <= 0):
+        raise FitError("output not positive: wrong sign or no response")
+    low, high = power
+    ratio = (output[1] / high) / (output[0] / low)
+    expansion = (ratio - 1) / (high - ratio * low)
+    if 1 + expansion * low <= 0 or 1 + expansion * high <= 0:
+        raise FitError("the points give no square law with expansion")
+    return float(output[0] / (low * (1 + expansion * low))), float(expansion)
+
+
+def level_error_db(output, reference):
+    """Error in dB of input power between two square-law outputs."""
+    if output <= 0 or reference <= 0:
+        raise FitError("outputs must be positive")
+    return 10.0 * math.log10(output / reference)
