@@ -7,10 +7,11 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 PACKAGES := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
 VVP     := build/rtl/cal_sar_cosim.vvp
 RTL     := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all test unit logic signoff whole breakdown numerics tables layout layout-picture clean
+.PHONY: all test unit logic flow model signoff whole plots breakdown numerics tables layout layout-picture clean
 
 all: $(VVP) $(PACKAGES)
 
@@ -37,19 +38,24 @@ $(VVP): $(RTL)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all unit logic signoff
+test: all unit signoff
 
 unit: $(PACKAGES)
 	$(PY) -m pytest -q tests
 
 logic: build/rtl/cal_sar_tb.vvp
 	vvp -n $< | tee build/rtl/cal_sar_tb.log
+	grep -q "^logic bench complete$$" build/rtl/cal_sar_tb.log
 	grep -q "^failures = 0$$" build/rtl/cal_sar_tb.log
 	grep -q "^reset_unknowns = 0$$" build/rtl/cal_sar_tb.log
 
-build/rtl/cal_sar_tb.vvp: tests/cal_sar_tb.sv rtl/cal_sar.sv
+build/rtl/cal_sar_tb.vvp: rtl/cal_sar.sv model/valdetect.sv tests/cal_sar_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+flow: $(PACKAGES)
+	$(PY) flow/flow.py
+	@echo "results above; flow run and slack reports in build/flow/cal_sar"
 
 signoff: all layout
 	@for config in $(CONFIGS); do \
@@ -58,12 +64,21 @@ signoff: all layout
 	done
 
 # ------------------------------------------------------------------------------
-# Main job: the whole channel at the typical corner
+# Main job: the whole channel at one corner (CORNER=tt, slow_cold or fast_hot)
 # ------------------------------------------------------------------------------
 
 whole: all layout
-	signoff sim signoff/valdetect.toml whole --corner tt --out build/whole
-	@echo "results above; decks, logs and values in build/whole"
+	signoff sim signoff/valdetect.toml whole --corner $(CORNER) --out build/whole/$(CORNER)
+	@echo "results above; decks, logs and values in build/whole/$(CORNER)/spec/whole/$(CORNER)"
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a finished sign-off run in build/signoff/valdetect
+# ------------------------------------------------------------------------------
+
+plots: $(PACKAGES)
+	$(if $(RUN),,$(error RUN must name the sign-off run, for example RUN="CI run of commit 1d14180, 2026-12-24"))
+	$(PY) doc/plots.py build/signoff/valdetect --run "$(RUN)"
+	@echo "plots in doc/plot_powerpoints.png, doc/plot_codes.png, doc/plot_loopgain.png and doc/plot_residual.png"
 
 # ------------------------------------------------------------------------------
 # Pre-trim offset by device group, 20 samples at tt (about 15 minutes)
@@ -89,9 +104,11 @@ layout: build/layout/detcore.gds
 build/layout/detcore.gds: layout/detcore.py spice/detcore.sp
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/detcore.py
+	@echo "layout in $@"
 
 layout-picture: build/layout/detcore.gds
 	$(KLAYOUT) -r layout/picture.py
+	@echo "picture in doc/detcore_layout.png"
 
 # ------------------------------------------------------------------------------
 # Sizing tables

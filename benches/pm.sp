@@ -69,6 +69,8 @@ Xcmpo    loutp   loutn   strobe  qo      qbo     vdd     0       strongarm
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn) v(swp) v(swn) v(gfp) v(gfn) v(cm) v(cmg)
 
 * measurement gain
@@ -100,6 +102,7 @@ ac dec 40 100 10g
 let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+wrdata loopgain_measure.txt loop_db loop_deg
 meas ac f_measure when loop_db=0 fall=1
 meas ac ph_measure find loop_deg when loop_db=0 fall=1
 let pm_measure_deg = 180 + ph_measure
@@ -155,6 +158,7 @@ ac dec 40 100 10g
 let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+wrdata loopgain_calibrate.txt loop_db loop_deg
 meas ac f_calibrate when loop_db=0 fall=1
 meas ac ph_calibrate find loop_deg when loop_db=0 fall=1
 let pm_calibrate_deg = 180 + ph_calibrate

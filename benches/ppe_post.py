@@ -20,7 +20,7 @@ WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4.1 ns
 POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
 CODES = 64
-TYPICAL_RESPONSIVITY = 1.64              # V/mW at the output, tt, extracted core (signoff sim of ppe, 2026-12-23)
+TYPICAL_RESPONSIVITY = 1.643             # V/mW, the datasheet's typical figure (ppe at tt, extracted core)
 
 
 def window_means(path):
@@ -91,6 +91,12 @@ def main():
     print(f"responsivity_dev_db = {10 * np.log10(responsivity / TYPICAL_RESPONSIVITY):.3f}")
     print(f"follower_margin_v = {scalars['supply'] - followers:.4f}")
     print(f"transfer_error_db = {20 * np.log10(large_gain / gain):.4f}")
+
+    # each point, for the datasheet plots
+    for power, value in zip(POWERS, output):
+        print(f"out_m{-power}_mv = {1000 * value:.6g}")
+    for power, point_error in zip(POWERS, errors_db(POWERS, output, responsivity)):
+        print(f"error_m{-power}_db = {point_error:.4f}")
 
 
 if __name__ == "__main__":
