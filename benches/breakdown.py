@@ -65,26 +65,11 @@ AMPLIFIER_GROUPS = {
 GROUPS.update(AMPLIFIER_GROUPS)
 
 BENCH = """
-Vdd     vdd 0 {vdd}
-Ibias   0 ibias 10u
-Ribias  ibias 0 1meg
-Cibias  ibias 0 1p
-Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
-Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
-Vb0     b0  0 0
-Vb1     b1  0 0
-Vb2     b2  0 0
-Vb3     b3  0 0
-Vb4     b4  0 0
-Vb5     b5  0 {vdd}
-Vcal    bc  0 0
-Vstb    bs  0 0
-Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
-+       cal strobe vdd 0                                              drivers
-Vrfp    srcp 0 dc 0 sin(0 0 79e9)
-Vrfn    srcn 0 dc 0 sin(0 0 79e9)
-Rsrcp   srcp rfp 50
-Rsrcn   srcn rfn 50
+{supply}
+
+{drivers}
+
+{rf_source}
 Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 +       cal strobe comp vdd 0                                         channel
 .control
@@ -165,8 +150,8 @@ def deck(folder, name, seed, group, points=False):
     text += blocks(None if group in (None, "all") else group)
     for source in ("spice/channel.sp", "benches/fixture.sp"):
         text += deck_module.without_includes(ROOT / source) + "\n"
-    text += BENCH.replace("{name}", name).replace(
-        "{points}", POINTS.replace("{name}", name) if points else "")
+    text += deck_module.expand(BENCH.replace("{name}", name).replace(
+        "{points}", POINTS.replace("{name}", name) if points else ""))
     deck_module.run(folder, name, text)
     return float((folder / f"{name}.txt").read_text().split()[1])
 

@@ -21,31 +21,9 @@ GUESS = 2e-6                            # A, first offset current
 SECANT_STEPS = 3
 
 SWEEP = """
-* ------------------------------------------------------------------------------
-* Supply, bias and loads
-* ------------------------------------------------------------------------------
+{supply}
 
-Vdd     vdd 0 {vdd}
-Ibias   0 ibias 10u
-Ribias  ibias 0 1meg
-Cibias  ibias 0 1p
-Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
-Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
-
-* ------------------------------------------------------------------------------
-* Code, cal and strobe through kit buffers
-* ------------------------------------------------------------------------------
-
-Vb0     b0  0 0
-Vb1     b1  0 0
-Vb2     b2  0 0
-Vb3     b3  0 0
-Vb4     b4  0 0
-Vb5     b5  0 {vdd}
-Vcal    bc  0 {vdd}
-Vstb    bs  0 0
-Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
-+       cal strobe vdd 0                                              drivers
+{drivers}
 
 * ------------------------------------------------------------------------------
 * Channel with an offset current drawn from the detector trim node
@@ -108,16 +86,7 @@ quit
 """
 
 CALIBRATION = """
-* ------------------------------------------------------------------------------
-* Supply, bias and loads
-* ------------------------------------------------------------------------------
-
-Vdd     vdd 0 {vdd}
-Ibias   0 ibias 10u
-Ribias  ibias 0 1meg
-Cibias  ibias 0 1p
-Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
-Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
+{supply}
 
 * ------------------------------------------------------------------------------
 * Clock and start through kit drivers, no RF
@@ -169,7 +138,7 @@ def crossings(folder, name, currents):
     """Found code and fractional zero crossing for each offset current."""
     sources = ["spice/channel.sp", "benches/fixture.sp"]
     listed = " ".join(f"{current:.6g}" for current in currents)
-    bench = deck.with_code_bits(SWEEP.replace("{currents}", listed))
+    bench = deck.expand(SWEEP.replace("{currents}", listed), cal_level="{vdd}")
     deck.run(folder, name, deck.assemble(f"caledge: code search, {name}", sources, bench))
     table = read_table(folder / "crossing.txt", ["current", "code", "below", "above"])
     if table["code"].size != len(currents):
@@ -205,7 +174,7 @@ def main():
     deck.run(folder, "calibration", deck.assemble(
         "caledge: calibration next to a major carry",
         ["spice/channel.sp", "spice/cal_sar.sp", "spice/valdetect.sp"],
-        CALIBRATION.replace("{offset}", f"{offset:g}")))
+        deck.expand(CALIBRATION.replace("{offset}", f"{offset:g}"))))
     scalars = read_scalars(folder / "scalars.txt", ["cycles", "found"])
 
     print(f"offset_ua = {1e6 * offset:.4f}")

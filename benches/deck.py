@@ -47,8 +47,90 @@ def assemble(title, sources, bench, kit_cells=("sg13g2_buf_1", "sg13g2_buf_2")):
     return text.replace("$ROOT", str(ROOT))
 
 
-def with_code_bits(text):
-    return text.replace("{code_bits}", CODE_BITS)
+# Supply, bias, the 2 pF ADC loads, and the kit buffers that drive code, cal
+# and strobe from the sources vb0 to vb5, vcal and vstb. A bench writes
+# {supply}, {drivers}, {rf_source}, {trip_comparator} and {trip_search}
+# where they go.
+SUPPLY = """* ------------------------------------------------------------------------------
+* Supply, bias and loads
+* ------------------------------------------------------------------------------
+
+Vdd     vdd 0 {vdd}
+Ibias   0 ibias 10u
+Ribias  ibias 0 1meg
+Cibias  ibias 0 1p
+Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
+Xloadn  outn 0 cap_cmim w=36.5u l=36.5u"""
+
+DRIVERS = """* ------------------------------------------------------------------------------
+* Code, cal and strobe through kit buffers
+* ------------------------------------------------------------------------------
+
+Vb0     b0  0 0
+Vb1     b1  0 0
+Vb2     b2  0 0
+Vb3     b3  0 0
+Vb4     b4  0 0
+Vb5     b5  0 {vdd}
+Vcal    bc  0 {cal_level}
+Vstb    bs  0 0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd 0                                              drivers"""
+
+RF_SOURCE = """Vrfp    srcp 0 dc 0 sin(0 0 79e9)
+Vrfn    srcn 0 dc 0 sin(0 0 79e9)
+Rsrcp   srcp rfp 50
+Rsrcn   srcn rfn 50"""
+
+
+# A second StrongARM on its own inputs, and the bisection of its trip point at
+# the common mode held in the vector common, in 12 decisions; the deck
+# defines half, low, high, middle, count and trip in the constant plot.
+TRIP_COMPARATOR = """* ------------------------------------------------------------------------------
+* Second comparator for the trip point
+* ------------------------------------------------------------------------------
+
+Vcm2    cm2 0 0.4
+Voff2   inp2 cm2 0
+Rcm2    cm2 inn2 1
+Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
+Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm"""
+
+TRIP_SEARCH = """* ------------------------------------------------------------------------------
+* Comparator trip point by bisection, at the outputs' common mode
+* ------------------------------------------------------------------------------
+
+* One decision a run, at a 25 ps step limit. With longer steps the latch's
+* regeneration from a small imbalance is lost, and the trip moves by up to
+* 11 mV (trip.sp).
+alter vcm2 dc = $&common
+let low = -20m
+let high = 20m
+let count = 0
+while count < 12
+  let middle = (low + high)/2
+  alter voff2 dc = $&middle
+  tran 1n 30n 0 25p
+  if v(q2)[length(time)-1] gt half
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let trip = (low + high)/2"""
+
+
+def expand(text, cal_level="0"):
+    """text with the shared bench parts and code-bit lines put in; cal is
+    driven at cal_level."""
+    for key, part in (("{supply}", SUPPLY), ("{drivers}", DRIVERS), ("{rf_source}", RF_SOURCE),
+                      ("{trip_comparator}", TRIP_COMPARATOR), ("{trip_search}", TRIP_SEARCH),
+                      ("{code_bits}", CODE_BITS)):
+        text = text.replace(key, part)
+    return text.replace("{cal_level}", cal_level)
 
 
 def typical_header(title, seed=None):

@@ -27,40 +27,15 @@ SETTLE_MEASURE = 20e-9
 SOURCES = ["rtl/cal_sar.sv", "model/valdetect.sv", "benches/model_run.sv"]
 
 BENCH = """
-* ------------------------------------------------------------------------------
-* Supply, bias and loads
-* ------------------------------------------------------------------------------
+{supply}
 
-Vdd     vdd 0 {vdd}
-Ibias   0 ibias 10u
-Ribias  ibias 0 1meg
-Cibias  ibias 0 1p
-Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
-Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
-
-* ------------------------------------------------------------------------------
-* Code, cal and strobe through kit buffers
-* ------------------------------------------------------------------------------
-
-Vb0     b0  0 0
-Vb1     b1  0 0
-Vb2     b2  0 0
-Vb3     b3  0 0
-Vb4     b4  0 0
-Vb5     b5  0 {vdd}
-Vcal    bc  0 0
-Vstb    bs  0 0
-Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
-+       cal strobe vdd 0                                              drivers
+{drivers}
 
 * ------------------------------------------------------------------------------
 * 100 ohm differential source
 * ------------------------------------------------------------------------------
 
-Vrfp    srcp 0 dc 0 sin(0 0 79e9)
-Vrfn    srcn 0 dc 0 sin(0 0 79e9)
-Rsrcp   srcp rfp 50
-Rsrcn   srcn rfn 50
+{rf_source}
 
 * ------------------------------------------------------------------------------
 * Channel, as wired in spice/channel.sp
@@ -82,16 +57,7 @@ XWtrimd trimd 0                   cparasitic c=5f
 XWtrimr trimr 0                   cparasitic c=10f
 XWibc   ibc 0                     cparasitic c=5f
 
-* ------------------------------------------------------------------------------
-* Second comparator for the trip point
-* ------------------------------------------------------------------------------
-
-Vcm2    cm2 0 0.4
-Voff2   inp2 cm2 0
-Rcm2    cm2 inn2 1
-Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
-Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
-Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm
+{trip_comparator}
 
 * DC part and settling runs as in the trim bench; the RF runs set their own
 * options after reset, as the ppe points do.
@@ -146,28 +112,7 @@ end
 let step = core_33 - core_32
 echo "cal_common $&common" > scalars.txt
 
-* ------------------------------------------------------------------------------
-* Comparator trip point by bisection, at the calibration common mode
-* ------------------------------------------------------------------------------
-
-* One decision a run at a 25 ps step limit, as in the trim bench.
-alter vcm2 dc = $&common
-let low = -20m
-let high = 20m
-let count = 0
-while count < 12
-  let middle = (low + high)/2
-  alter voff2 dc = $&middle
-  tran 1n 30n 0 25p
-  if v(q2)[length(time)-1] gt half
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let count = count + 1
-end
-let trip = (low + high)/2
+{trip_search}
 echo "trip $&trip" >> scalars.txt
 
 * ------------------------------------------------------------------------------
@@ -337,7 +282,7 @@ def run_model(folder, values, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     folder.mkdir(parents=True, exist_ok=True)
-    bench = deck.with_code_bits(BENCH)
+    bench = deck.expand(BENCH)
     for key, value in {"{fit_dbm}": " ".join(str(p) for p in FIT_DBM),
                        "{read_dbm}": str(READ_DBM),
                        "{settle_calibrate}": f"{SETTLE_CALIBRATE:g}",

@@ -23,53 +23,19 @@ WINDOW_PERIODS = 158
 DRIFT_SAMPLES = 5                       # seeds that also read the -40 C points
 
 BENCH = """
-* ------------------------------------------------------------------------------
-* Supply, bias and loads
-* ------------------------------------------------------------------------------
+{supply}
 
-Vdd     vdd 0 {vdd}
-Ibias   0 ibias 10u
-Ribias  ibias 0 1meg
-Cibias  ibias 0 1p
-Xloadp  outp 0 cap_cmim w=36.5u l=36.5u
-Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
-
-* ------------------------------------------------------------------------------
-* Code, cal and strobe through kit buffers
-* ------------------------------------------------------------------------------
-
-Vb0     b0  0 0
-Vb1     b1  0 0
-Vb2     b2  0 0
-Vb3     b3  0 0
-Vb4     b4  0 0
-Vb5     b5  0 {vdd}
-Vcal    bc  0 0
-Vstb    bs  0 0
-Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
-+       cal strobe vdd 0                                              drivers
+{drivers}
 
 * ------------------------------------------------------------------------------
 * 100 ohm differential source and channel
 * ------------------------------------------------------------------------------
 
-Vrfp    srcp 0 dc 0 sin(0 0 79e9)
-Vrfn    srcn 0 dc 0 sin(0 0 79e9)
-Rsrcp   srcp rfp 50
-Rsrcn   srcn rfn 50
+{rf_source}
 Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 +       cal strobe comp vdd 0                                         channel
 
-* ------------------------------------------------------------------------------
-* Second comparator for the trip point
-* ------------------------------------------------------------------------------
-
-Vcm2    cm2 0 0.4
-Voff2   inp2 cm2 0
-Rcm2    cm2 inn2 1
-Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
-Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
-Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm
+{trip_comparator}
 
 * Options on a dot line, because reset drops those set in .control
 * (failures 2.12); the power points set their own after each reset. The
@@ -128,30 +94,7 @@ while row < 64
   let row = row + 1
 end
 
-* ------------------------------------------------------------------------------
-* Comparator trip point by bisection, at the outputs' common mode
-* ------------------------------------------------------------------------------
-
-* One decision a run, at a 25 ps step limit. With longer steps the latch's
-* regeneration from a small imbalance is lost, and the trip moves by up to
-* 11 mV (trip.sp).
-alter vcm2 dc = $&common
-let low = -20m
-let high = 20m
-let count = 0
-while count < 12
-  let middle = (low + high)/2
-  alter voff2 dc = $&middle
-  tran 1n 30n 0 25p
-  if v(q2)[length(time)-1] gt half
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let count = count + 1
-end
-let trip = (low + high)/2
+{trip_search}
 
 * ------------------------------------------------------------------------------
 * Search as the logic makes it, then zero at measurement gain
@@ -273,7 +216,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperatures = (27, -40) if int(os.environ["SIGNOFF_SEED"]) <= DRIFT_SAMPLES else (27,)
     listed = " ".join(str(temperature) for temperature in temperatures)
-    bench = deck.with_code_bits(BENCH.replace("{temperatures}", listed))
+    bench = deck.expand(BENCH.replace("{temperatures}", listed))
     deck.run(folder, "trim", deck.assemble("trim: code search for one mismatch sample",
                                            ["spice/channel.sp", "benches/fixture.sp"], bench))
     report(folder, temperatures)

@@ -1,10 +1,11 @@
 # ==============================================================================
-# test_model_fits.py   Tests of the expansion fit, level error and settling
+# test_model_fits.py   Tests of the model fits, settling and log figures
 # ==============================================================================
 
 import numpy as np
 import pytest
 
+from valdetect.scalars import read_printed
 from valdetect.settling import time_constant
 from valdetect.squarelaw import FitError, dbm_to_mw, expansion_fit, level_error_db
 from valdetect.waveform import WaveformError
@@ -128,3 +129,32 @@ def test_garbled_records_are_refused(case):
         time = time[::-1]
     with pytest.raises(WaveformError):
         time_constant(time, value, step_time)
+
+
+# ------------------------------------------------------------------------------
+# Figures printed in a log
+# ------------------------------------------------------------------------------
+
+def test_printed_figures_are_read(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("Doing analysis at TEMP = 27\nresponsivity = 1.4923\nerror_m20_db = 0.1297\n")
+    values = read_printed(log, ["responsivity", "error_m20_db"])
+    assert values == {"responsivity": 1.4923, "error_m20_db": 0.1297}
+
+
+@pytest.mark.parametrize("text", [
+    "responsivity = 1.49\n",
+    "responsivity = 1.49\nerror_m20_db = 0.1\nerror_m20_db = 0.2\n",
+    "responsivity = 1.49\nerror_m20_db = nan\n",
+    "responsivity = 1.49\nerror_m20_db = fast\n",
+])
+def test_missing_repeated_or_garbled_figures_are_refused(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(WaveformError):
+        read_printed(log, ["responsivity", "error_m20_db"])
+
+
+def test_missing_log_is_refused(tmp_path):
+    with pytest.raises(WaveformError):
+        read_printed(tmp_path / "command.log", ["responsivity"])

@@ -4,19 +4,14 @@
 
 import numpy as np
 
-from .waveform import WaveformError
+from .waveform import WaveformError, series
 
 
 def period_mean(time, value, frequency, periods, end=None):
     """Mean of value over exactly `periods` whole periods ending at `end`
     (default: the last time point), by trapezoidal integration with the
     window edges interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or time.size != value.size:
-        raise WaveformError("waveform needs at least two matching points")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time is not strictly increasing")
+    time, value = series(time, value)
     if frequency <= 0 or periods < 1:
         raise WaveformError("frequency and period count must be positive")
 

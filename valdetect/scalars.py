@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 from .waveform import WaveformError
@@ -33,4 +34,30 @@ def read_scalars(path, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise WaveformError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def read_printed(path, names):
+    """Figures that a bench printed as 'name = number' in its log.  Every
+    name must be printed exactly once, as a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such log")
+    printed = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
+        if match:
+            printed.setdefault(match.group(1), []).append(match.group(2))
+    values = {}
+    for name in names:
+        found = printed.get(name, [])
+        if len(found) != 1:
+            raise WaveformError(f"{path}: {name} printed {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise WaveformError(f"{path}: {name} is not a number: {found[0]}") from None
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}: {name} is not finite: {found[0]}")
+        values[name] = value
     return values

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .waveform import WaveformError
+from .waveform import WaveformError, series
 
 SETTLED_SHARE = 0.01                     # last fifth may still move by this share of the step
 
@@ -14,12 +14,7 @@ def time_constant(time, value, step_time):
     step being taken from the value at step_time to the last value.  The
     record must be settled: over its last fifth the value may move by at most
     SETTLED_SHARE of the step."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 3 or time.size != value.size:
-        raise WaveformError("step response needs at least three matching points")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time is not strictly increasing")
+    time, value = series(time, value, least=3)
     if not time[0] <= step_time < time[-1]:
         raise WaveformError(f"step at {step_time:.4g} s lies outside the record")
 

@@ -47,3 +47,15 @@ def read_table(path, names=None):
         if name.lower() not in columns:
             raise WaveformError(f"{path}: no column {name} (has {', '.join(header)})")
     return columns
+
+
+def series(time, value, least=2):
+    """time and value as float arrays of at least `least` matching points,
+    with time strictly increasing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < least or time.size != value.size:
+        raise WaveformError(f"waveform needs at least {least} matching points")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time is not strictly increasing")
+    return time, value
