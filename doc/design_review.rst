@@ -13,7 +13,9 @@ The plan was broken down by working concrete cases through it before any
 circuit existed. Each finding below keeps its failing case, its severity, the
 fix taken in this design or the reason for none, and the row or run that
 covers it. V(-40) is the -40 dBm equivalent at rep - det, 0.224 mV at the
-typical corner.
+typical corner. The rows and benches named in the last column of every table
+were run in the CI run of commit 1c5d2ff (2026-12-24), unless an entry names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +87,9 @@ typical corner.
      - minor
      - Unused states decode to idle; start must be low for two cycles after
        power-up and the bias current must be present. No bias detector.
-     - tests/cal_sar_tb.sv; whole bench starts with start low
+     - logic_bench and logic_reset (logic bench: start held high from
+       power-up, unknown outputs after reset); whole bench starts with start
+       low
    * - R9
      - Across corners. rsil's process corners add to the temperature
        factors, so responsivity spreads by about 3.7 dB against a 3 dB

@@ -674,6 +674,23 @@ residual of -52.29 dBm, sample 14 code 63 with -27.46 dBm (pre-trim
 and sample 1 read every figure as in the CI run (-46.87 dBm, -38.98 dBm at
 -40 C).
 
+2.14 Model bench time
+---------------------
+
+The model bench's RF runs first took 32 steps a period, as the ppe points
+do, and the bench took 11.6 minutes at tt beside three other workers
+(signoff sim, 2026-12-24). With 16 steps a period, as the trim points take,
+it took 8.1 minutes and read the model error 0.130 dB where 32 steps read
+0.133 dB. In the CI run of commit 1c5d2ff (2026-12-24, from 03:01) it took
+8.3 to 9.6 minutes a corner, but started only after the last trim sample,
+because the benches with the longer time-out were started first. The spec
+stage took 2434 s against 2032 s before. The planted model fault reruns the
+bench at the three corners on two jobs, which took 1097 s of the faults
+stage. The RF runs at reltol 3e-5 in place of 1e-5 took 7.7 minutes at tt
+and read 0.132 dB, so the steps and not the tolerance set the time,
+and reltol stays at 1e-5. The bench's time-out is now 70 minutes, above
+the trim samples', so that it starts with the longest benches.
+
 3. Limits still missed
 ======================
 

@@ -90,17 +90,35 @@ The sign-off command `signoff` must be on PATH. The project needs it and does
 not ship it. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
-The Python packages of the post scripts and tests (requirements.txt) are
-installed by the Makefile into a virtual environment in build/venv, because
-the system's python3 refuses pip installs. KLayout, Magic, Netgen, ngspice
-and Icarus Verilog are the machine's own.
+The Python packages of the post scripts, tests and plots (requirements.txt)
+are installed by the Makefile into a virtual environment in build/venv,
+because the system's python3 refuses pip installs. KLayout, Magic, Netgen,
+ngspice, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts
+($FLOW_HOME) are the machine's own. The flow's constraints source the port
+budget procedures that signoff ships (/opt/signoff/sdc.tcl).
 
-Run the whole channel at the typical corner (calibration, code, residual and
+Run the whole channel at one corner (calibration, code, residual and
 readings at -32, -30, -20 and -10 dBm) on the extracted core. It is one
-ngspice run of about 25 minutes on one core (23.4 at tt beside four to
-six other runs, 2026-12-23), and its results go to build/whole:
+ngspice run of about 25 minutes on one core (23.4 at tt beside four to six
+other runs, 2026-12-23), and its results go to build/whole/CORNER:
 
-    make whole
+    make whole CORNER=fast_hot
+
+Run the logic testbench around the model in Icarus (seconds), or cal_sar
+through the stock OpenROAD flow with its routing and slack figures (about a
+minute on two threads, reports in build/flow/cal_sar):
+
+    make logic
+    make flow
+
+The flow runs from synthesis to the finished, routed block. Its `make lvs`
+step fails on the flow as installed here and is not run.
+
+Draw the datasheet plots into doc/ and write the datasheet's tables from a
+finished sign-off run in build/signoff/valdetect, naming that run:
+
+    make plots RUN="CI run of commit 1c5d2ff, 2026-12-24"
+    build/venv/bin/python doc/characteristics.py --run "CI run of commit 1c5d2ff, 2026-12-24"
 
 Draw the detector core into build/layout/detcore.gds, and render its
 picture into doc/detcore_layout.png:
@@ -127,8 +145,8 @@ benches/numerics.py NAME ...` runs some of them):
 
     make numerics
 
-Run the tests (product tests, the logic bench and `signoff run` on every
-configuration in signoff/):
+Run the tests (product tests and `signoff run` on every configuration in
+signoff/, whose benches include the model, the logic testbench and the flow):
 
     make test
 
@@ -142,10 +160,12 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one subcircuit a block: detcore, biasgen (with the trim reference), trimdac, bbamp, strongarm, cal_sar (d_cosim view), channel and the top valdetect |
 | rtl/ | cal_sar in SystemVerilog and its d_cosim wrapper |
+| model/ | valdetect.sv, the real-number model of the channel, which instantiates rtl/cal_sar.sv |
+| flow/ | the stock OpenROAD flow of cal_sar on ihp-sg13g2: settings, constraints, hooks and flow.py, which runs it and reads routing and slack |
 | layout/ | detcore.py, the KLayout script that draws the core on the kit's PCells, and picture.py, which renders doc/detcore_layout.png from the built GDS |
-| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, the breakdown of the pre-trim offset (`make breakdown`) and the numerical floor (`make numerics`) |
-| valdetect/ | power-point extraction, square-law fit and the -40 dBm equivalent |
+| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, model (block runs, the model in Icarus and the -20 dBm comparison), logic (the testbench around the model), the breakdown of the pre-trim offset (`make breakdown`) and the numerical floor (`make numerics`) |
+| valdetect/ | power-point extraction, square-law fit, the -40 dBm equivalent, the expansion fit and the settling time constant |
 | sizing/ | gm/ID and gm/IC table generators and their tables |
 | signoff/ | sign-off configurations (valdetect, detcore), locked limits and the pending list |
-| doc/ | design review, design failures and the layout picture |
-| tests/ | product tests, logic bench, test cases and planted faults |
+| doc/ | datasheet, design review, design failures, the datasheet's plots and layout picture, plots.py, which draws the plots from a sign-off run, and characteristics.py, which writes the datasheet's tables from it |
+| tests/ | product tests, the logic testbench (cal_sar_tb.sv), test cases and planted faults |
