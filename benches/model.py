@@ -26,7 +26,7 @@ SETTLE_CALIBRATE = 50e-9                 # step times in the settling runs
 SETTLE_MEASURE = 20e-9
 SOURCES = ["rtl/cal_sar.sv", "model/valdetect.sv", "benches/model_run.sv"]
 
-BENCH = """
+CIRCUIT = """
 {supply}
 
 {drivers}
@@ -57,10 +57,10 @@ XWtrimd trimd 0                   cparasitic c=5f
 XWtrimr trimr 0                   cparasitic c=10f
 XWibc   ibc 0                     cparasitic c=5f
 
-{trip_comparator}
+"""
 
-* DC part and settling runs as in the trim bench; the RF runs set their own
-* options after reset, as the ppe points do.
+# Codes 32 and 33 at both gains, which also give the calibration common mode
+BLOCKS = CIRCUIT + """* Options as in the trim bench's DC part.
 .option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
 
 .control
@@ -68,23 +68,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
-let half = supply/2
 
 * Vectors made by let live in the plot of the last analysis, so results that
 * must outlive the next op or tran are declared here, in the constant plot.
 let common = 0
-let low = 0
-let high = 0
-let middle = 0
-let count = 0
-let trip = 0
-let found = 0
-let trial = 0
-let step = 0
 let core_32 = 0
 let core_33 = 0
-let out_zero = 0
-let core_zero = 0
 
 * ------------------------------------------------------------------------------
 * Codes 32 and 33 at calibration and measurement gain
@@ -111,9 +100,62 @@ foreach level 1 0
 end
 let step = core_33 - core_32
 echo "cal_common $&common" > scalars.txt
+echo "step $&step" >> scalars.txt
+quit
+.endc
+.end
+
+"""
+
+# The comparator alone at that common mode. With no mismatch it read +4.9 uV
+# at tt where the same bisection inside the channel deck read -4.9 uV, one
+# bisection step apart, in seconds where the twelve transients of the whole
+# channel took about two minutes.
+TRIP = """
+Vdd     vdd 0 {vdd}
+
+{trip_comparator}
+
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let half = supply/2
+let common = {common}
+let low = 0
+let high = 0
+let middle = 0
+let count = 0
+let trip = 0
 
 {trip_search}
-echo "trip $&trip" >> scalars.txt
+echo "trip $&trip" > trip.txt
+quit
+.endc
+.end
+"""
+
+# Search against that trip, settling runs and RF runs
+SEARCH = CIRCUIT + """
+* DC part and settling runs as in the trim bench; the RF runs set their own
+* options after reset, as the ppe points do.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = @vdd[dc]
+
+* Vectors made by let live in the plot of the last analysis, so results that
+* must outlive the next op or tran are declared here, in the constant plot.
+let trip = {trip}
+let step = {step}
+let found = 0
+let trial = 0
+let out_zero = 0
+let core_zero = 0
 
 * ------------------------------------------------------------------------------
 * Code search as the logic makes it, by operating points
@@ -133,7 +175,7 @@ while weight >= 1
   end
   let weight = weight/2
 end
-echo "found $&found" >> scalars.txt
+echo "found $&found" > search.txt
 
 * ------------------------------------------------------------------------------
 * Loop settling at both gains, one code step at the input
@@ -170,14 +212,14 @@ let rest = found
 op
 let out_zero = v(outp) - v(outn)
 let core_zero = v(rep) - v(det)
-echo "out_zero $&out_zero" >> scalars.txt
-echo "core_zero $&core_zero" >> scalars.txt
+echo "out_zero $&out_zero" >> search.txt
+echo "core_zero $&core_zero" >> search.txt
 
 * The core points are 10 ns long as in ppe. The channel reading runs for
 * 30 ns, about seven time constants of the loop at measurement gain. All
 * three take 16 steps a period, as the trim bench's points do, where ppe
 * takes 32: the model's parameters and the reading it is held to share that
-* numerical floor, and the bench takes half the time.
+* numerical floor (failures 2.14).
 foreach power {fit_dbm} {read_dbm}
   let amplitude = sqrt(200e-3*10^($power/10))
   let negative = -amplitude
@@ -198,7 +240,6 @@ quit
 .end
 """
 
-SCALARS = ["cal_common", "trip", "found", "out_zero", "core_zero"]
 
 
 def settled(path, column, zero):
@@ -213,7 +254,9 @@ def settled(path, column, zero):
 
 def parameters(folder):
     """Model parameters from the block runs in folder."""
-    s = read_scalars(folder / "scalars.txt", SCALARS)
+    s = read_scalars(folder / "scalars.txt", ["cal_common", "step"])
+    s.update(read_scalars(folder / "trip.txt", ["trip"]))
+    s.update(read_scalars(folder / "search.txt", ["found", "out_zero", "core_zero"]))
     blocks = read_table(folder / "blocks.txt", ["cal", "code", "out", "core"])
     for cal, code, out, core in zip(blocks["cal"], blocks["code"], blocks["out"], blocks["core"]):
         mode = "cal" if cal == 1 else "measure"
@@ -282,14 +325,25 @@ def run_model(folder, values, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     folder.mkdir(parents=True, exist_ok=True)
-    bench = deck.expand(BENCH)
-    for key, value in {"{fit_dbm}": " ".join(str(p) for p in FIT_DBM),
+    sources = ["spice/channel.sp", "benches/fixture.sp"]
+    deck.run(folder, "blocks", deck.assemble("model: operating points at codes 32 and 33",
+                                             sources, deck.expand(BLOCKS)))
+    found = read_scalars(folder / "scalars.txt", ["cal_common", "step"])
+
+    trip = deck.expand(TRIP).replace("{common}", f"{found['cal_common']:.9g}")
+    deck.run(folder, "trip", deck.assemble("model: comparator trip point", sources, trip))
+    found.update(read_scalars(folder / "trip.txt", ["trip"]))
+
+    search = deck.expand(SEARCH)
+    for key, value in {"{trip}": f"{found['trip']:.9g}",
+                       "{step}": f"{found['step']:.9g}",
+                       "{fit_dbm}": " ".join(str(p) for p in FIT_DBM),
                        "{read_dbm}": str(READ_DBM),
                        "{settle_calibrate}": f"{SETTLE_CALIBRATE:g}",
                        "{settle_measure}": f"{SETTLE_MEASURE:g}"}.items():
-        bench = bench.replace(key, value)
-    deck.run(folder, "model", deck.assemble("model: block runs and -20 dBm reading",
-                                            ["spice/channel.sp", "benches/fixture.sp"], bench))
+        search = search.replace(key, value)
+    deck.run(folder, "model", deck.assemble("model: search, settling and -20 dBm reading",
+                                            sources, search))
 
     values, scalars = parameters(folder)
     transistors = settled(folder / f"point_{READ_DBM}.txt", "out", scalars["out_zero"])

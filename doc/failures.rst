@@ -683,13 +683,25 @@ do, and the bench took 11.6 minutes at tt beside three other workers
 it took 8.1 minutes and read the model error 0.130 dB where 32 steps read
 0.133 dB. In the CI run of commit 1c5d2ff (2026-12-24, from 03:01) it took
 8.3 to 9.6 minutes a corner, but started only after the last trim sample,
-because the benches with the longer time-out were started first. The spec
-stage took 2434 s against 2032 s before. The planted model fault reruns the
-bench at the three corners on two jobs, which took 1097 s of the faults
-stage. The RF runs at reltol 3e-5 in place of 1e-5 took 7.7 minutes at tt
-and read 0.132 dB, so the steps and not the tolerance set the time,
-and reltol stays at 1e-5. The bench's time-out is now 70 minutes, above
-the trim samples', so that it starts with the longest benches.
+so the spec stage took 2434 s against 2032 s before. The planted model fault
+reruns the bench at the three corners on two jobs, which took 1097 s of the
+faults stage. The RF runs at reltol 3e-5 in place of 1e-5 took 7.7 minutes
+at tt and read 0.132 dB, so the steps and not the tolerance set the time,
+and reltol stays at 1e-5. A time-out of 70 minutes, above the trim
+samples' 60, did not move the bench forward in the CI run of commit
+fac1d2d: in both runs the benches started in the order in which the
+locked limits file's rows name them (rl, ppe, whole, trim, noise, pm,
+model, logic, flow, then the project's own rows), so the time-out is back
+at 30 minutes. That run was slower throughout (whole 24.6 to 25.7 minutes,
+model 11.4 to 12.6), and its DC part, up to the settling runs, took 3.4
+minutes at tt, most of it in the twelve comparator transients, each of which
+simulated the whole channel. The comparator's bisection now runs in a deck
+of its own, with no channel, at the calibration common mode that the block
+operating points give. At tt it read +4.9 uV where the bisection inside the
+channel deck read -4.9 uV, one bisection step apart, the found code and the
+model error stayed 28 and 0.130 dB, and the DC part took 30 s of a 6.7
+minute bench (signoff sim, 2026-12-24, 05:08, beside the faults stage of a
+CI run).
 
 3. Limits still missed
 ======================
