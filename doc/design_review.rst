@@ -14,7 +14,7 @@ circuit existed. Each finding below keeps its failing case, its severity, the
 fix taken in this design or the reason for none, and the row or run that
 covers it. V(-40) is the -40 dBm equivalent at rep - det, 0.224 mV at the
 typical corner. The rows and benches named in the last column of every table
-were run in the CI run of commit 1c5d2ff (2026-12-24), unless an entry names
+were run in the CI run of commit acb0dc9 (2026-12-24), unless an entry names
 another run.
 
 .. list-table::
