@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import statistics
 import sys
 import tomllib
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from trim import DRIFT_SAMPLES
-from valdetect.scalars import read_printed
+from valdetect.scalars import read_printed, read_values
 from valdetect.waveform import WaveformError
 
 DATASHEET = ROOT / "doc/datasheet.rst"
@@ -98,20 +97,6 @@ def read_rows():
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             rows[spec["name"]] = spec
     return rows
-
-
-def read_values(path):
-    if not path.is_file():
-        fail(f"{path}: no such file")
-    values = {}
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                fail(f"{path}: unreadable line {record}")
-            values.setdefault(record["row"], {})[record["where"]] = value
-    return values
 
 
 def limit_text(spec):
@@ -219,7 +204,10 @@ def main():
     parser.add_argument("--run", required=True, help="name of the sign-off run")
     arguments = parser.parse_args()
 
-    values = read_values(Path(arguments.folder) / "spec/values.csv")
+    try:
+        values, _ = read_values(Path(arguments.folder) / "spec/values.csv")
+    except WaveformError as error:
+        fail(str(error))
     generated = build(values, read_rows(), arguments.run, Path(arguments.folder))
 
     text = DATASHEET.read_text().splitlines()

@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -20,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.patches
 import matplotlib.pyplot as plt
 
-from valdetect.scalars import read_printed
+from valdetect.scalars import read_printed, read_values
 from valdetect.waveform import WaveformError, read_table
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -166,32 +164,19 @@ def load_loopgain(build):
 
 def load_residual(build):
     path = build / "spec" / "values.csv"
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
+    try:
+        values, units = read_values(path)
+    except WaveformError as error:
+        raise PlotError(str(error)) from None
     rows = {"residual_zero_mismatch": {}, "offset_before_trim": {}}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or []):
-            raise PlotError(f"{path}: header lacks row, where, value or unit")
-        for line in reader:
-            if line["row"] not in rows:
-                continue
-            match = re.fullmatch(r"tt sample (\d+)", line["where"])
+    for name in rows:
+        if units.get(name) != "dBm":
+            raise PlotError(f"{path}: {name} in '{units.get(name)}', not dBm")
+        for where, value in values[name].items():
+            match = re.fullmatch(r"tt sample (\d+)", where)
             if not match:
-                raise PlotError(f"{path}: {line['row']} at '{line['where']}', not a tt sample")
-            if line["unit"] != "dBm":
-                raise PlotError(f"{path}: {line['row']} in '{line['unit']}', not dBm")
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise PlotError(f"{path}: {line['row']} at {line['where']}: "
-                                f"not a number: '{line['value']}'") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{path}: {line['row']} at {line['where']}: not finite")
-            number = int(match.group(1))
-            if number in rows[line["row"]]:
-                raise PlotError(f"{path}: {line['row']} at {line['where']} given twice")
-            rows[line["row"]][number] = value
+                raise PlotError(f"{path}: {name} at '{where}', not a tt sample")
+            rows[name][int(match.group(1))] = value
 
     samples = trim_samples(build)
     for name, values in rows.items():

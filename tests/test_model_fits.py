@@ -1,11 +1,11 @@
 # ==============================================================================
-# test_model_fits.py   Tests of the model fits, settling and log figures
+# test_model_fits.py   Tests of the model fits, settling and run figures
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from valdetect.scalars import read_printed
+from valdetect.scalars import read_printed, read_values
 from valdetect.settling import time_constant
 from valdetect.squarelaw import FitError, dbm_to_mw, expansion_fit, level_error_db
 from valdetect.waveform import WaveformError
@@ -158,3 +158,43 @@ def test_missing_repeated_or_garbled_figures_are_refused(tmp_path, text):
 def test_missing_log_is_refused(tmp_path):
     with pytest.raises(WaveformError):
         read_printed(tmp_path / "command.log", ["responsivity"])
+
+
+# ------------------------------------------------------------------------------
+# Values of a sign-off run
+# ------------------------------------------------------------------------------
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_run_values_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "model_agreement,tt,0.1296,dB,schematic\n"
+                    "model_agreement,fast_hot,0.0942,dB,schematic\n"
+                    "residual_zero_mismatch,tt sample 1,-46.87,dBm,schematic\n")
+    values, units = read_values(path)
+    assert values == {"model_agreement": {"tt": 0.1296, "fast_hot": 0.0942},
+                      "residual_zero_mismatch": {"tt sample 1": -46.87}}
+    assert units == {"model_agreement": "dB", "residual_zero_mismatch": "dBm"}
+
+
+@pytest.mark.parametrize("body", [
+    "model_agreement,tt,0.13,dB,schematic\nmodel_agreement,tt,0.14,dB,schematic\n",
+    "model_agreement,tt,nan,dB,schematic\n",
+    "model_agreement,tt,,dB,schematic\n",
+    "model_agreement,tt,0.13,dB,schematic\nmodel_agreement,fast_hot,0.09,mV,schematic\n",
+])
+def test_repeated_garbled_or_mixed_values_are_refused(tmp_path, body):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + body)
+    with pytest.raises(WaveformError):
+        read_values(path)
+
+
+def test_missing_or_headless_values_are_refused(tmp_path):
+    with pytest.raises(WaveformError):
+        read_values(tmp_path / "values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("model_agreement,tt,0.13,dB,schematic\n")
+    with pytest.raises(WaveformError):
+        read_values(path)

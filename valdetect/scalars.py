@@ -1,7 +1,8 @@
 # ==============================================================================
-# scalars.py   Reader for name-value files written by bench decks
+# scalars.py   Readers of bench scalars, printed figures and run values
 # ==============================================================================
 
+import csv
 import math
 import re
 from pathlib import Path
@@ -61,3 +62,33 @@ def read_printed(path, names):
             raise WaveformError(f"{path}: {name} is not finite: {found[0]}")
         values[name] = value
     return values
+
+
+def read_values(path):
+    """Figures of a sign-off run's spec/values.csv, by row and then by where
+    (corner or sample), and the unit of each row.  Every value must be a
+    finite number, given once, and each row must keep one unit."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    values, units = {}, {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or []):
+            raise WaveformError(f"{path}: header lacks row, where, value or unit")
+        for record in reader:
+            row, where = record["row"], record["where"]
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise WaveformError(f"{path}: {row} at {where}: not a number: "
+                                    f"'{record['value']}'") from None
+            if not math.isfinite(value):
+                raise WaveformError(f"{path}: {row} at {where}: not finite")
+            if where in values.setdefault(row, {}):
+                raise WaveformError(f"{path}: {row} at {where} given twice")
+            if units.setdefault(row, record["unit"]) != record["unit"]:
+                raise WaveformError(f"{path}: {row} given in '{units[row]}' and "
+                                    f"'{record['unit']}'")
+            values[row][where] = value
+    return values, units
