@@ -161,8 +161,12 @@ let core_zero = 0
 * Code search as the logic makes it, by operating points
 * ------------------------------------------------------------------------------
 
+* Code 32, the first trial, was read in the block run at calibration gain.
 let found = 0
-let weight = 32
+if {out_cal_32} < trip
+  let found = 32
+end
+let weight = 16
 while weight >= 1
   let trial = found + weight
   reset
@@ -205,8 +209,13 @@ destroy all
 * Zero and power points at the found code, measurement gain
 * ------------------------------------------------------------------------------
 
+* KLU as in the ppe points. trtol=50 leaves the step to the fixed maximum,
+* because with the default the truncation error cut the steps of the -10 dBm
+* point, and at 12 steps a period those of the reading too, until the bench
+* ran longer than at 16 (failures 2.14).
 reset
-option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
+option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
+save v(rep) v(det) v(outp) v(outn)
 let rest = found
 {code_bits}
 op
@@ -217,18 +226,18 @@ echo "core_zero $&core_zero" >> search.txt
 
 * The core points are 10 ns long as in ppe. The channel reading runs for
 * 30 ns, about seven time constants of the loop at measurement gain. All
-* three take 16 steps a period, as the trim bench's points do, where ppe
-* takes 32: the model's parameters and the reading it is held to share that
-* numerical floor (failures 2.14).
+* three take 12 steps a period, where the trim points take 16 and ppe 32:
+* the model's parameters and the reading it is held to share that numerical
+* floor, which cancels in their ratio (failures 2.14).
 foreach power {fit_dbm} {read_dbm}
   let amplitude = sqrt(200e-3*10^($power/10))
   let negative = -amplitude
   alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
   alter @vrfn[sin] = [ 0 $&negative 79e9 ]
   if $power = {read_dbm}
-    tran 0.7911p 30n 25.9n 0.7911p
+    tran 1.0548p 30n 25.9n 1.0548p
   else
-    tran 0.7911p 10n 5.9n 0.7911p
+    tran 1.0548p 10n 5.9n 1.0548p
   end
   let core = v(rep) - v(det)
   let out = v(outp) - v(outn)
@@ -334,8 +343,15 @@ def main():
     deck.run(folder, "trip", deck.assemble("model: comparator trip point", sources, trip))
     found.update(read_scalars(folder / "trip.txt", ["trip"]))
 
+    blocks = read_table(folder / "blocks.txt", ["cal", "code", "out", "core"])
+    first = [out for cal, code, out in zip(blocks["cal"], blocks["code"], blocks["out"])
+             if cal == 1 and code == 32]
+    if len(first) != 1:
+        raise WaveformError("blocks.txt does not hold code 32 at calibration gain once")
+
     search = deck.expand(SEARCH)
     for key, value in {"{trip}": f"{found['trip']:.9g}",
+                       "{out_cal_32}": f"{first[0]:.9g}",
                        "{step}": f"{found['step']:.9g}",
                        "{fit_dbm}": " ".join(str(p) for p in FIT_DBM),
                        "{read_dbm}": str(READ_DBM),
