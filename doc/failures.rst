@@ -703,6 +703,61 @@ model error stayed 28 and 0.130 dB, and the DC part took 30 s of a 6.7
 minute bench (signoff sim, 2026-12-24, 05:08, beside the faults stage of a
 CI run).
 
+The bench still took 396 CPU-seconds at tt (user and system time of
+`signoff sim` of the model bench, 2026-12-24, 12:01, beside other runs), of
+which the three RF runs took about 350 s (61 s for -30 dBm, 108 s for
+-10 dBm and 183 s for the 30 ns reading, by the times of their files). A
+profile of a 2 ns run with KLU put 88 % of the transient's time in the
+device load, at 3.2 Newton iterations a
+step, and neither reltol 1e-4, vntol 1e-7 nor abstol 1e-12 changed the
+count, so only the number of steps and the solver were left to cut. These
+were tried, each at tt and two at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - RF runs
+     - CPU s
+     - Error dB
+     - Expansion
+   * - 16 steps a period, Sparse 1.3 (before)
+     - 396
+     - 0.1296
+     - 1.913
+   * - KLU, nodes saved, code 32 from the block run
+     - 293
+     - 0.1296
+     - 1.913
+   * - KLU, nodes saved, code 32 from the block run, trtol=50
+     - 261
+     - 0.1320
+     - 1.843
+   * - KLU, nodes saved, code 32 from the block run, 12 steps a period
+     - 315
+     - 0.1816
+     - 1.951
+   * - KLU, nodes saved, code 32 from the block run, 12 steps a period,
+       trtol=50 (kept)
+     - 204
+     - 0.1313
+     - 1.842
+
+With the default trtol the truncation error cuts the steps of the -10 dBm
+point (7262 rows in its 4.1 ns record against 5183 at the fixed step), and
+at 12 steps a period those of the reading as well (4800 against 3889), so
+that run was slower than at 16 steps and read the transistors 0.9 % higher
+than the fixed-step runs. With trtol=50 every point runs at the fixed
+step. The -10 dBm core point then reads 0.6 % lower, which moves the
+expansion, and the responsivity and the reading both fall by about 0.35 %
+from 16 to 12 steps, so the error moves by 0.002 dB. A 30 ns reading
+recorded from the start (tt, 16 steps) showed that the reading is within
+0.004 dB of its end value only from 26 ns on, because the loop rings after
+the core's step, so the reading keeps its 30 ns. The kept bench read
+0.1313, 0.1395 and 0.0973 dB at tt, slow_cold and fast_hot in 204, 217 and
+191 CPU-seconds (signoff sim, 2026-12-24, 12:46 and 13:04, two runs at a
+time), against 0.130, 0.140 and 0.094 dB before.
+
 3. Limits still missed
 ======================
 
@@ -889,3 +944,69 @@ next steps. Neither is built. After the amplifier of 1.13 (fold sources of
 1.5 µm), the ppe bench on the extracted core reads 0.259 dB at fast_hot
 (signoff sim of ppe at fast_hot, 2026-12-23), with the followers 0.547 V
 below vdd.
+
+4. Planted faults
+=================
+
+Each planted fault is a patch in tests/faults, applied to a copy of the
+project, and its [[fault]] entry in signoff/valdetect.toml names the row
+that must fail. The circuit faults below were checked by `signoff sim` of
+the target bench at each corner on a patched copy and on the clean tree
+(schematic, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 16 12 12 12
+
+   * - Fault and row
+     - Where
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bbamp_feedback_length, calibration_gain (dB)
+     - clean
+     - 29.5 to 30.5
+     - 30.177
+     - 30.210
+     - 29.873
+   * -
+     - patched
+     -
+     - 27.477
+     - 27.505
+     - 27.201
+   * - trimdac_missing_finger, trim_dac_dnl
+     - clean
+     - at most 0.1
+     - 0.00017
+     - 0.00061
+     - 0.00021
+   * -
+     - patched
+     -
+     - 0.99954
+     - 0.99788
+     - 1.0004
+
+bbamp_feedback_length draws the feedback resistors R1 46.7 µm long in place
+of 64.7 µm, a transposition of two digits. It moves the model parameter
+GAIN_CALIBRATE, which the model bench reads from the channel's operating
+points at codes 32 and 33, from 32.264 to 23.643 (-2.70 dB), and
+TAU_CALIBRATE_NS from 117.35 to 86.28 ns (model bench at tt, 2026-12-24,
+13:25, clean and patched). The model takes its parameters from the same
+patched circuit, so model_agreement still reads 0.131 dB there, and the
+fault is caught by calibration_gain alone.
+
+model_power_unit (the model's dBm converted as a voltage ratio) stays aimed
+at model_agreement, which read 10.525 dB on the patched model bench at tt
+against 0.131 dB on the clean one (same runs).
+
+trimdac_missing_finger draws the weight of bit 5 one finger short, so codes
+31 and 32 steer the same current. The model bench reads its trim step
+between codes 32 and 33, which the fault leaves alone, so it was not run
+on the model bench.
+
+detector_re_rppd edits spice/detcore.sp, which no channel bench reads once
+the core is drawn. It cannot move a simulated figure and stays listed as a
+miss (signoff/pending).
