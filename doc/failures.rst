@@ -751,11 +751,12 @@ than the fixed-step runs. With trtol=50 every point runs at the fixed
 step. The -10 dBm core point then reads 0.6 % lower, which moves the
 expansion, and the responsivity and the reading both fall by about 0.35 %
 from 16 to 12 steps, so the error moves by 0.002 dB. A 30 ns reading
-recorded from the start (tt, 16 steps) showed that the reading is within
+recorded from the start (a copy of the tt deck at code 28 run by hand,
+16 steps a period) showed that the reading is within
 0.004 dB of its end value only from 26 ns on, because the loop rings after
 the core's step, so the reading keeps its 30 ns. The kept bench read
 0.1313, 0.1395 and 0.0973 dB at tt, slow_cold and fast_hot in 204, 217 and
-191 CPU-seconds (signoff sim, 2026-12-24, 12:46 and 13:04, two runs at a
+191 CPU-seconds (signoff sim, 2026-12-24, 12:46 and 12:58, two runs at a
 time), against 0.130, 0.140 and 0.094 dB before.
 
 3. Limits still missed
