@@ -708,9 +708,8 @@ The bench still took 396 CPU-seconds at tt (user and system time of
 which the three RF runs took about 350 s (61 s for -30 dBm, 108 s for
 -10 dBm and 183 s for the 30 ns reading, by the times of their files). A
 profile of a 2 ns run with KLU put 88 % of the transient's time in the
-device load, at 3.2 Newton iterations a
-step, and neither reltol 1e-4, vntol 1e-7 nor abstol 1e-12 changed the
-count, so only the number of steps and the solver were left to cut. These
+device load, at 3.2 Newton iterations a step, and neither reltol 1e-4,
+vntol 1e-7 nor abstol 1e-12 changed the count, so only the number of steps and the solver were left to cut. These
 were tried, each at tt and two at a time:
 
 .. list-table::
