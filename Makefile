@@ -11,7 +11,7 @@ CORNER  ?= tt
 VVP     := build/rtl/cal_sar_cosim.vvp
 RTL     := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all test unit logic flow model signoff whole plots breakdown numerics tables layout layout-picture clean
+.PHONY: all test unit logic flow model signoff whole plots breakdown numerics trimseeds tables layout layout-picture clean
 
 all: $(VVP) $(PACKAGES)
 
@@ -92,6 +92,17 @@ numerics: $(PACKAGES) layout
 	signoff extract signoff/valdetect.toml detcore
 	$(PY) benches/numerics.py
 	@echo "results above; decks and logs in build/numerics"
+
+# ------------------------------------------------------------------------------
+# Trim bench over seeds that CI does not run (SEEDS=101-200, four jobs)
+# ------------------------------------------------------------------------------
+
+SEEDS ?= 101-200
+
+trimseeds: $(PACKAGES) layout
+	signoff extract signoff/valdetect.toml detcore
+	$(PY) benches/trim.py --seeds $(SEEDS) --jobs 4 --out build/trimseeds
+	@echo "results in build/trimseeds/seeds.txt, one folder a seed"
 
 # ------------------------------------------------------------------------------
 # Detector core layout

@@ -49,8 +49,8 @@ def assemble(title, sources, bench, kit_cells=("sg13g2_buf_1", "sg13g2_buf_2")):
 
 # Supply, bias, the 2 pF ADC loads, and the kit buffers that drive code, cal
 # and strobe from the sources vb0 to vb5, vcal and vstb. A bench writes
-# {supply}, {drivers}, {rf_source}, {trip_comparator} and {trip_search}
-# where they go.
+# {supply}, {drivers} or {selector}, {rf_source}, {trip_comparator} and
+# {trip_search} where they go.
 SUPPLY = """* ------------------------------------------------------------------------------
 * Supply, bias and loads
 * ------------------------------------------------------------------------------
@@ -73,6 +73,24 @@ Vb3     b3  0 0
 Vb4     b4  0 0
 Vb5     b5  0 {vdd}
 Vcal    bc  0 {cal_level}
+Vstb    bs  0 0
+Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
++       cal strobe vdd 0                                              drivers"""
+
+# The same buffers driven from B-sources of one swept source, Vselect: at
+# select s, code s and cal high for s below 64, code s - 64 and cal low above.
+SELECTOR = """* ------------------------------------------------------------------------------
+* Code and cal through kit buffers, selected by Vselect
+* ------------------------------------------------------------------------------
+
+Vselect select 0 0
+Bb0     b0  0 v = {vdd}*(floor((v(select) + 0.5)/1)  - 2*floor((v(select) + 0.5)/2))
+Bb1     b1  0 v = {vdd}*(floor((v(select) + 0.5)/2)  - 2*floor((v(select) + 0.5)/4))
+Bb2     b2  0 v = {vdd}*(floor((v(select) + 0.5)/4)  - 2*floor((v(select) + 0.5)/8))
+Bb3     b3  0 v = {vdd}*(floor((v(select) + 0.5)/8)  - 2*floor((v(select) + 0.5)/16))
+Bb4     b4  0 v = {vdd}*(floor((v(select) + 0.5)/16) - 2*floor((v(select) + 0.5)/32))
+Bb5     b5  0 v = {vdd}*(floor((v(select) + 0.5)/32) - 2*floor((v(select) + 0.5)/64))
+Bcal    bc  0 v = {vdd}*(1 - floor((v(select) + 0.5)/64) + 2*floor((v(select) + 0.5)/128))
 Vstb    bs  0 0
 Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 +       cal strobe vdd 0                                              drivers"""
@@ -126,7 +144,8 @@ let trip = (low + high)/2"""
 def expand(text, cal_level="0"):
     """text with the shared bench parts and code-bit lines put in; cal is
     driven at cal_level."""
-    for key, part in (("{supply}", SUPPLY), ("{drivers}", DRIVERS), ("{rf_source}", RF_SOURCE),
+    for key, part in (("{supply}", SUPPLY), ("{drivers}", DRIVERS), ("{selector}", SELECTOR),
+                      ("{rf_source}", RF_SOURCE),
                       ("{trip_comparator}", TRIP_COMPARATOR), ("{trip_search}", TRIP_SEARCH),
                       ("{code_bits}", CODE_BITS)):
         text = text.replace(key, part)

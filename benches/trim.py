@@ -2,8 +2,12 @@
 # trim.py   Trim search over the 64 codes for one mismatch sample
 # ==============================================================================
 
+import argparse
 import os
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,13 +23,20 @@ from valdetect.squarelaw import MINUS40_MW, equivalent_dbm, minus40_equivalent
 from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
-WINDOW_PERIODS = 158
+WINDOW_PERIODS = 158                    # 2 ns
+BURST_PERIODS = 632                     # 8 ns at each power
+POWERS = (-32, -30)
 DRIFT_SAMPLES = 5                       # seeds that also read the -40 C points
+SOURCES = ["spice/channel.sp", "benches/fixture.sp"]
 
-BENCH = """
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+CIRCUIT = """
 {supply}
 
-{drivers}
+{selector}
 
 * ------------------------------------------------------------------------------
 * 100 ohm differential source and channel
@@ -35,176 +46,113 @@ BENCH = """
 Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 +       cal strobe comp vdd 0                                         channel
 
-{trip_comparator}
+* Every operating point of a sample goes straight to gmin stepping. From the
+* kit's initial junction guess, Newton's first pass runs the core's resistors
+* beyond their jmax and feeds NaN to the HBTs' self-heating limiter in every
+* sample; gmin stepping then starts from that state and, on some seeds,
+* never leaves it (failures 2.16). Source stepping alone fails at the trim
+* reference's HBT.
+.option noopiter
+"""
 
-* Options on a dot line, because reset drops those set in .control
-* (failures 2.12); the power points set their own after each reset. The
-* kit's default abstol of 1 pA, because with 1e-14 the operating point at
-* one code failed in samples 11 and 14 of a CI run, in the trim reference's
-* HBT, while 1 pA reads the other codes to the printed 6 digits at
-* calibration gain (failures 2.13).
+# ------------------------------------------------------------------------------
+# Every code at both gains, one continuation sweep
+# ------------------------------------------------------------------------------
+
+# The kit's default abstol of 1 pA, because with 1e-14 fresh operating points
+# at some codes failed in samples 11 and 14 of a CI run (failures 2.13). One
+# dc sweep over the codes, in place of an op a code (failures 2.15).
+SWEEP = CIRCUIT + """
 .option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+dc vselect 0 63 1
+let out = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2
+wrdata sweep_raw.txt out common
+quit
+.endc
+.end
+"""
+
+# The comparator alone, as in the model bench: it draws its own mismatch, and
+# the twelve decisions no longer simulate the channel.
+TRIP = """
+Vdd     vdd 0 {vdd}
+
+{trip_comparator}
+
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear noopiter
+
+.control
+set num_threads=1
 let supply = @vdd[dc]
 let half = supply/2
-
-* Vectors made by let live in the plot of the last analysis, so results that
-* must outlive the next op or tran are declared here, in the constant plot.
-let common = 0
+let common = {common}
 let low = 0
 let high = 0
 let middle = 0
 let count = 0
 let trip = 0
-let found = 0
-let trial = 0
-let neighbour = 0
-let pretrim = 0
-let residual = 0
-let core_zero = 0
-let gain = 0
-
-* ------------------------------------------------------------------------------
-* Output at calibration gain over the 64 codes
-* ------------------------------------------------------------------------------
-
-* Every operating point starts afresh (reset, then cal and the code again),
-* as in the ppe deck, so that no code's solution depends on the one before.
-let out_cal = vector(64)
-let code = 0
-while code < 64
-  reset
-  alter vcal dc = $&supply
-  let rest = code
-  {code_bits}
-  op
-  let out_cal[code] = v(outp) - v(outn)
-  let common = (v(outp) + v(outn))/2
-  let code = code + 1
-end
-echo "code out_cal" > sweep.txt
-let row = 0
-while row < 64
-  let value = out_cal[row]
-  echo "$&row $&value" >> sweep.txt
-  let row = row + 1
-end
 
 {trip_search}
+echo "trip $&trip" > trip.txt
+quit
+.endc
+.end
+"""
 
-* ------------------------------------------------------------------------------
-* Search as the logic makes it, then zero at measurement gain
-* ------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Power points at the found code, at 27 C and at -40 C
+# ------------------------------------------------------------------------------
 
-let found = 0
-let weight = 32
-while weight >= 1
-  let trial = found + weight
-  if out_cal[trial] < trip
-    let found = trial
-  end
-  let weight = weight/2
-end
+# The found code stays set while the temperature moves, as on a chip that was
+# calibrated at 27 C. Each temperature gets its own zero and its own -32 and
+# -30 dBm points in one transient: 2 ns at zero input, then 8 ns at each power,
+# the amplitudes adding in series sources whose delays are whole periods.
+# Trapezoidal integration at 16 steps a period, as in failures 2.9. 125 C is
+# left out (failures 2.10).
+POINTS = CIRCUIT + """
+Vrf32p  srcp rf30p sin(0 {a32} 79e9 {t32})
+Vrf30p  rf30p 0    sin(0 {a30} 79e9 {t30})
+Vrf32n  srcn rf30n sin(0 -{a32} 79e9 {t32})
+Vrf30n  rf30n 0    sin(0 -{a30} 79e9 {t30})
 
-* ------------------------------------------------------------------------------
-* Measurement gain at mid-code, the found code and its neighbour
-* ------------------------------------------------------------------------------
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
 
-let neighbour = found + 1
-if found = 63
-  let neighbour = 62
-end
-let codes = vector(3)
-let codes[0] = 32
-let codes[1] = found
-let codes[2] = neighbour
-let out_measure = vector(3)
-let core_measure = vector(3)
-let row = 0
-while row < 3
-  reset
-  alter vcal dc = 0
-  let rest = codes[row]
-  {code_bits}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "found {found}" > points.txt
+option abstol=1e-12
+foreach code {codes}
+  let select = 64 + $code
+  alter vselect dc = $&select
   op
-  let out_measure[row] = v(outp) - v(outn)
-  let core_measure[row] = v(xch.rep) - v(xch.det)
-  let row = row + 1
+  let out_now = v(outp) - v(outn)
+  let core_now = v(xch.rep) - v(xch.det)
+  echo "out_$code $&out_now" >> points.txt
+  echo "core_$code $&core_now" >> points.txt
+  destroy all
 end
-let pretrim = out_measure[0]
-let residual = out_measure[1]
-let core_zero = core_measure[1]
-let gain = (out_measure[2] - out_measure[1])/(core_measure[2] - core_measure[1])
-echo "found $&found" > scalars.txt
-echo "trip $&trip" >> scalars.txt
-echo "pretrim $&pretrim" >> scalars.txt
-echo "residual $&residual" >> scalars.txt
-echo "core_zero $&core_zero" >> scalars.txt
-echo "gain $&gain" >> scalars.txt
-
-* ------------------------------------------------------------------------------
-* Power points at the found code, at 27 C and at -40 C
-* ------------------------------------------------------------------------------
-
-* The found code stays set while the temperature moves, as on a chip that
-* was calibrated at 27 C. Each temperature gets its own zero and its own
-* -32 and -30 dBm points, so the drift is read in that temperature's V(-40).
-* Same circuit and settings as the ppe points (trapezoidal integration),
-* with 16 steps a period where ppe takes 32: on the extracted core 16 paced
-* Gear steps read -30 dBm 1.2 % under a reference of 32 steps and reltol
-* 1e-6 (make numerics, failures 2.9), 0.05 dB in the residual's dBm, and the
-* seven points of a sample take half the time. With trapezoidal steps in
-* place of Gear, samples 1 and 2 read their residuals 0.11 dB lower, so
-* V(-40) 2.6 % higher (failures 2.9). The zero-input run for the
-* numerical floor is made at 27 C only.
-* 125 C is left out: there the operating point of some samples fails while
-* ngspice's VBIC self-heating limiter receives NaN, and the failed sample
-* lost every figure (failures 2.10); the hot drift is listed in
-* signoff/pending.
-* The -40 C points run for the first DRIFT_SAMPLES seeds only; the rows of
-* this bench read 27 C, and the drift is a reported figure. They took about
-* 5 of the 17 minutes of a sample in CI, where the run had to stay within
-* its time limit.
-* Each temperature starts from a fresh operating point: reset clears the
-* last solution and the alterations, so the measurement gain and the found
-* code are set again (the mismatch values stay). Started from the -40 C
-* solution, the 125 C operating point of some samples failed, and the -40 C
-* one came out 15 % apart from a fresh start (failures 2.10).
+let select = 64 + {found}
+alter vselect dc = $&select
+option abstol=1e-14
 foreach temperature {temperatures}
-  reset
-  option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
-  alter vcal dc = 0
-  let rest = found
-  {code_bits}
   option temp=$temperature
-  op
-  let out_zero = v(outp) - v(outn)
-  let core_offset = v(xch.rep) - v(xch.det)
-  echo "out_zero_$temperature $&out_zero" >> scalars.txt
-  echo "core_zero_$temperature $&core_offset" >> scalars.txt
-  set powers = ( -32 -30 )
-  if $temperature = 27
-    set powers = ( -32 -30 99 )
-  end
-  foreach power $powers
-    let amplitude = 0
-    if $power < 50
-      let amplitude = sqrt(200e-3*10^($power/10))
-    end
-    let negative = -amplitude
-    alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
-    alter @vrfn[sin] = [ 0 $&negative 79e9 ]
-    tran 0.7911p 10n 5.9n 0.7911p
-    let core = v(xch.rep) - v(xch.det)
-    wrdata point_{$temperature}_{$power}.txt core
-    destroy all
-  end
-  alter @vrfp[sin] = [ 0 0 79e9 ]
-  alter @vrfn[sin] = [ 0 0 79e9 ]
+  save v(outp) v(outn) v(xch.rep) v(xch.det)
+  tran 0.7911p {stop} 0 0.7911p
+  let out_zero = v(outp)[0] - v(outn)[0]
+  let core_offset = v(xch.rep)[0] - v(xch.det)[0]
+  echo "out_zero_$temperature $&out_zero" >> points.txt
+  echo "core_zero_$temperature $&core_offset" >> points.txt
+  let core = v(xch.rep) - v(xch.det)
+  wrdata point_{$temperature}.txt core
+  destroy all
 end
 quit
 .endc
@@ -212,59 +160,199 @@ quit
 """
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temperatures = (27, -40) if int(os.environ["SIGNOFF_SEED"]) <= DRIFT_SAMPLES else (27,)
-    listed = " ".join(str(temperature) for temperature in temperatures)
-    bench = deck.expand(BENCH.replace("{temperatures}", listed))
-    deck.run(folder, "trim", deck.assemble("trim: code search for one mismatch sample",
-                                           ["spice/channel.sp", "benches/fixture.sp"], bench))
-    report(folder, temperatures)
+def amplitude(power_dbm):
+    """Peak of each side's source for power_dbm into 100 ohm differential."""
+    return float(np.sqrt(200e-3 * 10 ** (power_dbm / 10)))
 
 
-def report(folder, temperatures):
-    scalars = read_scalars(folder / "scalars.txt",
-                           ["found", "trip", "pretrim", "residual", "core_zero", "gain"]
-                           + [f"{kind}_zero_{t}" for t in temperatures for kind in ("out", "core")])
-    sweep = read_table(folder / "sweep.txt", ["code", "out_cal"])["out_cal"]
-    if sweep.size != 64:
-        sys.exit(f"sweep.txt holds {sweep.size} codes, not 64")
+def points_deck(found, temperatures):
+    start = WINDOW_PERIODS / FREQUENCY
+    step = BURST_PERIODS / FREQUENCY
+    low, high = (amplitude(power) for power in POWERS)
+    values = {"{a32}": f"{low:.6g}", "{a30}": f"{high - low:.6g}",
+              "{t32}": f"{start:.6g}", "{t30}": f"{start + step:.6g}",
+              "{stop}": f"{start + 2 * step:.6g}", "{found}": str(found),
+              "{codes}": " ".join(map(str, codes(found))), "{temperatures}": " ".join(map(str, temperatures))}
+    text = POINTS.replace("{rf_source}", "Rsrcp   srcp rfp 50\nRsrcn   srcn rfn 50")
+    for key, value in values.items():
+        text = text.replace(key, value)
+    return deck.expand(text)
+
+
+def codes(found):
+    """Codes read at measurement gain: mid-code, the found code and its
+    neighbour."""
+    return sorted({32, found, 62 if found == 63 else found + 1})
+
+
+def search(out_cal, trip):
+    """The code that the logic's binary search ends at."""
+    found = 0
+    for weight in (32, 16, 8, 4, 2, 1):
+        if out_cal[found + weight] < trip:
+            found += weight
+    return found
+
+
+def run(folder, seed):
+    folder = Path(folder)
+    temperatures = (27, -40) if seed <= DRIFT_SAMPLES else (27,)
+
+    # all codes at both gains
+    deck.run(folder, "trim", deck.assemble("trim: every code at both gains", SOURCES,
+                                           deck.expand(SWEEP)))
+    raw = read_table(folder / "sweep_raw.txt", ["v-sweep", "out", "common"])
+    if raw["out"].size != 64:
+        sys.exit(f"sweep_raw.txt holds {raw['out'].size} codes, not 64")
+    out_cal = raw["out"]
+    common = raw["common"][-1]
+    (folder / "sweep.txt").write_text("code out_cal\n" + "".join(
+        f"{code} {value:.6g}\n" for code, value in enumerate(out_cal)))
+
+    # comparator trip at the calibration common mode, and the search
+    deck.run(folder, "trip", deck.assemble("trim: comparator trip point", SOURCES,
+                                           deck.expand(TRIP.replace("{common}",
+                                                                    f"{common:.9g}"))))
+    trip = read_scalars(folder / "trip.txt", ["trip"])["trip"]
+    found = search(out_cal, trip)
+    neighbour = 62 if found == 63 else found + 1
+
+    deck.run(folder, "points", deck.assemble("trim: power points at the found code", SOURCES,
+                                             points_deck(found, temperatures)))
+    scalars = read_scalars(folder / "points.txt",
+                           [f"{kind}_zero_{t}" for t in temperatures for kind in ("out", "core")]
+                           + [f"{kind}_{code}" for code in codes(found) for kind in ("out", "core")])
+    out, core = (f"out_{found}", f"core_{found}")
+    scalars.update(found=found, trip=trip, pretrim=scalars["out_32"],
+                   residual=scalars[out], core_zero=scalars[core],
+                   gain=(scalars[f"out_{neighbour}"] - scalars[out])
+                   / (scalars[f"core_{neighbour}"] - scalars[core]))
+    return report(folder, temperatures, scalars, out_cal)
+
+
+def report(folder, temperatures, scalars, sweep):
+    start = WINDOW_PERIODS / FREQUENCY
+    step = BURST_PERIODS / FREQUENCY
 
     # V(-40) at the output at each temperature, from its own two points
     m40 = {}
     for temperature in temperatures:
         core_zero = scalars[f"core_zero_{temperature}"]
+        table = read_table(folder / f"point_{temperature}.txt", ["time", "core"])
         points = []
-        for power in (-32, -30):
-            table = read_table(folder / f"point_{temperature}_{power}.txt", ["time", "core"])
-            # 2 % of the response between the last two windows; at 125 C the
-            # core still creeps by up to 1.4 % over 2 ns at the end of 10 ns.
-            core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
-                                   tolerance=0.02 * abs(table["core"][-1] - core_zero))
+        for index in range(len(POWERS)):
+            end = start + (index + 1) * step
+            inside = table["time"] <= end * (1 + 1e-9)
+            time_, core_ = table["time"][inside], table["core"][inside]
+            # 2 % of the response between the last two windows
+            core, _ = settled_mean(time_, core_, FREQUENCY, WINDOW_PERIODS,
+                                   tolerance=0.02 * abs(core_[-1] - core_zero))
             points.append(core - core_zero)
-        core_m40 = minus40_equivalent([-32, -30], points)
+        core_m40 = minus40_equivalent(list(POWERS), points)
         m40[temperature] = core_m40 * scalars["gain"]
         if temperature == 27:
-            zero = read_table(folder / "point_27_99.txt", ["time", "core"])
-            zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+            zero_last = period_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
+                                    start)
             zero_ratio = abs(zero_last - core_zero) / core_m40
 
     responsivity = m40[27] / MINUS40_MW
     in_range = sweep[0] < scalars["trip"] < sweep[-1]
 
-    print(f"code = {scalars['found']:.0f}")
-    print(f"trip_mv = {1000 * scalars['trip']:.4f}")
-    print(f"residual_dbm = {equivalent_dbm(scalars['residual'], responsivity):.2f}")
-    print(f"residual_ratio = {scalars['residual'] / m40[27]:.4f}")
-    print(f"offset_pretrim_dbm = {equivalent_dbm(scalars['pretrim'], responsivity):.2f}")
-    print(f"offset_pretrim_ratio = {scalars['pretrim'] / m40[27]:.3f}")
-    print(f"in_range = {int(in_range)}")
-    print(f"monotonic = {int(np.all(np.diff(sweep) > 0))}")
-    print(f"zero_ratio = {zero_ratio:.4f}")
+    lines = [f"code = {scalars['found']:.0f}",
+             f"trip_mv = {1000 * scalars['trip']:.4f}",
+             f"residual_dbm = {equivalent_dbm(scalars['residual'], responsivity):.2f}",
+             f"residual_ratio = {scalars['residual'] / m40[27]:.4f}",
+             f"offset_pretrim_dbm = {equivalent_dbm(scalars['pretrim'], responsivity):.2f}",
+             f"offset_pretrim_ratio = {scalars['pretrim'] / m40[27]:.3f}",
+             f"in_range = {int(in_range)}",
+             f"monotonic = {int(np.all(np.diff(sweep) > 0))}",
+             f"zero_ratio = {zero_ratio:.4f}"]
     if -40 in temperatures:
         drift = scalars["out_zero_-40"]
-        print(f"residual_cold_ratio = {drift / m40[-40]:.4f}")
-        print(f"residual_cold_dbm = {equivalent_dbm(drift, m40[-40] / MINUS40_MW):.2f}")
+        lines += [f"residual_cold_ratio = {drift / m40[-40]:.4f}",
+                  f"residual_cold_dbm = {equivalent_dbm(drift, m40[-40] / MINUS40_MW):.2f}"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Samples outside CI
+# ------------------------------------------------------------------------------
+
+def sample(folder, seed, netlist):
+    """One run of this script for seed in its own folder; returns its exit
+    code, CPU seconds and output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = deck.typical_header("", seed).splitlines()[1:] + [".option reltol=1e-5"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    deck.write_spiceinit(folder)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_SEED=str(seed),
+                       SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER="tt")
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen([sys.executable, __file__], cwd=ROOT, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    return code, usage.ru_utime + usage.ru_stime, (folder / "run.log").read_text()
+
+
+def symptom(folder, output):
+    """First reason that a failed sample gives: its error line and any NaN."""
+    lines = [line for line in output.splitlines() if line.strip()]
+    reason = lines[-1] if lines else "no output"
+    for log in sorted(folder.glob("*.log")):
+        text = log.read_text().lower()
+        if "nan" in text.replace("received nan", ""):
+            reason += f"; NaN in {log.name}"
+    return reason
+
+
+def seeds(first, last, jobs, out):
+    """The bench over seeds first to last at tt, on the extracted core that
+    signoff extract leaves in build/extracted, one folder a seed."""
+    core = ROOT / "build/extracted/detcore.spice"
+    if not core.is_file():
+        sys.exit(f"{core} is missing; run signoff extract signoff/valdetect.toml detcore")
+    out = ROOT / out
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = out / "cells.spice"
+    netlist.write_text("\n".join([core.read_text()] + [
+        deck.without_includes(ROOT / f"spice/{block}.sp")
+        for block in ("biasgen", "trimdac", "bbamp", "strongarm")]) + "\n")
+
+    def one(seed):
+        folder = out / f"seed_{seed}"
+        code, seconds, output = sample(folder, seed, netlist)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        if code == 0:
+            return f"{seed:5d}  {'pass':6s}  {seconds:7.1f}  {figures.get('code', '-'):>4s}  " \
+                   f"{figures.get('residual_dbm', '-'):>8s}  {figures.get('zero_ratio', '-')}"
+        return f"{seed:5d}  {'fail':6s}  {seconds:7.1f}  {symptom(folder, output)}"
+
+    started = time.monotonic()
+    with ThreadPoolExecutor(jobs) as pool:
+        rows = list(pool.map(one, range(first, last + 1)))
+    passed = sum(" pass " in row for row in rows)
+    summary = [" seed  result  cpu_s    code  residual_dbm  zero_ratio", *rows,
+               f"{passed} of {len(rows)} seeds passed, "
+               f"{sum(float(row.split()[2]) for row in rows) / 60:.1f} CPU minutes, "
+               f"{(time.monotonic() - started) / 60:.1f} minutes on {jobs} jobs"]
+    (out / "seeds.txt").write_text("\n".join(summary) + "\n")
+    print("\n".join(summary))
+    return passed == len(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", help="a range FIRST-LAST run outside signoff, e.g. 101-200")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="build/trimseeds")
+    args = parser.parse_args()
+    if args.seeds:
+        first, last = (int(value) for value in args.seeds.split("-"))
+        sys.exit(0 if seeds(first, last, args.jobs, args.out) else 1)
+    print("\n".join(run(os.environ["SIGNOFF_DIR"], int(os.environ["SIGNOFF_SEED"]))))
+
 
 if __name__ == "__main__":
     main()

@@ -703,6 +703,75 @@ model error stayed 28 and 0.130 dB, and the DC part took 30 s of a 6.7
 minute bench (signoff sim, 2026-12-24, 05:08, beside the faults stage of a
 CI run).
 
+2.15 Trim bench time
+--------------------
+
+The trim bench took 133 CPU minutes of a clean-clone CI run, 6.7 a sample.
+Sample 1 at tt, with its -40 C points, took 486 s in signoff sim
+(2026-12-24, three runs side by side): 110 s for the 64 fresh operating
+points of the code sweep, about 90 s for the twelve comparator transients
+of the whole channel and the three operating points at measurement gain,
+and 52 to 60 s for each of the five 10 ns power points. The user time of
+samples 1 and 2 together was 974 s.
+
+Every fresh operating point of the channel goes through dynamic gmin
+stepping, about 900 Newton iterations at 1 ms each. A dc sweep of one
+source (Vselect), whose value sets the code through B-sources at the kit
+buffers' inputs, was meant to carry each solution over to the next code.
+It read every code of sample 1 as the fresh operating points did, to 0.1 uV
+at calibration gain, but Newton from the neighbouring solution failed at
+most codes and ngspice fell back to gmin stepping: 96 fallbacks in 128
+points (both gains), 164 s. Codes in Gray order, with the changing bit
+moved in steps of 1/8 or 1/2 code, still fell back at 72 and 84 points
+(107 and 121 s), and 1000 Newton iterations a point in place of 50 did not
+converge either. A transient that held each code for 1 s (so every point is
+a DC solution, started from the one before) read codes 1 and 3 to 10 nV
+but stopped with a time step too small at a replica HBT of the core on the
+next code. The cause of the failed continuation is not found; the bench
+keeps the dc sweep at calibration gain, 64 points in 78 s.
+
+The rest of the bench was cut as follows:
+
+* The comparator's bisection runs in a deck of its own with no channel, as
+  in the model bench (2.14), in 5 s. That comparator now draws its own
+  mismatch, so its trip point differs per sample: sample 1 reads
+  -0.278 mV where the deck with the channel read +0.005 mV, and finds code
+  32 in place of 33.
+* The measurement gain is read at the three codes needed (mid-code, found
+  code and neighbour) only.
+* Each temperature takes one transient: 2 ns at zero input, then 8 ns at
+  -32 dBm and 8 ns at -30 dBm, with the source amplitudes adding in series
+  sources whose delays are whole periods. Each reading is still the mean
+  of its last 2 ns, checked against the 2 ns before, and the zero reading
+  is the mean of the first 2 ns against the operating point. This is 18 ns
+  where the separate points took 30 ns and three more operating points.
+
+2.16 Operating points on other seeds
+------------------------------------
+
+A review run of the trim bench on a seed that CI does not run lost its DC
+solution: NaN at every node after the kit resistors' warnings that Irb
+exceeds jmax. Every fresh operating point of the channel was found to start
+the same way. Newton's first pass from the kit's initial junction guess runs
+the core's rhigh and rsil resistors beyond jmax and feeds NaN to the HBTs'
+self-heating limiter, and dynamic gmin stepping then starts from that state.
+This was seen at code 0 with calibration gain and at code 32 with
+measurement gain on all 100 seeds 101 to 200 (operating points alone, trim
+deck, extracted core, 2026-12-24), and on sample 11 at code 9 with abstol
+1e-14 (the case of 2.13). Whether gmin stepping leaves that state is a
+matter of the path, which is the failure seen. Source stepping alone
+(noopiter, gminsteps=0) failed on seeds 101 and 11 at the trim reference's
+HBT, also through the transient start. With noopiter, gmin stepping starts
+from the initial guess, the jmax warnings are gone, and the operating point
+reads the same as before to 1e-8 V (seeds 101 and 11). Every deck of the
+trim bench now sets noopiter, and a sample makes six fresh operating points
+(the sweep's first, three at measurement gain, one for each temperature's
+transient) where it made about 80.
+
+`make trimseeds` runs the bench's script on seeds 101 to 200 (one folder a
+seed, four jobs, results in build/trimseeds/seeds.txt). The trip-point deck
+has no channel and needs no change.
+
 3. Limits still missed
 ======================
 
