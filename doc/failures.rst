@@ -772,6 +772,23 @@ transient) where it made about 80.
 seed, four jobs, results in build/trimseeds/seeds.txt). The trip-point deck
 has no channel and needs no change.
 
+2.17 Whole bench time
+---------------------
+
+The whole bench took 23.9 CPU minutes at tt (signoff sim, 2026-12-24, beside
+two other runs, 294662 time points). The calibration up to done (56 cycles,
+5.85 us) took 42450 points and the wait up to the zero window 7082; the
+four 40 ns bursts took 41428, 44593, 63209 and 95188 points at -32, -30,
+-20 and -10 dBm. The bursts settle slowly after their first 5 ns. Read
+over 2.5 ns windows, the -10 dBm burst moves from 184.59 to 185.23 mV
+between 27.5 and 40 ns, and the -20 dBm burst from 16.12 to 16.26 mV
+between 17.5 and 40 ns. With 30 ns bursts the -20 dBm reading would change
+by about 0.11 dB between its last two 10 ns windows, against the 0.05 dB of
+whole_settled, and its reading would drop by about 0.01 dB. The -32 dBm
+burst gives V(-40) with the -30 dBm one, and V(-40) gives the residual of
+the residual_zero row, so it stays. The bursts were not cut, and the
+bench's time stays over the 8 CPU minutes a corner aimed at.
+
 3. Limits still missed
 ======================
 
