@@ -746,6 +746,18 @@ The rest of the bench was cut as follows:
   is the mean of the first 2 ns against the operating point. This is 18 ns
   where the separate points took 30 ns and three more operating points.
 
+Run by the bench's script with the netlists of that signoff sim run
+(2026-12-24, two runs side by side), samples 1 and 2 took 231 and 226 CPU
+seconds with their -40 C points, against about 490 s before. Sample 2
+found code 57 as before and read residual_dbm -47.32 (-47.32 before),
+residual_ratio 0.1855 (0.1852), offset_pretrim_ratio -12.110 (-12.093) and
+residual_cold_dbm -34.71 (-34.71). Sample 1, with the new trip point, found
+code 32 and read -45.58 dBm (code 33 and -46.87 dBm before),
+offset_pretrim_ratio -0.277 (-0.276) and residual_cold_dbm -37.49 (-38.98).
+zero_ratio stays 0.0000. A sample without -40 C points takes about 160 s,
+so the 20 samples take about 60 CPU minutes, against 15 aimed for. The
+sweep (78 s) and the 18 ns transient (about 70 s) are what remain.
+
 2.16 Operating points on other seeds
 ------------------------------------
 
