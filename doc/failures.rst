@@ -785,7 +785,7 @@ seed, four jobs, results in build/trimseeds/seeds.txt). The trip-point deck
 has no channel and needs no change.
 
 The first run of the changed bench over seeds 101 to 200 (2026-12-24, from
-13:11, four jobs on the extracted core) was stopped after 23 seeds had
+13:20, four jobs on the extracted core) was stopped after 23 seeds had
 finished (101 to 113 and 151 to 160): all 23 converged, with no failed
 operating point, in 111 to 223 s each (153 s on average). The remaining
 77 seeds are still to be run.
