@@ -228,3 +228,118 @@ sign-off results. The findings and where each is covered are listed below.
        shortened and followers raised to hold fast_hot (failures 1.13).
        Peaking 0.20 to 1.83 dB over the corners.
      - amplifier_peaking, amplifier_peaking_calibrate (pm), whole_settled
+
+4. Review of the drawn channel
+==============================
+
+The channel with its drawn core, model, logic bench, flow and datasheet was
+reviewed by reading its netlists, benches, layout script, sign-off results
+and documents, with short runs of its own. D1, D3, D9 and D10 are taken in
+this design, D2 in part. D4 to D8 and the rest of D2 are the next step of
+the design and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Return loss, extracted core, every corner: 9.15 dB at 81 GHz at tt
+       and 8.93 dB at fast_hot. The emitter resistors terminated the line
+       through 17 µm emitter plates whose bottom plates and fringe loaded
+       every RF node.
+     - serious
+     - Each line terminated at the port by rsil to vss, so both modes are
+       matched (100 ohm differential, 25 ohm common). Re sized for DC
+       degeneration only, coupling plates cut, core redrawn with the
+       terminations mirrored beside the ports (failures 1.14, 3.4).
+     - return_loss_76, return_loss_81 (rl), core_return_loss_81 (core_rl),
+       common_mode_return_loss_76 and _81 (rl), extracted core, every
+       corner
+   * - D2
+     - Residual under mismatch: 9 of 20 samples over -40 dBm. The detector
+       pair alone gives 12 to 14 V(-40) of pre-trim sigma in every network
+       within the specification, against a trim range of at most
+       ±15.75 V(-40).
+     - serious
+     - Out of reach, with its three attempts in the locked limits. Shrinking
+       the amplifier's and the replica's share and stating the in-range
+       fraction in the datasheet is the next step.
+     - residual_zero_mismatch (printed, out of reach), offset_before_trim,
+       make breakdown
+   * - D3
+     - CI on two cores: 330 CPU-minutes of user and system time against the
+       150 that fit in 120 minutes there.
+     - serious
+     - Trim sweep as one dc sweep with the comparator's trip in a deck of
+       its own (failures 2.15), model bench at fixed steps with KLU
+       (failures 2.14), faults aimed at short benches, the run's CPU time
+       printed by .ci/run. The whole bench's bursts were not cut, because
+       the -20 and -10 dBm bursts still move by more than whole_settled
+       allows at 30 ns (failures 2.17). The run is still over 150
+       CPU-minutes. Open.
+     - the CPU time that .ci/run prints; signoff/pending
+   * - D4
+     - Amplifier loop read by one voltage injection, which shows false
+       crossings above about 200 MHz; the loop gain comes back to -2.2 dB
+       between 0.3 and 0.5 GHz.
+     - serious
+     - Open: two-injection loop gain and a modulus-margin row are the next
+       step.
+     - phase_margin_measure, amplifier_peaking (pm) until then
+   * - D5
+     - caledge puts the crossing at 47.5 and accepts one code of error, so
+       a wrong bit-4 decision that ends at 48 passes.
+     - serious
+     - Open: crossings below each major carry with an exact code are the
+       next step.
+     - calibration_edge (caledge) until then
+   * - D6
+     - Decision noise during calibration: 0.41 V(-40) rms at calibration
+       gain against a step of 0.477, one strobe a bit, in noiseless
+       transients.
+     - serious
+     - Open: a decision-noise row and voting or averaging in the spare
+       cycles are the next step.
+     - noise bench's calibration-gain estimate until then
+   * - D7
+     - Follower gain at fast_hot: the signal pair sits at the edge of
+       triode and the transfer rises 0.26 dB at the -8 dBm output.
+     - serious
+     - Open: one of the two fixes of failures 3.5 is the next step.
+     - follower_gain, follower_headroom (ppe); signoff/pending
+   * - D8
+     - Drift after calibration: four of five samples miss -40 dBm at
+       -40 C with the code found at 27 C, and the 125 C point fails in the
+       HBT self-heating limiter.
+     - serious
+     - Open. The datasheet's features no longer claim the residual at
+       every temperature. Note that the channel benches read the extracted
+       core, whose devices carry only their drawn parameters, so self-heating
+       cannot be turned off on the core's HBTs in the schematic alone.
+     - trim.residual_cold_ratio; signoff/pending
+   * - D9
+     - The only circuit fault edited spice/detcore.sp, which no channel
+       bench reads once the core is drawn.
+     - serious
+     - Kept as a listed miss. Two faults added in blocks simulated from
+       their schematics: bbamp's outer feedback resistors drawn 46.7 µm for
+       64.7 µm (calibration gain 27.5 dB, and the model's calibration gain
+       moves with it) and trimdac's bit 5 one finger short (DNL 1.0).
+     - faults bbamp_feedback_length (calibration_gain, pm) and
+       trimdac_missing_finger (trim_dac_dnl, dac); detector_re_rppd in
+       signoff/pending
+   * - D10
+     - On a seed that CI does not run, the trim bench's DC solution fails
+       with NaN after "Irb current density is greater than jmax" warnings.
+     - serious
+     - Newton's first pass from the initial guess drove the core's resistors
+       past jmax and fed NaN to the HBT self-heating limiter. Every trim
+       deck sets noopiter, so gmin stepping starts from the initial guess
+       (failures 2.16).
+     - make trimseeds over seeds 101 to 200; 23 of them run, all converged;
+       the rest in signoff/pending
