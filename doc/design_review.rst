@@ -258,7 +258,7 @@ the design and stay open here.
        degeneration only, coupling plates cut, core redrawn with the
        terminations mirrored beside the ports (failures 1.14, 3.4).
      - return_loss_76, return_loss_81 (rl), core_return_loss_81 (core_rl),
-       common_mode_return_loss_76 and _81 (rl), extracted core, every
+       return_loss_cm_76 and return_loss_cm_81 (rl), extracted core, every
        corner
    * - D2
      - Residual under mismatch: 9 of 20 samples over -40 dBm. The detector
