@@ -366,6 +366,139 @@ both gains, which the amplifier_peaking rows hold under 2 dB. Note that the
 loop gain read at the injection point is loaded above about 300 MHz by the
 follower gates, so the closed amplifier is the figure to trust there.
 
+1.14 Input network terminated at the port
+-----------------------------------------
+
+Each line was terminated through its emitter resistor Re and a 17 µm
+emitter plate, whose bottom plate and fringe loaded every RF node. On the
+extracted core the rl bench read 9.15, 9.15 and 8.93 dB at 81 GHz at tt,
+slow_cold and fast_hot (3.4). Each line is now terminated at the port by an
+rsil resistor Rt to vss, Re is sized for degeneration only and the coupling
+plates are cut to what the base and emitter drive needs. The core was
+redrawn with Rt beside each port, mirrored about the centre line.
+
+The search ran on AC decks of the core alone with ideal bias (differential
+and common-mode impedance from 76 to 81 GHz, scratch decks under build/).
+On the extracted core of 3.4 the AC deck read 9.476 and 9.129 dB at 76 and
+81 GHz at tt, against 9.464 and 9.117 dB from the core_rl transient, so it
+stands in for the transient within 0.02 dB. The response was tracked as
+the square of the base-emitter voltage at 79 GHz over the degeneration
+factor 1 + Ic Re / Vt, which agreed with a -30 dBm transient within 0.01
+dB. The noise row reads the output noise over the response, and the output
+noise is almost all the amplifier's (the core's changes moved it by under
+0.01 dB), so each 0.1 dB of response is 0.1 dB of noise margin. The
+trim_lsb ratio loses the port-voltage part of a response change but not
+the degeneration part, because the trim step is degenerated alike.
+
+The schematic with the kit's plate loads and no other wiring reached 12.6
+dB at the worst corner, in line with the review's bound of 12.1 dB, but with
+the wiring excess that the former extraction showed only 9.6 dB at an
+unchanged response. At fast_hot each fF to vss cost about 0.3 dB on rfp, b1
+or e1 alike, and each fF between the opposite-phase nodes b1 and e1 about
+1.2 dB, so the plates' bottoms stay on the device side and the layout work
+went to the wiring between opposite-phase nodes.
+
+The steps, all on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Network and layout
+     - 76 / 81 GHz, worst corner
+     - Response at tt
+   * - Rt 7 µm, Re 8 µm, base plates 8 µm, emitter plates 11 µm, Ro 108 µm
+     - 10.11 / 9.75 dB (fast_hot, AC deck)
+     - -0.085 dB; noise bench -45.08 dBm
+   * - e1's crossing lead moved from Metal4 to Metal3 (e1 to e2 from 0.59
+       to 0.45 fF)
+     - 10.19 / 9.83 dB (fast_hot, AC deck)
+     - -0.076 dB
+   * - Rt 5 to 6 µm, Re 9 to 12 µm with Ro 117 µm (AC deck grid)
+     - best 10.29 dB at 81 GHz (Rt 5 µm, Re 11 µm)
+     - -0.39 dB before the longer Ro
+   * - Rt 6 µm, Re 9 µm, Ro 117 µm
+     - 10.45 / 10.07 dB (fast_hot, AC deck)
+     - +0.126 dB (transient)
+   * - Rt 5.5 µm, Re 10 µm, Ro 117 µm
+     - 10.56 / 10.16 dB (fast_hot, AC deck)
+     - +0.075 dB (transient); one ppe operating point at fast_hot failed
+   * - Rt 5.5 µm, Re 9.5 µm, Ro 117 µm, kept
+     - 10.60 / 10.20 dB (slow_cold, rl bench)
+     - noise bench -45.18 dBm
+
+Return loss and response trade against each other once the plates are
+small. A shorter Rt lowers the port resistance towards the optimum for the
+remaining capacitance, but it also lowers the port voltage, and with it the
+response and the trim step's ratio to V(-40). The load Ro was lengthened by
+8 % to win back the response, which raises the trim step and V(-40) alike,
+so trim_lsb keeps the port-voltage part only. The channel's responsivity
+at tt reads 1.584 V/mW against 1.643 V/mW before (ppe bench), so the swing
+at det and the amplifier's operating points move little.
+
+With Re at 10 µm the fast_hot operating point of one trial code in the ppe
+code search stopped in the kit's HBT self-heating limiter (NaN, then
+timestep too small), reproduced in 12 s with the search alone, while Re of
+9.5 and 10.5 µm, Rt of 5.0 and 6.0 µm and every earlier network converged.
+The cause is the limiter, not the network (D10 asks for a robust operating
+point), but the kept network is one that converges.
+
+The kept network reads as follows on the extracted core (signoff sim of
+the rl bench at each corner, 1.8 minutes of CPU each, and core_rl in
+`signoff run signoff/detcore.toml`, 2026-12-24). The core is DRC and LVS
+clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rl_76_db, rl bench
+     - 10.76 dB
+     - 10.60 dB
+     - 10.65 dB
+   * - rl_81_db, rl bench
+     - 10.34 dB
+     - 10.20 dB
+     - 10.25 dB
+   * - rl_cm_76_db, rl bench
+     - 15.95 dB
+     - 16.51 dB
+     - 14.63 dB
+   * - rl_cm_81_db, rl bench
+     - 15.54 dB
+     - 16.07 dB
+     - 14.32 dB
+   * - rl_81_db, core_rl
+     - 10.31 dB
+     - 10.19 dB
+     - 10.22 dB
+   * - response_30_mv, rl bench
+     - 1.469 mV
+     - 1.787 mV
+     - 1.087 mV
+
+The rl bench now drives the differential mode at one frequency and the
+common mode (each side from 50 ohm in phase) at the other, and reads both
+from one 1 ns window after a 1.4 ns lead, a whole number of periods at 76
+and 81 GHz. Its differential figures sit 0.01 to 0.03 dB above core_rl,
+which keeps the former single-tone method, as they did before (9.15
+against 9.12 dB at tt), and it takes 1.8 minutes of CPU at each corner.
+
+The noise bench reads -45.18 dBm at tt against -45.19 dBm before. The ppe
+bench reads a power-point error of 0.156 dB at tt and 0.459 dB at fast_hot
+and trim_lsb of 0.486 and 0.470 (signoff sim, 18 minutes each). At
+slow_cold one operating point of the ppe code search failed (timestep too
+small after gmin and source stepping), so that corner gave no figure. The
+same search run alone on that netlist converged, but ended at code 23
+where neighbouring Re lengths end at 27, so the slow_cold operating points
+of this network are not trusted yet. At fast_hot ppe_settled read 0.0503 dB
+against 0.05 dB.
+
+
 2. Benches
 ==========
 
@@ -841,27 +974,41 @@ row stays pending with its best figure.
 3.4 Return loss of the extracted core
 -------------------------------------
 
-The drawn core (layout/detcore.py) is DRC and LVS clean. On its extracted
-netlist rfp and rfn carry 2.8 fF to vss against the 1 fF allowance, mostly
-the fringe of the MIM top plates, and each emitter node 1 fF more than
-allowed, because the emitter leads cross between the two sides.
+The first drawn core terminated each line through the emitter resistors and
+17 µm emitter plates. It was DRC and LVS clean, but on its extracted netlist
+rfp and rfn carried 2.8 fF to vss against the 1 fF allowance, mostly the
+fringe of the MIM top plates, and each emitter node 1 fF more than allowed,
+because the emitter leads crossed between the two sides.
 
 1. First floorplan, with TopMetal2 feed straps between the plates: 7.18 dB
    at 81 GHz at tt (core_rl, extracted).
 2. Plates restacked above their devices, leads on Metal5 plate tabs:
    9.12, 9.13 and 8.89 dB at tt, slow_cold and fast_hot (core_rl,
-   extracted), against 10 dB.
+   extracted). In the channel the rl bench read 9.50, 9.49 and 9.26 dB at
+   76 GHz and 9.15, 9.15 and 8.93 dB at 81 GHz.
 3. Re retuned to 2.6 µm against the extracted loads: 9.31, 9.13 and
    9.24 dB. Not kept, because it lowered the response by 0.33 dB and left
    the noise row 0.1 dB inside its limit.
 
-The remaining capacitance is the devices' own Cbe across the port and the
-plates' fringe, and no resistive network of this topology was found that
-reaches 10 dB with it. The channel's benches now simulate the extracted
-core, where the rl bench reads 9.50, 9.49 and 9.26 dB at 76 GHz and 9.15,
-9.15 and 8.93 dB at 81 GHz at tt, slow_cold and fast_hot (signoff sim of
-the rl bench on the design of attempt 2), so return_loss_76 and
-return_loss_81 stay open with core_return_loss_81.
+The port network of 1.14 (termination Rt at the port, plates of 8 and 11
+µm, Re for degeneration, Ro 8 % longer) was then drawn and tuned on its
+extracted netlist:
+
+4. Rt 7 µm, Re 8 µm, Ro 108 µm: 9.91, 9.90 and 9.75 dB at 81 GHz (AC deck
+   of the extracted core, which reads within 0.02 dB of core_rl), with the
+   response 0.11 dB lower (noise bench -45.08 dBm at tt).
+5. e1's crossing lead on Metal3: 9.99, 9.97 and 9.83 dB (AC deck).
+6. Rt 6 µm, Re 9 µm, Ro 117 µm: 10.20, 10.13 and 10.07 dB (AC deck).
+7. Rt 5.5 µm, Re 9.5 µm, Ro 117 µm, kept: 10.34, 10.20 and 10.25 dB at
+   81 GHz and 10.76, 10.60 and 10.65 dB at 76 GHz at tt, slow_cold and
+   fast_hot (rl bench, extracted), and 10.31, 10.19 and 10.22 dB from
+   core_rl.
+
+return_loss_76, return_loss_81 and core_return_loss_81 are met at every
+corner, with at least 0.19 dB of margin, short of the 11 dB aimed at. The
+remaining capacitance is the devices' own Cbe across the port, the plate
+loads and about 1.5 fF of wiring on each emitter node, and further return
+loss costs response (1.14). The common mode reads at least 14.3 dB.
 
 3.5 follower_gain
 -----------------
