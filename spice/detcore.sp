@@ -33,13 +33,14 @@ XCe2    rfp e2                    cap_cmim w=11u l=11u
 XCb2    rfn b2                    cap_cmim w=8u l=8u
 XCe1    rfn e1                    cap_cmim w=11u l=11u
 
-* Emitter resistors, about 150 ohm, for DC degeneration. The line is
+* Emitter resistors, about 160 ohm, for DC degeneration. The line is
 * terminated by Rt, so Re only needs to lift the emitter node well above the
-* plate's reactance. Longer Re costs response through degeneration. 9.5 um
-* and not 10, because with 10 um one fast_hot operating point of the ppe
-* code search stopped in the kit's HBT self-heating limiter (NaN).
-XRe1    e1 vss vss                rsil w=0.5u l=9.5u
-XRe2    e2 vss vss                rsil w=0.5u l=9.5u
+* plate's reactance. Longer Re costs response through degeneration. 10.5 um,
+* because with 9.5 or 10 um one operating point of the ppe code search
+* stopped at slow_cold or fast_hot (NaN in the kit's HBT self-heating
+* limiter, then timestep too small), while 9.0 and 10.5 um converged at both.
+XRe1    e1 vss vss                rsil w=0.5u l=10.5u
+XRe2    e2 vss vss                rsil w=0.5u l=10.5u
 
 * base feed from the detector trim node, 1.0 kohm
 XRb1    trimd b1 vss              rhigh w=1u l=0.58u
@@ -73,22 +74,22 @@ XQ4g    rep b4g e4g vss           npn13G2 Nx=1
 XQ4h    rep b4h e4h vss           npn13G2 Nx=1
 
 * emitter resistors, as in the detector
-XRe3a   e3a vss vss               rsil w=0.5u l=9.5u
-XRe3b   e3b vss vss               rsil w=0.5u l=9.5u
-XRe3c   e3c vss vss               rsil w=0.5u l=9.5u
-XRe3d   e3d vss vss               rsil w=0.5u l=9.5u
-XRe3e   e3e vss vss               rsil w=0.5u l=9.5u
-XRe3f   e3f vss vss               rsil w=0.5u l=9.5u
-XRe3g   e3g vss vss               rsil w=0.5u l=9.5u
-XRe3h   e3h vss vss               rsil w=0.5u l=9.5u
-XRe4a   e4a vss vss               rsil w=0.5u l=9.5u
-XRe4b   e4b vss vss               rsil w=0.5u l=9.5u
-XRe4c   e4c vss vss               rsil w=0.5u l=9.5u
-XRe4d   e4d vss vss               rsil w=0.5u l=9.5u
-XRe4e   e4e vss vss               rsil w=0.5u l=9.5u
-XRe4f   e4f vss vss               rsil w=0.5u l=9.5u
-XRe4g   e4g vss vss               rsil w=0.5u l=9.5u
-XRe4h   e4h vss vss               rsil w=0.5u l=9.5u
+XRe3a   e3a vss vss               rsil w=0.5u l=10.5u
+XRe3b   e3b vss vss               rsil w=0.5u l=10.5u
+XRe3c   e3c vss vss               rsil w=0.5u l=10.5u
+XRe3d   e3d vss vss               rsil w=0.5u l=10.5u
+XRe3e   e3e vss vss               rsil w=0.5u l=10.5u
+XRe3f   e3f vss vss               rsil w=0.5u l=10.5u
+XRe3g   e3g vss vss               rsil w=0.5u l=10.5u
+XRe3h   e3h vss vss               rsil w=0.5u l=10.5u
+XRe4a   e4a vss vss               rsil w=0.5u l=10.5u
+XRe4b   e4b vss vss               rsil w=0.5u l=10.5u
+XRe4c   e4c vss vss               rsil w=0.5u l=10.5u
+XRe4d   e4d vss vss               rsil w=0.5u l=10.5u
+XRe4e   e4e vss vss               rsil w=0.5u l=10.5u
+XRe4f   e4f vss vss               rsil w=0.5u l=10.5u
+XRe4g   e4g vss vss               rsil w=0.5u l=10.5u
+XRe4h   e4h vss vss               rsil w=0.5u l=10.5u
 
 * base feed from the replica trim node
 XRb3a   trimr b3a vss             rhigh w=1u l=0.58u
@@ -129,7 +130,7 @@ XCfr    rep vss                   cap_cmim w=25.8u l=25.8u
 * One diode device is enough. Its Vbe error and noise reach both trim nodes
 * alike and cancel in rep - det, so a second device would only add current.
 XQb     ibc ibc eb vss            npn13G2 Nx=1
-XReb    eb vss vss                rsil w=0.5u l=9.5u
+XReb    eb vss vss                rsil w=0.5u l=10.5u
 
 * trim resistors, 600 ohm each, set the base-side trim step
 XRsd    ibc trimd vss             rhigh w=2u l=0.73u
