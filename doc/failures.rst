@@ -423,9 +423,12 @@ The steps, all on the extracted core:
    * - Rt 5.5 µm, Re 10 µm, Ro 117 µm
      - 10.56 / 10.16 dB (fast_hot, AC deck)
      - +0.075 dB (transient); one ppe operating point at fast_hot failed
-   * - Rt 5.5 µm, Re 9.5 µm, Ro 117 µm, kept
+   * - Rt 5.5 µm, Re 9.5 µm, Ro 117 µm
      - 10.60 / 10.20 dB (slow_cold, rl bench)
-     - noise bench -45.18 dBm
+     - noise bench -45.18 dBm; ppe code search failed at slow_cold
+   * - Rt 5.5 µm, Re 10.5 µm, Ro 117 µm, kept
+     - 10.51 / 10.12 dB (fast_hot, rl bench)
+     - noise bench -45.25 dBm
 
 Return loss and response trade against each other once the plates are
 small. A shorter Rt lowers the port resistance towards the optimum for the
@@ -438,10 +441,11 @@ at det and the amplifier's operating points move little.
 
 With Re at 10 µm the fast_hot operating point of one trial code in the ppe
 code search stopped in the kit's HBT self-heating limiter (NaN, then
-timestep too small), reproduced in 12 s with the search alone, while Re of
-9.5 and 10.5 µm, Rt of 5.0 and 6.0 µm and every earlier network converged.
-The cause is the limiter, not the network (D10 asks for a robust operating
-point), but the kept network is one that converges.
+timestep too small), and with Re at 9.5 µm one at slow_cold (code 23
+instead of 27). Both were reproduced in 12 s with the search alone, where
+Re of 9.0 and 10.5 µm converged at both corners. The cause is the limiter,
+not the network (D10 asks for a robust operating point), but the kept
+network is one that converges in every ppe run.
 
 The kept network reads as follows on the extracted core (signoff sim of
 the rl bench at each corner, 1.8 minutes of CPU each, and core_rl in
@@ -457,29 +461,29 @@ clean.
      - slow_cold
      - fast_hot
    * - rl_76_db, rl bench
-     - 10.76 dB
-     - 10.60 dB
-     - 10.65 dB
+     - 10.69 dB
+     - 10.62 dB
+     - 10.51 dB
    * - rl_81_db, rl bench
-     - 10.34 dB
-     - 10.20 dB
-     - 10.25 dB
+     - 10.27 dB
+     - 10.21 dB
+     - 10.12 dB
    * - rl_cm_76_db, rl bench
-     - 15.95 dB
-     - 16.51 dB
-     - 14.63 dB
+     - 15.66 dB
+     - 16.48 dB
+     - 14.25 dB
    * - rl_cm_81_db, rl bench
-     - 15.54 dB
-     - 16.07 dB
-     - 14.32 dB
+     - 15.27 dB
+     - 16.03 dB
+     - 13.95 dB
    * - rl_81_db, core_rl
-     - 10.31 dB
-     - 10.19 dB
-     - 10.22 dB
+     - 10.23 dB
+     - 10.18 dB
+     - 10.08 dB
    * - response_30_mv, rl bench
-     - 1.469 mV
-     - 1.787 mV
-     - 1.087 mV
+     - 1.491 mV
+     - 1.816 mV
+     - 1.103 mV
 
 The rl bench now drives the differential mode at one frequency and the
 common mode (each side from 50 ohm in phase) at the other, and reads both
@@ -488,16 +492,11 @@ and 81 GHz. Its differential figures sit 0.01 to 0.03 dB above core_rl,
 which keeps the former single-tone method, as they did before (9.15
 against 9.12 dB at tt), and it takes 1.8 minutes of CPU at each corner.
 
-The noise bench reads -45.18 dBm at tt against -45.19 dBm before. The ppe
-bench reads a power-point error of 0.156 dB at tt and 0.459 dB at fast_hot
-and trim_lsb of 0.486 and 0.470 (signoff sim, 18 minutes each). At
-slow_cold one operating point of the ppe code search failed (timestep too
-small after gmin and source stepping), so that corner gave no figure. The
-same search run alone on that netlist converged, but ended at code 23
-where neighbouring Re lengths end at 27, so the slow_cold operating points
-of this network are not trusted yet. At fast_hot ppe_settled read 0.0503 dB
-against 0.05 dB.
-
+The noise bench reads -45.25 dBm at tt against -45.19 dBm before. The ppe
+bench at slow_cold reads a power-point error of 0.368 dB, trim_lsb 0.474 and
+ppe_settled 0.014 dB (signoff sim, 18.6 minutes). The tt and fast_hot ppe
+runs were made with Re of 9.5 µm: 0.156 and 0.459 dB, trim_lsb 0.486 and
+0.470, and ppe_settled 0.0503 dB at fast_hot against 0.05 dB.
 
 2. Benches
 ==========
@@ -999,16 +998,19 @@ extracted netlist:
    response 0.11 dB lower (noise bench -45.08 dBm at tt).
 5. e1's crossing lead on Metal3: 9.99, 9.97 and 9.83 dB (AC deck).
 6. Rt 6 µm, Re 9 µm, Ro 117 µm: 10.20, 10.13 and 10.07 dB (AC deck).
-7. Rt 5.5 µm, Re 9.5 µm, Ro 117 µm, kept: 10.34, 10.20 and 10.25 dB at
-   81 GHz and 10.76, 10.60 and 10.65 dB at 76 GHz at tt, slow_cold and
-   fast_hot (rl bench, extracted), and 10.31, 10.19 and 10.22 dB from
+7. Rt 5.5 µm, Re 9.5 µm, Ro 117 µm: 10.34, 10.20 and 10.25 dB at 81 GHz
+   (rl bench, extracted). Not kept, because one ppe operating point at
+   slow_cold failed (1.14).
+8. Rt 5.5 µm, Re 10.5 µm, Ro 117 µm, kept: 10.27, 10.21 and 10.12 dB at
+   81 GHz and 10.69, 10.62 and 10.51 dB at 76 GHz at tt, slow_cold and
+   fast_hot (rl bench, extracted), and 10.23, 10.18 and 10.08 dB from
    core_rl.
 
 return_loss_76, return_loss_81 and core_return_loss_81 are met at every
-corner, with at least 0.19 dB of margin, short of the 11 dB aimed at. The
+corner, with at least 0.08 dB of margin, short of the 11 dB aimed at. The
 remaining capacitance is the devices' own Cbe across the port, the plate
 loads and about 1.5 fF of wiring on each emitter node, and further return
-loss costs response (1.14). The common mode reads at least 14.3 dB.
+loss costs response (1.14). The common mode reads at least 13.9 dB.
 
 3.5 follower_gain
 -----------------
