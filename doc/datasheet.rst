@@ -26,12 +26,11 @@ figures in section 6 and the logic and flow figures in section 5.
 
 - Square-law response from -32 to -8 dBm at 79 GHz, power-point error within
   1 dB of a one-parameter fit from -30 to -10 dBm at every corner.
-- Resistive match of the 100 ohm differential line in both modes, with no
-  balun and no inductor.
 - Start-up calibration in 57 clock cycles with the RF off: a 6-bit base-side
   trim that rounds to the nearest step, found at 30 dB of extra gain.
-- Residual zero after calibration below the -40 dBm equivalent at every
-  corner.
+- Residual zero after calibration below the -40 dBm equivalent in
+  whole-circuit runs at every corner without mismatch. Under mismatch the
+  trim range does not cover every part (section 8).
 - One 1.2 V supply, 1.85 mA at the typical corner.
 - Detector and replica drawn as one matched core of about 160 by 96 µm.
 - A real-number SystemVerilog model of the channel whose parameters come from

@@ -369,6 +369,17 @@ follower gates, so the closed amplifier is the figure to trust there.
 1.14 Input network terminated at the port
 -----------------------------------------
 
+This network was not kept. In the CI run of commit a95a3a3 (fresh clone,
+2026-12-24 from 14:19) it met return_loss_76 and return_loss_81 at every
+corner (10.12 dB at 81 GHz at worst, extracted), the common-mode return
+loss and core_return_loss_81, but three rows that the channel had met
+before were missed with it: ppe_settled read 0.0502 dB at fast_hot (3.6),
+the model bench's -30 dBm point failed its own settling check at fast_hot,
+and the trim bench's operating point failed on samples 4 and 16 in the HBT
+self-heating limiter. The core went back to the network of 3.4, and the
+port-terminated one stands as the fourth attempt at the return-loss rows.
+The search that led to it follows.
+
 Each line was terminated through its emitter resistor Re and a 17 µm
 emitter plate, whose bottom plate and fringe loaded every RF node. On the
 extracted core the rl bench read 9.15, 9.15 and 8.93 dB at 81 GHz at tt,
@@ -1197,6 +1208,29 @@ next steps. Neither is built. After the amplifier of 1.13 (fold sources of
 1.5 µm), the ppe bench on the extracted core reads 0.259 dB at fast_hot
 (signoff sim of ppe at fast_hot, 2026-12-23), with the followers 0.547 V
 below vdd.
+
+3.6 ppe_settled at fast_hot
+--------------------------
+
+With the port-terminated network of 1.14 the ppe bench at fast_hot read
+0.0502 dB between the last two 2 ns windows (Re of 10.5 µm, CI run of
+commit a95a3a3 on a fresh clone, 2026-12-24 from 14:19) and 0.0503 dB with
+Re of 9.5 µm (signoff sim, same day), against 0.05. Every point creeps by
+the same share of its response, 1.4 % from 6 to 10 ns at -32 dBm and 1.1 %
+at -8 dBm, and its successive 1 ns windows close in as a time constant of
+about 1.9 ns, while the zero-input point does not move. That is the
+signature of self-heating in the detector pair, since the dissipation
+that the rectified current adds heats each device in proportion to the
+response. The kit's thermal network for one npn13G2 (Nx = 1) has
+rth = 11.2 kK/W and cth = 0.43 pJ/K, a time constant of 4.8 ns before the
+electrothermal feedback. The creep scales every point alike, so it moves
+the fit's responsivity and leaves the power-point error nearly unchanged
+(0.418 dB at fast_hot in the same run). No change was tried after that
+run, because a ppe run takes about 18 minutes a corner and no rerun of the
+channel benches on a changed core fitted. The candidates are a lower Vce
+on the detector pair, which cuts the dissipation step, or a shorter
+thermal path in the device choice; the 10 ns record is the
+specification's.
 
 4. Planted faults
 =================

@@ -10,17 +10,15 @@ import pya
 # Device sizes, as in spice/detcore.sp (um)
 # ------------------------------------------------------------------------------
 
-CB_SIDE   = 8.0      # XCb1, XCb2
-CE_SIDE   = 11.0     # XCe1, XCe2
-RT_W      = 0.5      # XRtp, XRtn (rsil)
-RT_L      = 5.5
+CB_SIDE   = 7.0      # XCb1, XCb2
+CE_SIDE   = 17.0     # XCe1, XCe2
 CF_SIDE   = 25.8     # XCf, XCfr
 RE_W      = 0.5      # XRe*, XReb (rsil)
-RE_L      = 10.5
+RE_L      = 3.0
 RB_W      = 1.0      # XRb* (rhigh)
 RB_L      = 0.58
 RO_W      = 1.0      # XRo, XRoa..h (rsil)
-RO_L      = 117.0
+RO_L      = 108.0
 RS_W      = 2.0      # XRsd, XRsr (rhigh)
 RS_L      = 0.73
 
@@ -33,7 +31,6 @@ PAIR_X    = 7.0      # Q1 at -PAIR_X, Q2 at +PAIR_X
 PAIR_GAP  = 2.0      # between the pair and the first replica
 LEAD_X    = 2.0      # emitter leads, either side of the centre line
 PLATE_SHIFT = 1.0    # emitter plates back from the leads
-BASE_SHIFT = 0.5     # base plates out from their HBTs
 LANE      = 2.2      # base and collector lines beside each HBT
 RAIL_Y    = -3.33    # substrate rail on the HBT rings
 REP_Y     = -4.4     # rep bus, Metal3
@@ -42,9 +39,6 @@ HEAD_Y    = -6.6     # upper heads of Re, Rb, Rsd and Rsr
 TRIMR_Y   = -8.8     # trimr bus, Metal3
 ROW_PITCH = 2.4      # load array
 MIM_GAP   = 0.6      # MIM to its own Metal5 plate edge
-RT_X      = 13.2     # terminations, either side of the centre line
-RT_BOTTOM = 4.2      # lower head of each termination
-VSS_X     = 11.5     # termination returns to the substrate rail
 OUT       = "build/layout/detcore.gds"
 
 # ------------------------------------------------------------------------------
@@ -336,8 +330,7 @@ plate_y = 3.5 + MIM_GAP
 ce_y = plate_y + CB_SIDE + 3 * MIM_GAP
 for side, base_name in ((-1, "Q1"), (1, "Q2")):
     base_x = lines[base_name][0]
-    plate_x = side * (PAIR_X + BASE_SHIFT)
-    pcell("cmim", {"w": um(CB_SIDE), "l": um(CB_SIDE)}, plate_x - CB_SIDE / 2, plate_y)
+    pcell("cmim", {"w": um(CB_SIDE), "l": um(CB_SIDE)}, side * PAIR_X - CB_SIDE / 2, plate_y)
     stack(base_x, 1.14, "Metal2", "Metal5")
     wire("Metal5", base_x, 1.14, base_x, plate_y - MIM_GAP, 0.6)
 
@@ -347,40 +340,20 @@ for side, base_name in ((-1, "Q1"), (1, "Q2")):
     rect("Metal5", lead_x - 0.3 * side, ce_y - MIM_GAP, side * (LEAD_X + 0.3 + PLATE_SHIFT + 0.1), ce_y)
 
     # top plates of one input joined across the plate gap
-    bridge_x = plate_x
+    bridge_x = side * PAIR_X
     wire("TopMetal1", bridge_x, plate_y + CB_SIDE - 1.0, bridge_x, ce_y + 1.0, 1.9)
 
 # e2 from the left stack to Q2 on Metal5
 wire("Metal5", -LEAD_X, ce_y - MIM_GAP, -LEAD_X, 0.4, 0.6)
-wire("Metal5", -LEAD_X, 0.4, PAIR_X, 0.4, 0.42)
+wire("Metal5", -LEAD_X, 0.4, PAIR_X, 0.4, 0.5)
 stack(PAIR_X, 0.4, "Metal2", "Metal5")
 
-# e1 from the right stack to Q1, on Metal3 two levels below the crossing
+# e1 from the right stack to Q1, on Metal4 below the crossing
 wire("Metal5", LEAD_X, ce_y - MIM_GAP, LEAD_X, 1.3, 0.6)
-stack(LEAD_X, 1.3, "Metal3", "Metal5")
-wire("Metal3", LEAD_X, 1.3, LEAD_X, -0.4, 0.3)
-wire("Metal3", LEAD_X, -0.4, -PAIR_X, -0.4, 0.3)
-stack(-PAIR_X, -0.4, "Metal2", "Metal3")
-
-# ------------------------------------------------------------------------------
-# Port terminations
-# ------------------------------------------------------------------------------
-
-# One rsil a side, mirrored about the centre line beside its port. The upper
-# head climbs straight to the TopMetal1 bridge of its input; the lower head
-# returns on Metal2 between the rings to the substrate rail.
-rt_y = RT_BOTTOM + 0.2
-rt_top = rt_y + RT_L + 0.2
-for side in (-1, 1):
-    x = side * RT_X
-    pcell("rsil", {"w": um(RT_W), "l": um(RT_L)}, x - RT_W / 2, rt_y)
-    stack(x, rt_top, "Metal1", "TopMetal1")
-    wire("TopMetal1", x, rt_top, side * (PAIR_X + BASE_SHIFT), rt_top, 1.9)
-    return_x = side * VSS_X
-    rect("Metal1", min(x, return_x) - 0.3, RT_BOTTOM - 0.3, max(x, return_x) + 0.3, RT_BOTTOM + 0.3)
-    stack(return_x, RT_BOTTOM, "Metal1", "Metal2")
-    wire("Metal2", return_x, RT_BOTTOM, return_x, RAIL_Y, 0.4)
-    stack(return_x, RAIL_Y, "Metal1", "Metal2")
+stack(LEAD_X, 1.3, "Metal4", "Metal5")
+wire("Metal4", LEAD_X, 1.3, LEAD_X, -0.4, 0.5)
+wire("Metal4", LEAD_X, -0.4, -PAIR_X, -0.4, 0.5)
+stack(-PAIR_X, -0.4, "Metal2", "Metal4")
 
 # ------------------------------------------------------------------------------
 # Ports
