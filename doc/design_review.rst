@@ -234,9 +234,9 @@ sign-off results. The findings and where each is covered are listed below.
 
 The channel with its drawn core, model, logic bench, flow and datasheet was
 reviewed by reading its netlists, benches, layout script, sign-off results
-and documents, with short runs of its own. D1, D3, D9 and D10 are taken in
-this design, D2 in part. D4 to D8 and the rest of D2 are the next step of
-the design and stay open here.
+and documents, with short runs of its own. D9 and D10 are closed in this
+design, and D1 and D3 were worked but stay open. D2 and D4 to D8 are the
+next step of the design.
 
 .. list-table::
    :header-rows: 1
@@ -253,13 +253,15 @@ the design and stay open here.
        through 17 µm emitter plates whose bottom plates and fringe loaded
        every RF node.
      - serious
-     - Each line terminated at the port by rsil to vss, so both modes are
-       matched (100 ohm differential, 25 ohm common). Re sized for DC
-       degeneration only, coupling plates cut, core redrawn with the
-       terminations mirrored beside the ports (failures 1.14, 3.4).
+     - Built and drawn: each line terminated at the port by rsil to vss,
+       Re for DC degeneration only, plates cut. On the extracted core it met
+       the three rows and a common-mode return loss of 13.95 dB at worst,
+       but missed ppe_settled at fast_hot through the detector pair's
+       self-heating tail, the model bench's settling check at fast_hot and
+       two trim operating points, so it was not kept (failures 1.14, 3.4,
+       3.6). Open.
      - return_loss_76, return_loss_81 (rl), core_return_loss_81 (core_rl),
-       return_loss_cm_76 and return_loss_cm_81 (rl), extracted core, every
-       corner
+       extracted core, every corner; signoff/pending
    * - D2
      - Residual under mismatch: 9 of 20 samples over -40 dBm. The detector
        pair alone gives 12 to 14 V(-40) of pre-trim sigma in every network
