@@ -22,75 +22,99 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-Every figure below comes from a transistor-level run, with the detector core
-taken from its extracted layout (capacitance only), except in runs B and A
-and where the model, the logic testbench or the flow is named. The runs are:
+Every figure below comes from run M, the CI run of commit 882ab1a
+(`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-24 from
+14:51), from build/signoff/valdetect/spec. The rows are transistor-level
+ngspice runs with the detector core taken from its extracted layout
+(capacitance only), except the logic and flow rows. The detcore
+configuration (DRC, LVS, extraction, core_rl) and the valdetect
+configuration both ended SIGNOFF OPEN, with every failure in
+signoff/pending, and the planted faults bbamp_feedback_length,
+trimdac_missing_finger, sar_polarity and model_power_unit were caught.
+signoff's table.md and values.csv mark every valdetect row "on the
+schematic", while the cells.spice of each run folder holds the extracted
+detcore. The datasheet, doc/datasheet.rst, gives the same run's figures as
+min, typ and max with its plots.
 
-- M: the CI run of commit acb0dc9 (`bash .ci/run` on a fresh clone with an
-  empty HOME, 2026-12-24 from 05:23, 65 minutes), from
-  build/signoff/valdetect/spec. Both configurations ended SIGNOFF OPEN:
-  every failure is in signoff/pending.
-- B: `benches/breakdown.py --groups channel --samples 100 --first-seed 101`
-  (schematic core, 2026-12-23);
-- A: the pm bench on bbamp alone (no core, 2026-12-23).
+The table below lists every row of signoff/valdetect.toml with its figure
+at each corner.
 
-The datasheet, doc/datasheet.rst, gives the same run's figures as min, typ
-and max with its plots.
-
-| Quantity | Limit | tt | slow_cold | fast_hot | Bench, run |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Differential return loss, 76 GHz | at least 10 dB | 9.50 dB | 9.49 dB | 9.26 dB | rl, M |
-| Differential return loss, 81 GHz | at least 10 dB | 9.16 dB | 9.16 dB | 8.93 dB | rl, M |
-| Power-point error, -30 to -10 dBm | at most 1 dB | 0.461 dB | 0.164 dB | 0.785 dB | ppe, M |
-| Power-point error, -32 to -8 dBm | at most 1 dB | 0.451 dB | 0.193 dB | 0.947 dB | ppe, M |
-| Responsivity at the output, against the typical 1.643 V/mW | within 1.5 dB | 1.643 V/mW (+0.001 dB) | 1.887 V/mW (+0.60 dB) | 1.274 V/mW (-1.11 dB) | ppe, M |
-| Trim step over V(-40) | at most 0.5 | 0.477 | 0.484 | 0.454 | ppe, M |
-| Trim range, 63 steps, in V(-40) | | 30.1 | 30.5 | 28.6 | ppe, M |
-| Follower margin below vdd at the -8 dBm output | at least 0.1 V | 0.327 V | 0.147 V | 0.547 V | ppe, M |
-| DC transfer gain error at the -8 dBm output | within 0.1 dB | 0.046 dB | 0.007 dB | 0.259 dB | ppe, M |
-| Calibration, cycles from start to done | at most 64 | 56 | 56 | 56 | whole, M |
-| Code found | | 28 | 27 | 30 | whole, M |
-| Residual after calibration | at most -40 dBm | -55.80 dBm | -51.63 dBm | -47.87 dBm | whole, M |
-| Error at -30, -20, -10 dBm against the fit | at most 1 dB | 0.438 dB | 0.113 dB | 0.698 dB | whole, M |
-| Readings at -30, -20, -10 dBm | | 1.56, 16.25, 185.1 mV | 1.84, 19.09, 192.0 mV | 1.20, 12.30, 154.5 mV | whole, M |
-| Settling of the bursts, last two 10 ns windows | at most 0.05 dB | 0.019 dB | 0.040 dB | 0.011 dB | whole, M |
-| Supply current | at most 2 mA | 1.85 mA | 1.79 mA | 1.87 mA | whole, M |
-| Calibration with the true code at 47, found less true | within 1 code | 0 | 0 | 0 | caledge, M |
-| Model against the transistors at -20 dBm (model output less transistors') | within 0.5 dB | -0.130 dB | -0.140 dB | -0.094 dB | model, M |
-| Output noise, 1 kHz to 1 MHz (.noise estimate) | at most -45 dBm | -45.19 dBm | | | noise, M |
-| Closed-loop peaking, measurement gain | at most 2 dB | 0.20 dB | 1.83 dB | 0.70 dB | pm, M |
-| Phase margin, measurement gain | at least 55 deg | 68.5 deg | 84.7 deg | 58.1 deg | pm, M |
-| Amplifier GBW, measurement gain | at least 35 MHz | 46.3 MHz | 46.0 MHz | 36.2 MHz | pm, M |
-| Calibration settling time constant | at most 150 ns | 119 ns | 135 ns | 135 ns | pm, M |
-| Comparator trip spread, 20 samples, 0.30 and 0.45 V | at most 1 mV | 0.57, 0.52 mV | | | comp_offset, M |
-| Trim DAC largest step error | at most 0.1 | 0.0002 | 0.0006 | 0.0002 | dac, M |
-| Trim reference start time | at most 10 us | 2.86 us | 3.07 us | 2.66 us | trimstart, M |
-| Residual after the code search, 20 samples | at most -40 dBm | -27.46 dBm, 9 over the limit, 10 beyond the trim range | | | trim, M |
-| Offset before trim, mean and sigma | reported | -5.1 and 18.8 V(-40) (20 samples); sigma 16.9 (100 samples) | | | trim, M; breakdown, B |
-| Residual at -40 C with the code found at 27 C, samples 1 to 5 | reported | -40.46 to -34.71 dBm | | | trim, M |
-| Logic testbench around the model: failed checks, unknown outputs after reset | 0 each | 0, 0 | | | logic, M |
-| cal_sar flow: violations after detailed routing | 0 | 0 | | | flow, M |
-| cal_sar flow: setup and hold slack, slow corner, 5 % derate | at least 0 ns | 38.80, 0.329 ns | | | flow, M |
-| cal_sar flow: setup and hold slack, fast corner, 5 % derate | at least 0 ns | 39.39, 0.107 ns | | | flow, M |
+| return_loss_76 | at least 10 dB | 9.503 | 9.489 | 9.264 | rl |
+| return_loss_81 | at least 10 dB | 9.155 | 9.156 | 8.931 | rl |
+| power_point_error | at most 1 dB | 0.461 | 0.1637 | 0.7847 | ppe |
+| trim_lsb | at most 0.5 | 0.4773 | 0.4843 | 0.4542 | ppe |
+| error_band_wide | at most 1 dB (stretch) | 0.4505 | 0.1931 | 0.9467 | ppe |
+| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | 0.001 | 0.602 | -1.106 | ppe |
+| calibration_cycles | at most 64 cycles | 56 | 56 | 56 | whole |
+| residual_zero | at most -40 dBm | -55.8 | -51.63 | -47.87 | whole |
+| residual_zero_mismatch | at most -40 dBm, out of reach | -52.63 to -27.45 dBm (20 samples, 9 over the limit) | | | trim |
+| offset_before_trim | reported (stretch) | -45.67 to -24.87 dBm; -5.1 mean and 18.8 sigma V(-40) (20 samples) | | | trim |
+| output_noise | at most -45 dBm | -45.19 |  |  | noise |
+| phase_margin_measure | at least 55 deg | 68.47 | 84.65 | 58.15 | pm |
+| phase_margin_calibrate | at least 55 deg | 90.09 | 90.6 | 90.31 | pm |
+| supply_current | at most 2 mA | 1.849 |  |  | whole |
+| channel_typical | at most 1 dB | 0.4378 |  |  | whole |
+| channel_corners | at most 1 dB | 0.4378 | 0.1134 | 0.6976 | whole |
+| model_agreement | at most 0.5 dB | 0.1313 | 0.1395 | 0.0973 | model |
+| logic_bench | at most 0 | 0 |  |  | logic |
+| logic_reset | at most 0 | 0 |  |  | logic |
+| flow_routing | at most 0 | 0 |  |  | flow |
+| flow_setup_slow | at least 0 ns | 38.8 |  |  | flow |
+| flow_hold_slow | at least 0 ns | 0.3287 |  |  | flow |
+| flow_setup_fast | at least 0 ns | 39.39 |  |  | flow |
+| flow_hold_fast | at least 0 ns | 0.1074 |  |  | flow |
+| ppe_settled | at most 0.05 dB | 0.0221 | 0.0134 | 0.0419 | ppe |
+| ppe_zero_floor | at most 0.1 | 0 | 0 | 0 | ppe |
+| rl_zero_floor | at most 0.1 | 8.928e-08 | 1.179e-07 | 1.003e-06 | rl |
+| noise_zero_floor | at most 0.1 | 0 |  |  | noise |
+| trim_zero_floor | at most 0.1 | 0 (20 samples) | | | trim |
+| whole_settled | at most 0.05 dB | 0.019 | 0.0397 | 0.0107 | whole |
+| follower_headroom | at least 0.1 V | 0.3273 | 0.1465 | 0.5467 | ppe |
+| follower_gain | at least -0.1 and at most 0.1 dB | 0.0455 | 0.0066 | 0.2586 | ppe |
+| calibration_edge | at least -1 and at most 1 | 0 | 0 | 0 | caledge |
+| residual_half_step | at least -0.5 and at most 0.5 | -0.0556 | -0.1446 | 0.3552 | ppe |
+| calibration_gain | at least 29.5 and at most 30.5 dB | 30.18 | 30.21 | 29.87 | pm |
+| cmfb_phase_margin | at least 55 deg | 61.56 | 66.31 | 60.72 | pm |
+| cmfb_phase_margin_calibrate | at least 55 deg | 59.1 | 65.95 | 58.04 | pm |
+| amplifier_gbw | at least 35 MHz | 46.31 | 46.04 | 36.23 | pm |
+| amplifier_peaking | at most 2 dB | 0.2044 | 1.828 | 0.699 | pm |
+| amplifier_peaking_calibrate | at most 2 dB | 0 | 0 | 0 | pm |
+| calibration_settling | at most 150 ns | 119.3 | 134.7 | 134.8 | pm |
+| trim_reference_startup | at least 0.99 and at most 1.01 | 1 | 1 | 1 | trimstart |
+| trim_reference_start_time | at most 10 us | 2.86 | 3.07 | 2.66 | trimstart |
+| trim_dac_dnl | at most 0.1 | 0.0001662 | 0.0006085 | 0.00021 | dac |
+| trim_dac_half_step | at least 0.95 and at most 1.05 | 0.998 | 0.9993 | 0.9904 | dac |
+| trim_dac_compliance | at least 0.95 | 0.977 | 0.9833 | 0.9905 | dac |
+| comparator_decisions | at least 8 | 8 | 8 | 8 | comp |
+| comparator_delay | at most 50 ns | 9.02 | 10.32 | 9.24 | comp |
+| comparator_offset_sigma | at most 1 mV | 0.572 (20 samples) | | | comp_offset |
+| comparator_offset_sigma_high | at most 1 mV | 0.519 (20 samples) | | | comp_offset |
 
-Run M's detcore configuration ended SIGNOFF OPEN (DRC, LVS and PEX pass;
-core_rl open as listed). signoff's spec/table.md and values.csv mark every
-valdetect row "on the schematic", while the cells.spice of each run folder
-holds the extracted detcore, as the plots' footnotes say.
+The core_return_loss_81 row of the detcore configuration read 9.13 dB at
+slow_cold and 8.89 dB at fast_hot (limit 10). A port-terminated input
+network met all three return-loss rows on a redrawn core (10.12 dB at
+81 GHz at worst, common mode 13.95 dB) but missed ppe_settled, the model
+bench's settling check and two trim operating points at fast_hot and under
+mismatch, so it was not kept (doc/failures.rst 1.14, 3.6).
 
 The misses are listed with their figures and reasons in signoff/pending,
-which CI prints, and their attempts in doc/failures.rst. Wall times in run
-M, from the file times of signoff's run folders, with eight runs side by
-side: whole 28.3, 29.7 and 27.5 minutes at tt, slow_cold and fast_hot, ppe
-25.3 to 26.3, model 8.0 to 8.9, trim 7.1 to 10.3 minutes a sample (8.1 on
-average; samples 1 to 5 also read -40 C), noise 5.4, caledge 4.2 to 4.9,
-rl 2.9 to 3.1, flow 1.3, dac 0.2, logic, comp_offset, pm, trimstart and
-comp 0.2 or less a run. The valdetect spec stage took 2989 s and the faults
-stage 832 s after it; the planted model fault reruns the model bench
-at the three corners on two jobs. The detcore configuration took under a
-minute before them. Every bench ran about 30 % slower than in the CI run of
-commit 1c5d2ff the same morning (whole 21.1 to 22.5 minutes there), on
-decks that differ only in the model bench.
+which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
+run's CPU time (user and system time of every process that it waits for)
+at its end: 264.3 minutes in run M (user 262.9, system 1.4), against the 150 CPU-minutes that would fit
+into 120 minutes on two cores. signoff's logs hold no CPU figure, so each
+bench's time below is the wall time of its run folders (file times), with
+one ngspice thread a run and eight runs side by side on eight cores, which
+is close to its CPU time: whole 25.4, 26.9 and 27.5 minutes at tt,
+slow_cold and fast_hot, ppe 21.5 to 22.8, trim 2.8 to 4.9 minutes a sample
+(67.8 for the 20, samples 1 to 5 also read -40 C), model 3.7 to 4.2,
+caledge 3.5 to 3.6, rl 2.4 to 2.5, noise 4.5, flow 1.0, comp_offset 2.3
+for the 20 samples, dac, trimstart, pm, comp and logic 0.2 or less a run.
+The faults stage reran the model bench (model_power_unit) and the rl bench
+(detector_re_rppd) at three corners, and pm, dac and logic. The first
+minutes of run M ran beside the faults stage of an earlier run, so its
+times are a little long.
 
 ![detcore layout](doc/detcore_layout.png)
 
@@ -143,6 +167,12 @@ Break the pre-trim offset down by device group over 20 mismatch samples at
 tt (about 15 minutes, results on the terminal, decks in build/breakdown):
 
     make breakdown
+
+Run the trim bench's operating points and code sweep on mismatch seeds
+that CI does not run (seeds 101 to 200 by default, four at once, one
+folder a seed and a summary in build/trimseeds/seeds.txt):
+
+    make trimseeds
 
 `benches/breakdown.py --groups hbt --samples 100 --first-seed 101` draws
 other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
