@@ -280,7 +280,8 @@ next step of the design.
      - Trim sweep as one dc sweep with the comparator's trip in a deck of
        its own (failures 2.15), model bench at fixed steps with KLU
        (failures 2.14), faults aimed at short benches, the run's CPU time
-       printed by .ci/run. The whole bench's bursts were not cut, because
+       printed by .ci/run (264.3 minutes in the CI run of commit 882ab1a).
+       The whole bench's bursts were not cut, because
        the -20 and -10 dBm bursts still move by more than whole_settled
        allows at 30 ns (failures 2.17). The run is still over 150
        CPU-minutes. Open.
