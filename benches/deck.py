@@ -141,6 +141,35 @@ end
 let trip = (low + high)/2"""
 
 
+# The comparator alone at the calibration common mode, for the benches that
+# read its trip point outside the channel deck. Its instance draws its own
+# mismatch there.
+TRIP_DECK = """
+Vdd     vdd 0 {vdd}
+
+{trip_comparator}
+
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear{options}
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let half = supply/2
+let common = {common}
+let low = 0
+let high = 0
+let middle = 0
+let count = 0
+let trip = 0
+
+{trip_search}
+echo "trip $&trip" > trip.txt
+quit
+.endc
+.end
+"""
+
+
 def expand(text, cal_level="0"):
     """text with the shared bench parts and code-bit lines put in; cal is
     driven at cal_level."""
@@ -188,3 +217,10 @@ def write_spiceinit(folder):
     osdi = KIT / "libs.tech/ngspice/osdi"
     (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
         f"osdi {osdi / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+
+
+def trip_deck(common, options=""):
+    """The trip-point deck at input common mode common (V), with options
+    added to its .option line."""
+    text = TRIP_DECK.replace("{options}", f" {options}" if options else "")
+    return expand(text).replace("{common}", f"{common:.9g}")

@@ -107,35 +107,6 @@ quit
 
 """
 
-# The comparator alone at that common mode. With no mismatch it read +4.9 uV
-# at tt where the same bisection inside the channel deck read -4.9 uV, one
-# bisection step apart, in seconds where the twelve transients of the whole
-# channel took about two minutes.
-TRIP = """
-Vdd     vdd 0 {vdd}
-
-{trip_comparator}
-
-.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
-
-.control
-set num_threads=1
-let supply = @vdd[dc]
-let half = supply/2
-let common = {common}
-let low = 0
-let high = 0
-let middle = 0
-let count = 0
-let trip = 0
-
-{trip_search}
-echo "trip $&trip" > trip.txt
-quit
-.endc
-.end
-"""
-
 # Search against that trip, settling runs and RF runs
 SEARCH = CIRCUIT + """
 * DC part and settling runs as in the trim bench; the RF runs set their own
@@ -339,7 +310,11 @@ def main():
                                              sources, deck.expand(BLOCKS)))
     found = read_scalars(folder / "scalars.txt", ["cal_common", "step"])
 
-    trip = deck.expand(TRIP).replace("{common}", f"{found['cal_common']:.9g}")
+    # The comparator alone at that common mode. With no mismatch it read
+    # +4.9 uV at tt where the same bisection inside the channel deck read
+    # -4.9 uV, one bisection step apart, in seconds where the twelve
+    # transients of the whole channel took about two minutes.
+    trip = deck.trip_deck(found["cal_common"])
     deck.run(folder, "trip", deck.assemble("model: comparator trip point", sources, trip))
     found.update(read_scalars(folder / "trip.txt", ["trip"]))
 

@@ -78,33 +78,6 @@ quit
 .end
 """
 
-# The comparator alone, as in the model bench: it draws its own mismatch, and
-# the twelve decisions no longer simulate the channel.
-TRIP = """
-Vdd     vdd 0 {vdd}
-
-{trip_comparator}
-
-.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear noopiter
-
-.control
-set num_threads=1
-let supply = @vdd[dc]
-let half = supply/2
-let common = {common}
-let low = 0
-let high = 0
-let middle = 0
-let count = 0
-let trip = 0
-
-{trip_search}
-echo "trip $&trip" > trip.txt
-quit
-.endc
-.end
-"""
-
 # ------------------------------------------------------------------------------
 # Power points at the found code, at 27 C and at -40 C
 # ------------------------------------------------------------------------------
@@ -211,8 +184,7 @@ def run(folder, seed):
 
     # comparator trip at the calibration common mode, and the search
     deck.run(folder, "trip", deck.assemble("trim: comparator trip point", SOURCES,
-                                           deck.expand(TRIP.replace("{common}",
-                                                                    f"{common:.9g}"))))
+                                           deck.trip_deck(common, "noopiter")))
     trip = read_scalars(folder / "trip.txt", ["trip"])["trip"]
     found = search(out_cal, trip)
     neighbour = 62 if found == 63 else found + 1
