@@ -183,6 +183,7 @@ def main():
     print(f"found_code = {scalars['found']:.0f}")
     print(f"code_error = {scalars['found'] - true:.0f}")
     print(f"cal_cycles = {scalars['cycles']:.0f}")
+    deck.report_cpu()
 
 
 if __name__ == "__main__":

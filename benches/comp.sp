@@ -96,6 +96,10 @@ end
 
 print ok_count
 print tcq_ns
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

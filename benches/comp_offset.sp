@@ -66,5 +66,9 @@ foreach common 300 450
   let trip = 1000*(low + high)/2
   echo "trip_mv_cm$common = $&trip"
 end
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 .end

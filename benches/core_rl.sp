@@ -68,6 +68,10 @@ foreach point 76 81
   echo rl_{$point}_db = $&rl
 end
 
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

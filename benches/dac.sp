@@ -106,6 +106,10 @@ let cal_ratio = cal_unit_na / unit_na
 print dnl_max
 print cal_ratio
 print compliance
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

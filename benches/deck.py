@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -224,3 +225,12 @@ def trip_deck(common, options=""):
     added to its .option line."""
     text = TRIP_DECK.replace("{options}", f" {options}" if options else "")
     return expand(text).replace("{common}", f"{common:.9g}")
+
+
+def report_cpu():
+    """Print the CPU time of this script and of the simulations it waited
+    for, in ngspice's own wording, so that the run's log holds it."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"Total CPU time (seconds) = {seconds:.1f}")

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import deck
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/cal_sar.sv", "model/valdetect.sv", "tests/cal_sar_tb.sv"]
 FIGURES = ["failures", "reset_unknowns"]
@@ -59,6 +61,7 @@ def main():
             print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {values[name]}")
+    deck.report_cpu()
 
 
 if __name__ == "__main__":

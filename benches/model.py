@@ -350,6 +350,7 @@ def main():
     print(f"model_out_m20_mv = {1000 * model['model_out']:.4f}")
     print(f"error_m20_signed_db = {error:.4f}")
     print(f"error_m20_db = {abs(error):.4f}")
+    deck.report_cpu()
 
 
 if __name__ == "__main__":

@@ -128,5 +128,9 @@ foreach power -32 -30 99
   wrdata point_{$power}.txt core
   destroy all
 end
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 .end

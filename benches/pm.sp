@@ -179,6 +179,10 @@ meas ac ph_cmfb_cal find cmloop_deg when cmloop_db=0 fall=1
 let cmfb_cal_pm_deg = 180 + ph_cmfb_cal
 let cmfb_cal_mhz = f_cmfb_cal/1e6
 print cmfb_cal_pm_deg cmfb_cal_mhz
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

@@ -68,7 +68,7 @@ XWibc   ibc 0                     cparasitic c=5f
 * (failures 2.12). KLU: as Sparse 1.3 to five digits, faster. Trapezoidal:
 * in the numerics deck as close to the reference as Gear, in fewer steps
 * (failures 2.9).
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
 
 .control
 set num_threads=1
@@ -186,6 +186,10 @@ wrdata transfer.txt vin vout follower follower_n
 * Trapezoidal integration in place of Gear, extracted core at tt: ppe_db
 * 0.461 against 0.470 dB and lsb_ratio 0.4773 against 0.480, in 21 minutes
 * beside four other runs (failures 2.9).
+* 12 steps a period with trtol=50, as in the model bench, so that every step
+* is the fixed one: ppe_db 0.4613 against 0.4610 at tt and 0.7791 against
+* 0.7847 at fast_hot, with V(-40) 0.7 % lower, in 10 CPU minutes a corner
+* against 22 (failures 2.18).
 
 * Each point starts from the DC operating point with RF off; 99 stands for no RF.
 reset
@@ -204,10 +208,14 @@ foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let negative = -amplitude
   alter @vrfp[sin] = [ 0 $&amplitude $&frf ]
   alter @vrfn[sin] = [ 0 $&negative $&frf ]
-  tran 0.4p 10n 5.9n 0.4p
+  tran 1.0548p 10n 5.9n 1.0548p
   let core = v(rep) - v(det)
   wrdata point_{$power}.txt core
   destroy all
 end
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 .end

@@ -131,6 +131,10 @@ echo offset_mv = $&offset_mv
 echo response_30_mv = $&response_30_mv
 echo zero_ratio = $&zero_ratio
 
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

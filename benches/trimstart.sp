@@ -59,6 +59,10 @@ end
 
 print ref_ratio
 print start_us
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 
 .end

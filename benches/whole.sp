@@ -101,5 +101,9 @@ echo "idd_ma = $&idd"
 
 let out = v(outp) - v(outn)
 wrdata out.txt out
+
+* CPU time since the last reset, and wall time, for the run's log
+rusage time
+rusage elapsed
 .endc
 .end

@@ -1005,6 +1005,60 @@ burst gives V(-40) with the -30 dBm one, and V(-40) gives the residual of
 the residual_zero row, so it stays. The bursts were not cut, and the
 bench's time stays over the 8 CPU minutes a corner aimed at.
 
+2.18 Power-point bench time
+---------------------------
+
+The ppe bench took 21.5 to 22.8 minutes a corner in the CI run of commit
+882ab1a, 66 CPU minutes in all. Its fourteen 10 ns points ran at a 0.4 ps
+step limit (32 steps a period), and the truncation error cut the steps of
+the larger points further. With 12 steps a period and trtol=50, as in the
+model bench (2.14), every step is the fixed one. Run by `signoff sim` on
+the extracted core (2026-12-24, two runs side by side beside two other
+benches), the bench took 10.1 CPU minutes at fast_hot and 10.5 at tt.
+
+.. list-table:: ppe figures at 32 and at 12 steps a period
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Corner
+     - 32 steps
+     - 12 steps
+   * - ppe_db
+     - tt
+     - 0.4610
+     - 0.4613
+   * - lsb_ratio
+     - tt
+     - 0.4773
+     - 0.4805
+   * - m40_uv
+     - tt
+     - 153.59
+     - 152.56
+   * - ppe_db
+     - fast_hot
+     - 0.7847
+     - 0.7791
+   * - ppe_wide_db
+     - fast_hot
+     - 0.9467
+     - 0.9537
+   * - settle_db
+     - fast_hot
+     - 0.0419
+     - 0.0420
+   * - follower gain (transfer_error_db)
+     - fast_hot
+     - 0.2586
+     - 0.2577
+
+Every point reads about 0.7 % lower at the coarser step, so V(-40) falls by
+that share and lsb_ratio rises by it, while the errors against the fit move
+by less than 0.01 dB. The bench keeps 12 steps a period. The noise bench
+keeps its 0.4 ps points, because its figure sits 0.19 dB inside its limit
+and the bench runs at one corner only.
+
 3. Limits still missed
 ======================
 

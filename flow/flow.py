@@ -13,6 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck
+
 CONFIG = FLOW / "config.mk"
 THREADS = 2
 
@@ -178,6 +183,7 @@ def main():
     print(f"route_violations = {figures.pop('route_violations')}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    deck.report_cpu()
 
 
 if __name__ == "__main__":

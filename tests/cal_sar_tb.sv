@@ -214,6 +214,30 @@ module cal_sar_tb;
     end
 
     // ---------------------------------------------------------------------------
+    // Channel read at two powers after its calibration
+    // ---------------------------------------------------------------------------
+
+    real        reading_dbm = -200.0;
+    logic       reading_start = 1'b0;
+    real        reading_outp, reading_outn;
+    logic [5:0] reading_code;
+    logic       reading_done;
+    bit         reading_checked = 1'b0;
+
+    valdetect reading (
+        .rf_dbm (reading_dbm),
+        .vdd    (1.2),
+        .vss    (0.0),
+        .ibias  (10e-6),
+        .clk    (clk),
+        .start  (reading_start),
+        .outp   (reading_outp),
+        .outn   (reading_outn),
+        .done   (reading_done),
+        .code   (reading_code)
+    );
+
+    // ---------------------------------------------------------------------------
     // Logic alone, ideal comparator
     // ---------------------------------------------------------------------------
 
@@ -489,6 +513,47 @@ module cal_sar_tb;
     end
 
     // ---------------------------------------------------------------------------
+    // Square law of the channel read after calibration
+    // ---------------------------------------------------------------------------
+
+    // 10 dB more power must give ten times the response above the zero, times
+    // the model's own expansion term.
+    function automatic real response_ratio(input real low_dbm, input real high_dbm,
+                                           input real expansion);
+        real low, high;
+        low  = 10.0 ** (low_dbm / 10.0);
+        high = 10.0 ** (high_dbm / 10.0);
+        return (high * (1.0 + expansion * high)) / (low * (1.0 + expansion * low));
+    endfunction
+
+    initial begin
+        real zero, low, high, expected;
+
+        #(2 * PERIOD_NS + 13);
+        reading_start = 1'b1;
+        wait (reading_done === 1'b1 || $realtime > (CYCLE_LIMIT + 10) * PERIOD_NS);
+        check(reading_done === 1'b1, "read channel: done never rose");
+        #(30 * reading.TAU_MEASURE_NS);
+        zero = reading_outp - reading_outn;
+
+        reading_dbm = -30.0;
+        #(30 * reading.TAU_MEASURE_NS);
+        low = reading_outp - reading_outn - zero;
+        reading_dbm = -20.0;
+        #(30 * reading.TAU_MEASURE_NS);
+        high = reading_outp - reading_outn - zero;
+        reading_dbm = -200.0;
+
+        expected = response_ratio(-30.0, -20.0, reading.EXPANSION);
+        check(low > 0.0 && high / low > 0.99 * expected && high / low < 1.01 * expected,
+              $sformatf("read channel: -20 over -30 dBm response %.4f, square law %.4f",
+                        (low > 0.0) ? high / low : 0.0, expected));
+        $display("read after calibration  code %2d  -30 dBm %.4f mV  -20 dBm %.4f mV  ratio %.4f  square law %.4f",
+                 reading_code, 1e3 * low, 1e3 * high, (low > 0.0) ? high / low : 0.0, expected);
+        reading_checked = 1'b1;
+    end
+
+    // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
 
@@ -559,6 +624,7 @@ module cal_sar_tb;
         release_start("clock stopped");
 
         wait (early_checked);
+        wait (reading_checked);
         check(early_unknowns == 0,
               $sformatf("early channel: unknown outputs at %0d clock edges", early_unknowns));
 

@@ -1,0 +1,67 @@
+# ==============================================================================
+# cputime.py   Time of each bench from the sign-off run logs
+# ==============================================================================
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PATTERNS = {
+    "cpu": re.compile(r"^Total CPU time \(seconds\) = ([0-9.eE+-]+)", re.M),
+    "analysis": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
+    "elapsed": re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M),
+}
+
+
+def bench_of(log, signoff):
+    """(configuration, stage, bench) of one run's log: stage is spec, or the
+    fault whose copy ran it."""
+    parts = log.relative_to(signoff).parts
+    config = parts[0]
+    if parts[1] == "faults":
+        return config, f"fault {parts[2]}", parts[5]
+    return config, "spec", parts[2]
+
+
+def main():
+    signoff = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
+    logs = sorted(signoff.glob("*/spec/*/*/run.log")) \
+        + sorted(signoff.glob("*/spec/*/*/command.log")) \
+        + sorted(signoff.glob("*/faults/*/run/spec/*/*/run.log")) \
+        + sorted(signoff.glob("*/faults/*/run/spec/*/*/command.log"))
+    if not logs:
+        print(f"no bench logs under {signoff}")
+        return
+
+    # CPU: a command bench's own figure, else ngspice's analysis time, which
+    # restarts at every reset. Wall: ngspice's elapsed time.
+    totals = defaultdict(lambda: {"runs": 0, "cpu": 0.0, "wall": 0.0, "unread": 0})
+    for log in logs:
+        text = log.read_text(errors="replace")
+        found = {key: [float(value) for value in pattern.findall(text)]
+                 for key, pattern in PATTERNS.items()}
+        entry = totals[bench_of(log, signoff)]
+        entry["runs"] += 1
+        if found["cpu"]:
+            entry["cpu"] += found["cpu"][-1]
+        elif found["analysis"]:
+            entry["cpu"] += found["analysis"][-1]
+        else:
+            entry["unread"] += 1
+        if found["elapsed"]:
+            entry["wall"] += found["elapsed"][-1]
+
+    print(f"{'configuration':14s} {'stage':30s} {'bench':12s} {'runs':>5s} "
+          f"{'CPU min':>8s} {'wall min':>9s}")
+    for (config, stage, bench), entry in sorted(totals.items()):
+        note = f"  ({entry['unread']} runs print no time)" if entry["unread"] else ""
+        print(f"{config:14s} {stage:30s} {bench:12s} {entry['runs']:5d} "
+              f"{entry['cpu'] / 60:8.1f} {entry['wall'] / 60:9.1f}{note}")
+    cpu = sum(entry["cpu"] for entry in totals.values())
+    print(f"benches in all: {cpu / 60:.1f} CPU minutes")
+
+
+if __name__ == "__main__":
+    main()
