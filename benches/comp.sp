@@ -97,9 +97,8 @@ end
 print ok_count
 print tcq_ns
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

@@ -67,8 +67,7 @@ foreach common 300 450
   echo "trip_mv_cm$common = $&trip"
 end
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 .end

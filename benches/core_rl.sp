@@ -47,6 +47,7 @@ set num_threads=1
 * return loss from the fundamental phasors over 40 settled periods
 foreach point 76 81
   alterparam frequency = {$point}g
+  rusage time
   reset
   let period = 1 / ($point * 1e9)
   let step = period / 64
@@ -69,9 +70,8 @@ foreach point 76 81
 end
 
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

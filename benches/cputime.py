@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PATTERNS = {
     "cpu": re.compile(r"^Total CPU time \(seconds\) = ([0-9.eE+-]+)", re.M),
     "analysis": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
-    "elapsed": re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M),
 }
 
 
@@ -35,9 +34,9 @@ def main():
         print(f"no bench logs under {signoff}")
         return
 
-    # CPU: a command bench's own figure, else ngspice's analysis time, which
-    # restarts at every reset. Wall: ngspice's elapsed time.
-    totals = defaultdict(lambda: {"runs": 0, "cpu": 0.0, "wall": 0.0, "unread": 0})
+    # A command bench prints its own CPU time. A deck prints ngspice's analysis
+    # time before every reset, which clears it, and at its end, so its lines add.
+    totals = defaultdict(lambda: {"runs": 0, "cpu": 0.0, "unread": 0})
     for log in logs:
         text = log.read_text(errors="replace")
         found = {key: [float(value) for value in pattern.findall(text)]
@@ -47,18 +46,15 @@ def main():
         if found["cpu"]:
             entry["cpu"] += found["cpu"][-1]
         elif found["analysis"]:
-            entry["cpu"] += found["analysis"][-1]
+            entry["cpu"] += sum(found["analysis"])
         else:
             entry["unread"] += 1
-        if found["elapsed"]:
-            entry["wall"] += found["elapsed"][-1]
 
-    print(f"{'configuration':14s} {'stage':30s} {'bench':12s} {'runs':>5s} "
-          f"{'CPU min':>8s} {'wall min':>9s}")
+    print(f"{'configuration':14s} {'stage':30s} {'bench':12s} {'runs':>5s} {'CPU min':>8s}")
     for (config, stage, bench), entry in sorted(totals.items()):
         note = f"  ({entry['unread']} runs print no time)" if entry["unread"] else ""
         print(f"{config:14s} {stage:30s} {bench:12s} {entry['runs']:5d} "
-              f"{entry['cpu'] / 60:8.1f} {entry['wall'] / 60:9.1f}{note}")
+              f"{entry['cpu'] / 60:8.1f}{note}")
     cpu = sum(entry["cpu"] for entry in totals.values())
     print(f"benches in all: {cpu / 60:.1f} CPU minutes")
 

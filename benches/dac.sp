@@ -107,9 +107,8 @@ print dnl_max
 print cal_ratio
 print compliance
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

@@ -129,8 +129,7 @@ foreach power -32 -30 99
   destroy all
 end
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 .end

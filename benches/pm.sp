@@ -75,6 +75,7 @@ save v(outp) v(outn) v(swp) v(swn) v(gfp) v(gfn) v(cm) v(cmg)
 
 * measurement gain
 alterparam calv=0
+rusage time
 reset
 dc vrep -10m 10m 20m
 let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/20m
@@ -133,6 +134,7 @@ alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
 alter @vinjc[acmag] = 0
 alterparam calv=1
+rusage time
 reset
 dc vrep -1m 1m 2m
 let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/2m
@@ -180,9 +182,8 @@ let cmfb_cal_pm_deg = 180 + ph_cmfb_cal
 let cmfb_cal_mhz = f_cmfb_cal/1e6
 print cmfb_cal_pm_deg cmfb_cal_mhz
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

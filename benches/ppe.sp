@@ -96,6 +96,7 @@ let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
+  rusage time
   reset
   alter vcal dc = $&supply
   let rest = trial
@@ -123,6 +124,7 @@ let next = code + 1
 if code = 63
   let next = code - 1
 end
+rusage time
 reset
 alter vcal dc = $&supply
 let rest = next
@@ -133,6 +135,7 @@ foreach index 0 1 2 3 4 5
 end
 op
 let core_next = v(rep) - v(det)
+rusage time
 reset
 alter vcal dc = $&supply
 let rest = code
@@ -148,6 +151,7 @@ let core_step = abs(core_next - (v(rep) - v(det)))
 * search's last point at calibration gain the op at measurement gain failed
 * at slow_cold. reset clears the solution, and with it the alterations, so
 * the code is set again.
+rusage time
 reset
 let rest = code
 foreach index 0 1 2 3 4 5
@@ -192,6 +196,7 @@ wrdata transfer.txt vin vout follower follower_n
 * against 22 (failures 2.18).
 
 * Each point starts from the DC operating point with RF off; 99 stands for no RF.
+rusage time
 reset
 let rest = code
 foreach index 0 1 2 3 4 5
@@ -214,8 +219,7 @@ foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   destroy all
 end
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 .end

@@ -83,6 +83,7 @@ set offset_value = $&offset
 * return loss from the fundamental phasors over 40 settled periods
 foreach point 76 81
   alterparam frequency = {$point}g
+  rusage time
   reset
   let period = 1 / ($point * 1e9)
   let step = period / 32
@@ -107,12 +108,15 @@ end
 * 79 GHz point and zero input, 158 whole periods after 4 ns. The -30 dBm
 * point only scales the zero-input floor; in the CI run of commit 5401c35
 * that floor read 2e-8 to 1.3e-6 (limit 0.1) with an 8 ns lead.
+* These two run at 12 steps a period, as the ppe points (failures 2.18).
 alterparam frequency = 79g
 foreach level 1 0
   alterparam drive = $level
+  rusage time
   reset
-  let step = 1 / (79e9 * 32)
+  let step = 1 / (79e9 * 12)
   let stop = 4e-9 + 158 / 79e9
+  option trtol=50
   tran $&step $&stop 4n $&step
   linearize v(xch.rep) v(xch.det)
   let last = length(time) - 2
@@ -132,9 +136,8 @@ echo response_30_mv = $&response_30_mv
 echo zero_ratio = $&zero_ratio
 
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

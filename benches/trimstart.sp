@@ -60,9 +60,8 @@ end
 print ref_ratio
 print start_us
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 
 .end

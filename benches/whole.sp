@@ -102,8 +102,7 @@ echo "idd_ma = $&idd"
 let out = v(outp) - v(outn)
 wrdata out.txt out
 
-* CPU time since the last reset, and wall time, for the run's log
+* analysis time for the run's log, also before every reset, which clears it
 rusage time
-rusage elapsed
 .endc
 .end

@@ -1059,6 +1059,14 @@ by less than 0.01 dB. The bench keeps 12 steps a period. The noise bench
 keeps its 0.4 ps points, because its figure sits 0.19 dB inside its limit
 and the bench runs at one corner only.
 
+The rl bench's two 79 GHz runs (the -30 dBm response and the zero-input
+floor, 6 ns each) took most of its 2.5 minutes a corner at 32 steps a
+period. They now run at 12 steps a period with trtol=50, while the 76 and
+81 GHz runs keep 32, because at 16 those read 0.05 dB lower (9.4494 and
+9.1007 dB at tt against 9.5032 and 9.1553). At tt the bench read 9.5032 and
+9.1553 dB as before, response_30_mv 1.4693 against 1.4792 and zero_ratio
+1.1e-7, in 84 CPU seconds against about 150 (signoff sim, 2026-12-24).
+
 3. Limits still missed
 ======================
 
