@@ -1014,7 +1014,8 @@ step limit (32 steps a period), and the truncation error cut the steps of
 the larger points further. With 12 steps a period and trtol=50, as in the
 model bench (2.14), every step is the fixed one. Run by `signoff sim` on
 the extracted core (2026-12-24, two runs side by side beside two other
-benches), the bench took 10.1 CPU minutes at fast_hot and 10.5 at tt.
+benches), the bench took 10.1 CPU minutes at fast_hot, 10.5 at tt and 12.7
+at slow_cold.
 
 .. list-table:: ppe figures at 32 and at 12 steps a period
    :header-rows: 1
@@ -1036,6 +1037,14 @@ benches), the bench took 10.1 CPU minutes at fast_hot and 10.5 at tt.
      - tt
      - 153.59
      - 152.56
+   * - ppe_db
+     - slow_cold
+     - 0.1637
+     - 0.1633
+   * - lsb_ratio
+     - slow_cold
+     - 0.4843
+     - 0.4882
    * - ppe_db
      - fast_hot
      - 0.7847
