@@ -3,11 +3,13 @@
 # ==============================================================================
 
 # The channel at its nominal code (29) and measurement gain, at tt, takes
-# -30 dBm for 20 ns and then -10 dBm for 20 ns with the whole bench's
-# settings (trapezoidal, reltol 3e-5), with reltol 1e-5 and 1e-4, with the
-# earlier Gear settings (reltol 1e-5 and 3e-5, with Sparse 1.3 and with a
-# pacing triangle of 16 steps a period), and with two references of
-# reltol 1e-6 and a triangle of 32 steps a period, Gear and trapezoidal.
+# -30 dBm for 20 ns and then -10 dBm for 20 ns with the whole bench's burst
+# settings (trapezoidal, reltol 3e-5, trtol=50 and the quadrature pacing
+# capacitors of about 12 steps a period), with the earlier settings of the
+# truncation error alone at reltol 3e-5, 1e-5 and 1e-4, with the earlier
+# Gear settings (reltol 1e-5 and 3e-5, with Sparse 1.3 and with a pacing
+# triangle of 16 steps a period), and with two references of reltol 1e-6
+# and a triangle of 32 steps a period, Gear and trapezoidal.
 # Errors are given against the Gear reference. With no names it runs them
 # all; `python benches/numerics.py NAME ...` runs some of them.
 # The core is the extracted netlist that `signoff extract` writes.
@@ -33,9 +35,12 @@ BLOCKS = ("biasgen", "trimdac", "bbamp", "strongarm", "channel")
 CORE = ROOT / "build/extracted/detcore.spice"
 
 # name: simulator options, half period of the pacing triangle (a corner,
-# and so a breakpoint, every half period), or None for no pacing source
+# and so a breakpoint, every half period), QUADRATURE for the whole bench's
+# burst pacing, or None for no pacing source
+QUADRATURE = "quadrature"
 VARIANTS = {
-    "bench":     ("klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap", None),
+    "bench":     ("klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50", QUADRATURE),
+    "unpaced":   ("klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap", None),
     "trap":      ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap", None),
     "loose":     ("klu reltol=1e-4 vntol=1e-8 abstol=1e-14 method=trap", None),
     "gear":      ("klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear", None),
@@ -98,6 +103,12 @@ wrdata {name}.txt out
 """
 
 
+BURST_PACING = """Vburst1 burst1 0 sin(1 0.12 158e9 0 0 0)
+Vburst2 burst2 0 sin(1 0.12 158e9 0 0 90)
+Cburst1 burst1 0 1p
+Cburst2 burst2 0 1p"""
+
+
 def blocks():
     if not CORE.is_file():
         sys.exit(f"{CORE} is missing; run signoff extract signoff/valdetect.toml detcore")
@@ -110,7 +121,9 @@ def blocks():
 def deck_text(name):
     options, half = VARIANTS[name]
     pace = "* no pacing source"
-    if half:
+    if half == QUADRATURE:
+        pace = BURST_PACING
+    elif half:
         period = f"{2 * float(half[:-1]):.4f}p"
         pace = f"Vpace   pace 0 pulse(0 1 0 {half} {half} 0 {period})\nRpace   pace 0 1k"
     return deck.typical_header(f"numerics: {name}") + DECK.format(

@@ -51,12 +51,30 @@ Vn10    n3    0  sin(0 -96.6996m 79e9 7.02u)
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
-* The bursts need no pacing source: the step control sets the steps at
-* 79 GHz, and with Gear at reltol 1e-5 a triangle with a breakpoint every
-* 16th of a period or every quarter period changed no reading by more than
-* 0.01 % (make numerics, failures 2.9).
+* ------------------------------------------------------------------------------
+* Step pacing
+* ------------------------------------------------------------------------------
 
-.include benches/pacing.sp
+* The StrongARM regenerates from an imbalance that the step control cannot
+* see, so the step must stay under 25 ps for 3 ns after every rising clock
+* edge (trip.sp, failures 2.7). The truncation error of Cpaces and Cpacec,
+* on 4.33 GHz sines gated to that window, holds it under 15 ps at trtol 1.
+* A triangle with a corner every 25 ps took about 580 steps a window,
+* because every breakpoint restarts the step at a tenth of its length.
+Vgate   gate  0 pulse(0 1 50.6n 10p 10p 3n 100n)
+Rgate   gate  0 1k
+Bpaces  paces 0 v = 1 + 0.045*v(gate)*sin(2*pi*4.33e9*time)
+Bpacec  pacec 0 v = 1 + 0.045*v(gate)*cos(2*pi*4.33e9*time)
+Cpaces  paces 0 1p
+Cpacec  pacec 0 1p
+
+* The bursts run at trtol 50, so the channel's own truncation error no
+* longer sets their steps. Cburst1 and Cburst2, on 158 GHz sines in
+* quadrature from 6.90 us, hold the step near 12 a 79 GHz period instead.
+Vburst1 burst1 0 sin(1 0.12 158e9 6.90u 0 0)
+Vburst2 burst2 0 sin(1 0.12 158e9 6.90u 0 90)
+Cburst1 burst1 0 1p
+Cburst2 burst2 0 1p
 
 * ------------------------------------------------------------------------------
 * Channel
@@ -64,6 +82,8 @@ Rsrcn   srcn rfn 50
 
 Xdut    rfp rfn outp outn ibias clk start done code0 code1 code2 code3 code4 code5
 +       vdd 0                                                         valdetect
+
+.tran 1n 7.06u
 
 .control
 set num_threads=1
@@ -76,7 +96,16 @@ set wr_vecnames
 * points at tt in the whole bench (failures 2.9).
 option klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap
 save v(outp) v(outn) v(start) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1n 7.06u
+
+* ngspice sets trtol to 1 in any circuit with XSPICE devices, whatever the
+* options say, unless the variable xtrtol is set. The calibration and the
+* zero window keep trtol 1, and the run stops where the bursts begin to go
+* on at trtol 50.
+stop when time > 6.9u
+run
+delete all
+set xtrtol=50
+resume
 
 let half = @vdd[dc]/2
 meas tran t_start when v(start)=half rise=1
