@@ -1005,6 +1005,209 @@ burst gives V(-40) with the -30 dBm one, and V(-40) gives the residual of
 the residual_zero row, so it stays. The bursts were not cut, and the
 bench's time stays over the 8 CPU minutes a corner aimed at.
 
+The bench's bursts never ran at the default trtol of 7. ngspice sets trtol
+to 1 in any circuit that holds XSPICE devices (its log reads "Reducing
+trtol to 1 for xspice 'A' devices"), whatever the options say, and the
+d_cosim logic and its bridges are such devices. That is why the bursts took
+13 to 30 steps a 79 GHz period where a channel deck without XSPICE devices
+takes 8 and 16 at the same reltol (table below). Only the control variable
+xtrtol overrides it. An option given while a run is stopped reaches the resumed
+run only if the run was started by run on a .tran card: a tran command's
+run kept its first options (a diode deck, trtol=50 given at a stop, read
+the same step count as without it).
+
+A maximum step cannot change within a run, and a breakpoint pacing costs
+several steps an interval, so the bursts are paced by truncation error.
+Two 1 pF capacitors on sines of 1 V with 0.12 V of 158 GHz in quadrature
+hold the step at 12.0 a period at trtol 50, at -30 and at -10 dBm alike.
+The channel deck of the creep test below (code 28, -30 dBm from 2 ns and
+-10 dBm from 22 ns, readings over the last 5 ns of each, tt, extracted
+core, 2026-12-24, no XSPICE device, so trtol 7 where none is given) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Steps
+     - -30 dBm mV
+     - -10 dBm mV
+     - Points
+     - CPU s
+   * - fixed, 24 a period (tmax, trtol=50)
+     - 1.53141
+     - 182.048
+     - 79640
+     - 300
+   * - fixed, 12 a period
+     - 1.52250
+     - 180.905
+     - 39824
+     - 170
+   * - paced, trtol=50
+     - 1.52237
+     - 181.068
+     - 37304
+     - 185
+   * - paced, trtol=50 set at a stop at 2 ns
+     - 1.52353
+     - 181.068
+     - 37935
+     - 222
+   * - truncation error alone, trtol 7
+     - 1.54663
+     - 183.019
+     - 38355
+     - 239
+
+At 12 steps a period the readings lie 0.6 % under the 24-step ones, and the
+truncation error alone at trtol 7 puts them 1.0 % and 0.5 % over. The
+comparator pacing was costly as well: 32319 of the calibration's
+43035 points (577 a 3 ns window) fell in the windows of the 25 ps triangle.
+Two capacitors on 4.33 GHz sines of 0.045 V, gated to the same windows by a
+pulse, hold the step under 15 ps there at trtol 1 (a test deck with one
+XSPICE bridge: 202 steps in a 2.8 ns window, the longest 15.1 ps), below
+the 25 ps that trip.sp found as good as 10 ps.
+
+The whole bench now has a .tran card, runs the calibration and zero window
+at trtol 1 with the gated pacing, stops at 6.9 µs, sets xtrtol=50 and
+resumes with the burst pacing. A first run that gave the bursts
+option trtol=50 in place of xtrtol stayed at trtol 1 with the burst
+pacing, about 46 steps a period (632325 points, 45.8 CPU minutes at tt),
+and serves as a finer reference. The unchanged bench, run the same day,
+read the figures of the CI run of commit 882ab1a at tt to all printed
+digits. The three runs compare as follows at tt (signoff sim, extracted
+core, 2026-12-24, three runs side by side, CPU time as user and system
+time of signoff sim):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure
+     - Unchanged
+     - Finer reference
+     - Changed
+   * - code, cycles
+     - 28, 56
+     - 28, 56
+     - 28, 56
+   * - residual_dbm
+     - -55.80
+     - -55.77
+     - -55.74
+   * - out -32, -30 dBm (mV)
+     - 0.9810, 1.5580
+     - 0.9720, 1.5469
+     - 0.9657, 1.5369
+   * - out -20, -10 dBm (mV)
+     - 16.252, 185.10
+     - 16.196, 184.91
+     - 16.084, 183.75
+   * - ppe_db
+     - 0.4378
+     - 0.4502
+     - 0.4514
+   * - settle_db
+     - 0.0190
+     - 0.0189
+     - 0.0228
+   * - idd_ma
+     - 1.8486
+     - 1.8484
+     - 1.8468
+   * - time points
+     - 294662
+     - 632325
+     - 182392
+   * - CPU minutes
+     - 26.2
+     - 45.8
+     - 17.0
+
+The changed bench reads every burst 0.63 % to 0.69 % under the finer
+reference, about as far as the unchanged bench read over it (0.10 % to
+0.93 %), and its error, residual and settling lie as close to the
+reference or closer, except settle_db at -10 dBm (0.0228 against 0.0189
+dB). The calibration took 26271 points in place of 43035, 14805 of them
+in the comparator windows, and each burst about 37930 in place of 41427 to
+95189. At the other corners the changed bench read, against the CI run of
+commit 882ab1a:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - slow_cold, CI
+     - slow_cold
+     - fast_hot, CI
+     - fast_hot
+   * - code, cycles
+     - 27, 56
+     - 27, 56
+     - 30, 56
+     - 30, 56
+   * - residual_dbm
+     - -51.63
+     - -51.58
+     - -47.87
+     - -47.82
+   * - out -32, -30 dBm (mV)
+     - 1.1483, 1.8409
+     - 1.1371, 1.8157
+     - 0.7650, 1.1990
+     - 0.7539, 1.1865
+   * - out -20, -10 dBm (mV)
+     - 19.085, 192.03
+     - 18.893, 190.61
+     - 12.300, 154.53
+     - 12.205, 153.36
+   * - ppe_db
+     - 0.1134
+     - 0.1279
+     - 0.6976
+     - 0.7022
+   * - settle_db
+     - 0.0397
+     - 0.0429
+     - 0.0107
+     - 0.0144
+   * - idd_ma
+     - 1.7928
+     - 1.7907
+     - 1.8742
+     - 1.8729
+   * - CPU minutes
+     - 26.9 (wall)
+     - 18.4
+     - 27.5 (wall)
+     - 17.4
+
+Every row that takes a figure from the bench holds at every corner. The
+bench takes 17.0 to 18.4 CPU minutes a corner, against the 10 aimed at,
+and the bursts, at 12 steps a period over 160 ns, hold 83 % of its points.
+
+The slow creep of the bursts has two causes. A channel deck at code 28
+took -10 dBm from zero at 2 ns for 40 ns (fixed 12 steps a period, tt,
+extracted core, 2026-12-24). The core's output det - rep rose 0.43 %
+between 20 and 40 ns, while the thermal node of each detector HBT rose from
+1.03 K at 10 ns to 1.40 K at 20 ns and 1.62 K at 40 ns (a time constant near
+12 ns), and the channel's output rose 1.23 %. With selft=0 on the two
+detector HBTs (a copy of the extracted netlist, a test only) det - rep was
+flat to 0.01 % from 12.5 ns on, yet the output still rose 0.63 % between 20
+and 40 ns. The change between the last two 10 ns windows read 0.0208 dB
+with self-heating and 0.0097 dB without. About half of the creep is thus
+the detector's self-heating, and the other half is the amplifier's own slow
+settling, which goes on with a flat input. Neither is a numerical effect,
+and neither is changed here.
+
+Shorter bursts would miss whole_settled. Read from the tt waveform of the
+unchanged bench, bursts of 35 ns would move by 0.013 to 0.035 dB between
+their last two 10 ns windows, and bursts of 30 ns by 0.045 to 0.124 dB.
+From the slow_cold waveform of the changed bench, 35 ns bursts would move
+by up to 0.096 dB and 30 ns bursts by up to 0.195 dB, against the 0.05 dB
+of whole_settled. The bursts stay at 40 ns.
+
 3. Limits still missed
 ======================
 
