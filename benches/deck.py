@@ -77,20 +77,23 @@ Vstb    bs  0 0
 Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 +       cal strobe vdd 0                                              drivers"""
 
-# The same buffers driven from B-sources of one swept source, Vselect: at
-# select s, code s and cal high for s below 64, code s - 64 and cal low above.
+# The same buffers driven from B-sources of one node, select, which the deck
+# drives: at select s, code s and cal high for s below 64, code s - 64 and cal
+# low above. Between two whole values each bit moves linearly from one code's
+# level to the next, so that a ramp of select gives the bits edges.
 SELECTOR = """* ------------------------------------------------------------------------------
-* Code and cal through kit buffers, selected by Vselect
+* Code and cal through kit buffers, selected by select
 * ------------------------------------------------------------------------------
 
-Vselect select 0 0
-Bb0     b0  0 v = {vdd}*(floor((v(select) + 0.5)/1)  - 2*floor((v(select) + 0.5)/2))
-Bb1     b1  0 v = {vdd}*(floor((v(select) + 0.5)/2)  - 2*floor((v(select) + 0.5)/4))
-Bb2     b2  0 v = {vdd}*(floor((v(select) + 0.5)/4)  - 2*floor((v(select) + 0.5)/8))
-Bb3     b3  0 v = {vdd}*(floor((v(select) + 0.5)/8)  - 2*floor((v(select) + 0.5)/16))
-Bb4     b4  0 v = {vdd}*(floor((v(select) + 0.5)/16) - 2*floor((v(select) + 0.5)/32))
-Bb5     b5  0 v = {vdd}*(floor((v(select) + 0.5)/32) - 2*floor((v(select) + 0.5)/64))
-Bcal    bc  0 v = {vdd}*(1 - floor((v(select) + 0.5)/64) + 2*floor((v(select) + 0.5)/128))
+.func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func level(x, w) {(1 - x + floor(x))*bit(floor(x), w) + (x - floor(x))*bit(floor(x) + 1, w)}
+Bb0     b0  0 v = {vdd}*level(v(select), 1)
+Bb1     b1  0 v = {vdd}*level(v(select), 2)
+Bb2     b2  0 v = {vdd}*level(v(select), 4)
+Bb3     b3  0 v = {vdd}*level(v(select), 8)
+Bb4     b4  0 v = {vdd}*level(v(select), 16)
+Bb5     b5  0 v = {vdd}*level(v(select), 32)
+Bcal    bc  0 v = {vdd}*(1 - bit(floor(v(select) + 0.5), 64))
 Vstb    bs  0 0
 Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 +       cal strobe vdd 0                                              drivers"""

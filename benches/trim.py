@@ -56,20 +56,36 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 """
 
 # ------------------------------------------------------------------------------
-# Every code at both gains, one continuation sweep
+# Every code at calibration gain, one transient
 # ------------------------------------------------------------------------------
 
 # The kit's default abstol of 1 pA, because with 1e-14 fresh operating points
-# at some codes failed in samples 11 and 14 of a CI run (failures 2.13). One
-# dc sweep over the codes, in place of an op a code (failures 2.15).
+# at some codes failed in samples 11 and 14 of a CI run (failures 2.13).
+#
+# The codes are stepped in one transient from a single operating point, each
+# held for HOLD after a 100 ps edge and read at the end of its hold. A dc
+# sweep from code to code falls back to gmin stepping at every falling bit:
+# the DAC derives each switch's complement through an inverter, which does
+# not respond in Newton's first iteration, so both switches of the pair are
+# off, their tail floats, and the next iterations drive the replica past
+# jmax and the HBTs' self-heating limiter to NaN (failures 2.15). In the
+# transient the node capacitances hold the tail. trtol=50 leaves the step to
+# Newton and the 250 ns limit, because only the settled end of each hold is
+# read.
+HOLD = 5e-6
+EDGE = 100e-12
+
 SWEEP = CIRCUIT + """
-.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
+Vselect select 0 pwl({ramp})
+
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear trtol=50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vselect 0 63 1
+save v(outp) v(outn)
+tran 1n {stop} 0 250n
 let out = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2
 wrdata sweep_raw.txt out common
@@ -77,6 +93,23 @@ quit
 .endc
 .end
 """
+
+
+def sweep_deck():
+    ramp = ["0 0"] + [f"{code * HOLD:.9g} {code - 1} {code * HOLD + EDGE:.9g} {code}"
+                      for code in range(1, 64)]
+    text = SWEEP.replace("{ramp}", "\n+ ".join(ramp)).replace("{stop}", f"{64 * HOLD:.9g}")
+    return deck.expand(text)
+
+
+def held(raw):
+    """out and common at the end of each code's hold."""
+    stops = HOLD * np.arange(1, 65)
+    ends = np.searchsorted(raw["time"], stops * (1 + 1e-9)) - 1
+    if np.any(np.abs(raw["time"][ends] - stops) > EDGE):
+        sys.exit("sweep_raw.txt does not reach the end of every code's hold")
+    return raw["out"][ends], raw["common"][ends]
+
 
 # ------------------------------------------------------------------------------
 # Power points at the found code, at 27 C and at -40 C
@@ -86,15 +119,17 @@ quit
 # calibrated at 27 C. Each temperature gets its own zero and its own -32 and
 # -30 dBm points in one transient: 2 ns at zero input, then 8 ns at each power,
 # the amplitudes adding in series sources whose delays are whole periods.
-# Trapezoidal integration at 16 steps a period, as in failures 2.9. 125 C is
-# left out (failures 2.10).
+# Trapezoidal integration at 12 steps a period with trtol=50 and KLU, as in
+# the model bench, so that every step is the fixed one (failures 2.14, 2.15).
+# 125 C is left out (failures 2.10).
 POINTS = CIRCUIT + """
+Vselect select 0 0
 Vrf32p  srcp rf30p sin(0 {a32} 79e9 {t32})
 Vrf30p  rf30p 0    sin(0 {a30} 79e9 {t30})
 Vrf32n  srcn rf30n sin(0 -{a32} 79e9 {t32})
 Vrf30n  rf30n 0    sin(0 -{a30} 79e9 {t30})
 
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
 
 .control
 set num_threads=1
@@ -118,7 +153,7 @@ option abstol=1e-14
 foreach temperature {temperatures}
   option temp=$temperature
   save v(outp) v(outn) v(xch.rep) v(xch.det)
-  tran 0.7911p {stop} 0 0.7911p
+  tran 1.0548p {stop} 0 1.0548p
   let out_zero = v(outp)[0] - v(outn)[0]
   let core_offset = v(xch.rep)[0] - v(xch.det)[0]
   echo "out_zero_$temperature $&out_zero" >> points.txt
@@ -171,14 +206,12 @@ def run(folder, seed):
     folder = Path(folder)
     temperatures = (27, -40) if seed <= DRIFT_SAMPLES else (27,)
 
-    # all codes at both gains
-    deck.run(folder, "trim", deck.assemble("trim: every code at both gains", SOURCES,
-                                           deck.expand(SWEEP)))
-    raw = read_table(folder / "sweep_raw.txt", ["v-sweep", "out", "common"])
-    if raw["out"].size != 64:
-        sys.exit(f"sweep_raw.txt holds {raw['out'].size} codes, not 64")
-    out_cal = raw["out"]
-    common = raw["common"][-1]
+    # every code at calibration gain
+    deck.run(folder, "trim", deck.assemble("trim: every code at calibration gain", SOURCES,
+                                           sweep_deck()))
+    raw = read_table(folder / "sweep_raw.txt", ["time", "out", "common"])
+    out_cal, commons = held(raw)
+    common = commons[-1]
     (folder / "sweep.txt").write_text("code out_cal\n" + "".join(
         f"{code} {value:.6g}\n" for code, value in enumerate(out_cal)))
 
