@@ -956,6 +956,133 @@ zero_ratio stays 0.0000. A sample without -40 C points takes about 160 s,
 so the 20 samples take about 60 CPU minutes, against 15 aimed for. The
 sweep (78 s) and the 18 ns transient (about 70 s) are what remain.
 
+The failed continuation was traced with the netlists of sample 1 from a
+signoff sim run of the trim bench (extracted core, 2026-12-24, 16:50),
+each deck run by hand at tt. A dc sweep over codes 0 to 15 went through
+gmin stepping at all 16 points (23 s). Moving select within code 0, or
+sweeping a current of 0 to 300 nA into trimr in 60 nA steps, needed no
+fallback, so the analog part follows by continuation. With bit 0 alone
+driven from a linear B-source, a rising bit converged from the previous
+point with its buffer input moved in steps of 0.024 to 0.6 V and fell back
+only with the whole 1.2 V step. A falling bit fell back at the point where
+the buffer's output drops, with steps of 0.024 V as well as 0.3 V, and the
+r3_cmc jmax warnings of two replica emitter resistors appear just before
+that fallback. The DAC derives each switch's complement through an inverter
+(xinv0 to xinv5). From the old state that inverter does not respond in
+Newton's first iteration, so when a bit falls both switches of its pair
+are off and their tail floats, and the following iterations drive the
+replica past jmax and the HBTs' self-heating limiter to NaN. With xinv0
+replaced by a B-source of vdd - v(b0) in a copy of the netlist, the falling
+bit converged from the previous point. A kit buffer and inverter alone
+converged at full steps in both directions. The cause lies in the DAC's
+structure and not in the draw, so no order of the codes and no sub-step
+avoids it: bits moved in quarter-code steps still fell back at 55 of 253
+points (86 s).
+
+The codes are now stepped in one transient from a single operating point.
+select follows a PWL ramp with a 100 ps edge between codes, the bits move
+linearly with select between two codes (deck.py), and each code is read at
+the end of its hold, where the node capacitances keep the tail from
+floating during the edge. A PWL whose edge times were rounded onto the hold
+times made the codes jump, and that transient stopped with a time step too
+small at the trim reference's HBT. Holds and step limits were compared over
+codes 0 to 3 or 0 to 16 of sample 1 against the dc sweep:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Hold, step limit and trtol
+     - Worst code (nV)
+     - CPU s, 4 codes
+   * - 5 us, 250 ns, default trtol
+     - 15
+     - 4.8
+   * - 2 us, 100 ns, default trtol
+     - 91
+     - 3.3
+   * - 2 us, 500 ns, trtol=50
+     - 2732
+     - 2.8
+   * - 3 us, 500 ns, trtol=50
+     - 1172
+     - 3.3 (6 codes)
+   * - 5 us, 1 us, trtol=50
+     - 47
+     - 3.4 (6 codes)
+   * - 5 us, 250 ns, trtol=50 (kept)
+     - 15
+     - 2.6
+
+A 20 ps edge saved about a sixth of the time on 17 codes, and KLU saved
+nothing on the sweep. With 5 us holds, a 250 ns limit and trtol=50 the
+sweep read all 64 codes of samples 1 and 2 within 15 and 19 nV of the dc
+sweep at calibration gain, and the common mode at code 63 within 64 nV. It
+made one fresh operating point, 4164 and 4208 time points, and took 26 s
+(bench script, two runs side by side).
+
+The power points then moved to 12 steps a period with trtol=50, as in the
+model bench. Rerun alone with the points deck of sample 1 (two runs side by
+side), the deck took 234 CPU-seconds at 16 steps and 174 s at 12 steps, and
+130 s at 12 steps with KLU, whose core waveform is within 0.5 nV of Sparse's.
+The bench keeps KLU for the power points. Samples 1 and 2 read these
+figures with the bench before and after. Sample 2 before is from the signoff
+sim run, the other columns are from the bench script with its netlists
+(2026-12-24, 17:15 and 17:30, two runs side by side):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Sample 1 before
+     - Sample 1 after
+     - Sample 2 before
+     - Sample 2 after
+   * - code
+     - 32
+     - 32
+     - 57
+     - 57
+   * - residual_dbm
+     - -45.58
+     - -45.57
+     - -47.32
+     - -47.30
+   * - residual_ratio
+     - -0.2765
+     - -0.2775
+     - 0.1855
+     - 0.1861
+   * - offset_pretrim_ratio
+     - -0.277
+     - -0.278
+     - -12.110
+     - -12.151
+   * - residual_cold_dbm
+     - -37.49
+     - -37.48
+     - -34.71
+     - -34.70
+   * - zero_ratio
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - CPU s
+     - 321
+     - 156
+     -
+     - 156
+
+Every ratio grows by 0.3 to 0.4 %, because V(-40) falls by that much from
+16 to 12 steps a period, as the model bench's responsivity did (2.14). The
+found code, the trip point and the zero reading do not move. A sample
+without -40 C points now takes about 90 seconds by the file times of
+sample 1: 27 s for the code sweep, 6 s for the trip point and 58 s for the
+three operating points and the 27 C transient. The -40 C transient adds
+63 s.
+
 2.16 Operating points on other seeds
 ------------------------------------
 
