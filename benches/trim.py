@@ -119,9 +119,11 @@ def held(raw):
 # calibrated at 27 C. Each temperature gets its own zero and its own -32 and
 # -30 dBm points in one transient: 2 ns at zero input, then 8 ns at each power,
 # the amplitudes adding in series sources whose delays are whole periods.
-# Trapezoidal integration at 12 steps a period with trtol=50 and KLU, as in
-# the model bench, so that every step is the fixed one (failures 2.14, 2.15).
-# 125 C is left out (failures 2.10).
+# Trapezoidal integration at 12 steps a period with trtol=50, as in the model
+# bench, so that every step is the fixed one (failures 2.14, 2.15). Sparse and
+# not KLU, because with KLU the gmin stepping of a fresh operating point
+# failed on seeds 127 and 169 (failures 2.16). 125 C is left out (failures
+# 2.10).
 POINTS = CIRCUIT + """
 Vselect select 0 0
 Vrf32p  srcp rf30p sin(0 {a32} 79e9 {t32})
@@ -129,7 +131,7 @@ Vrf30p  rf30p 0    sin(0 {a30} 79e9 {t30})
 Vrf32n  srcn rf30n sin(0 -{a32} 79e9 {t32})
 Vrf30n  rf30n 0    sin(0 -{a30} 79e9 {t30})
 
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
 
 .control
 set num_threads=1
