@@ -1025,7 +1025,8 @@ The power points then moved to 12 steps a period with trtol=50, as in the
 model bench. Rerun alone with the points deck of sample 1 (two runs side by
 side), the deck took 234 CPU-seconds at 16 steps and 174 s at 12 steps, and
 130 s at 12 steps with KLU, whose core waveform is within 0.5 nV of Sparse's.
-The bench keeps KLU for the power points. Samples 1 and 2 read these
+KLU was then dropped again, because its fresh operating points failed on
+two seeds (2.16), so the power points run on Sparse at 12 steps. Samples 1 and 2 read these
 figures with the bench before and after. Sample 2 before is from the signoff
 sim run, the other columns are from the bench script with its netlists
 (2026-12-24, 17:15 and 17:30, two runs side by side):
@@ -1069,7 +1070,7 @@ sim run, the other columns are from the bench script with its netlists
      - 0.0000
      - 0.0000
      - 0.0000
-   * - CPU s
+   * - CPU s (KLU)
      - 321
      - 156
      -
@@ -1078,7 +1079,7 @@ sim run, the other columns are from the bench script with its netlists
 Every ratio grows by 0.3 to 0.4 %, because V(-40) falls by that much from
 16 to 12 steps a period, as the model bench's responsivity did (2.14). The
 found code, the trip point and the zero reading do not move. A sample
-without -40 C points now takes about 90 seconds by the file times of
+without -40 C points took about 90 seconds with KLU by the file times of
 sample 1: 27 s for the code sweep, 6 s for the trip point and 58 s for the
 three operating points and the 27 C transient. The -40 C transient adds
 63 s.
@@ -1114,6 +1115,48 @@ The first run of the changed bench over seeds 101 to 200 (2026-12-24, from
 finished (101 to 113 and 151 to 160): all 23 converged, with no failed
 operating point, in 111 to 223 s each (153 s on average). The remaining
 77 seeds are still to be run.
+
+The bench with the transient code sweep and 12-step power points on KLU was
+run over all 100 seeds (`benches/trim.py --seeds 101-200 --jobs 3`,
+extracted core, 2026-12-24, from 17:35). Every code sweep converged from its
+single operating point with no fallback. 98 seeds passed, in 84 to 132 CPU
+seconds each (104 on average), 172 CPU minutes and 58 minutes on three jobs
+in all. Of those 98, 38 read a residual over -40 dBm (-24.29 dBm at worst)
+and 42 found code 0 or 63. Two seeds failed in the power-point deck with
+NaN. On seed 127 (code 0) the transient's fresh operating point at abstol
+1e-14 went through dynamic and true gmin stepping and the transient start,
+all of which failed at the trim reference's HBT. On seed 169 the
+operating point at code 32 with measurement gain failed the same way. The
+same decks on Sparse converged on both seeds (short copies of the seeds'
+points decks run by hand, 18:40), so KLU's path through gmin stepping, and
+not the seed, stopped them. The power points went back to Sparse, and
+seeds 127 and 169 were rerun with that bench (bench script, 18:45, two
+runs side by side):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Seed
+     - Code
+     - residual_dbm
+     - zero_ratio
+     - CPU s
+   * - 127
+     - 0
+     - -35.31
+     - 0.0000
+     - 103
+   * - 169
+     - 52
+     - -45.56
+     - 0.0000
+     - 97
+
+The other 98 seeds were not rerun on Sparse. Their code sweeps are the
+same, and their power points differ from KLU's by roundoff only, but
+whether each fresh operating point converges depends on the path of gmin
+stepping, so they are not yet shown to pass with the bench as it stands.
 
 2.17 Whole bench time
 ---------------------
