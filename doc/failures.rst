@@ -1026,7 +1026,10 @@ model bench. Rerun alone with the points deck of sample 1 (two runs side by
 side), the deck took 234 CPU-seconds at 16 steps and 174 s at 12 steps, and
 130 s at 12 steps with KLU, whose core waveform is within 0.5 nV of Sparse's.
 KLU was then dropped again, because its fresh operating points failed on
-two seeds (2.16), so the power points run on Sparse at 12 steps. Samples 1 and 2 read these
+two seeds (2.16), so the power points run on Sparse at 12 steps. With that
+bench, signoff sim of samples 1 and 2 on two jobs (2026-12-24, 18:48) took
+382 CPU-seconds, against 601 for the same run of the bench before (16:50),
+and read the figures of the after columns below. Samples 1 and 2 read these
 figures with the bench before and after. Sample 2 before is from the signoff
 sim run, the other columns are from the bench script with its netlists
 (2026-12-24, 17:15 and 17:30, two runs side by side):
