@@ -359,6 +359,7 @@ def main():
         first, last = (int(value) for value in args.seeds.split("-"))
         sys.exit(0 if seeds(first, last, args.jobs, args.out) else 1)
     print("\n".join(run(os.environ["SIGNOFF_DIR"], int(os.environ["SIGNOFF_SEED"]))))
+    deck.report_cpu()
 
 
 if __name__ == "__main__":
