@@ -1452,6 +1452,12 @@ period. They now run at 12 steps a period with trtol=50, while the 76 and
 9.1553 dB as before, response_30_mv 1.4693 against 1.4792 and zero_ratio
 1.1e-7, in 84 CPU seconds against about 150 (signoff sim, 2026-12-24).
 
+The caledge bench's calibration now includes the same gated pacing as the
+whole bench (benches/pacing.sp) in place of the breakpoint triangle. At tt
+it found code 47 for a true code of 47 in 56 cycles as before, with 50841
+time points in place of 56593 (signoff sim, 2026-12-24, 263 CPU seconds
+beside three trim runs).
+
 3. Limits still missed
 ======================
 
