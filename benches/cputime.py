@@ -35,7 +35,9 @@ def main():
         return
 
     # A command bench prints its own CPU time. A deck prints ngspice's analysis
-    # time before every reset, which clears it, and at its end, so its lines add.
+    # time before every reset, which clears it, and at its end, so its lines
+    # add; that figure follows the wall clock, so it reads high on a loaded
+    # machine.
     totals = defaultdict(lambda: {"runs": 0, "cpu": 0.0, "unread": 0})
     for log in logs:
         text = log.read_text(errors="replace")
@@ -50,13 +52,14 @@ def main():
         else:
             entry["unread"] += 1
 
-    print(f"{'configuration':14s} {'stage':30s} {'bench':12s} {'runs':>5s} {'CPU min':>8s}")
+    print(f"{'configuration':14s} {'stage':30s} {'bench':12s} {'runs':>5s} {'minutes':>8s}")
     for (config, stage, bench), entry in sorted(totals.items()):
         note = f"  ({entry['unread']} runs print no time)" if entry["unread"] else ""
         print(f"{config:14s} {stage:30s} {bench:12s} {entry['runs']:5d} "
               f"{entry['cpu'] / 60:8.1f}{note}")
     cpu = sum(entry["cpu"] for entry in totals.values())
-    print(f"benches in all: {cpu / 60:.1f} CPU minutes")
+    print(f"benches in all: {cpu / 60:.1f} minutes (CPU for command benches, "
+          f"ngspice analysis time for decks)")
 
 
 if __name__ == "__main__":

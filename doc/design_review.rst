@@ -277,15 +277,18 @@ next step of the design.
      - CI on two cores: 330 CPU-minutes of user and system time against the
        150 that fit in 120 minutes there.
      - serious
-     - Trim sweep as one dc sweep with the comparator's trip in a deck of
-       its own (failures 2.15), model bench at fixed steps with KLU
-       (failures 2.14), faults aimed at short benches, the run's CPU time
-       printed by .ci/run (264.3 minutes in the CI run of commit 882ab1a).
-       The whole bench's bursts were not cut, because
-       the -20 and -10 dBm bursts still move by more than whole_settled
-       allows at 30 ns (failures 2.17). The run is still over 150
-       CPU-minutes. Open.
-     - the CPU time that .ci/run prints; signoff/pending
+     - Trim sweep as one transient from a single operating point and trim
+       points at 12 steps a period (failures 2.15), model bench at fixed
+       steps with KLU (failures 2.14), whole bench's bursts at trtol 50
+       paced near 12 steps a period, because ngspice holds trtol at 1 with
+       XSPICE devices (failures 2.17), ppe points at 12 steps a period and
+       rl's 79 GHz runs likewise (failures 2.18), faults aimed at short
+       benches, the run's CPU time printed by .ci/run. 190.9 minutes in the
+       CI run of commit a3064f2 (264.3 before). The whole bench's bursts
+       stay at 40 ns, because they creep by the detector pair's self-heating
+       and the amplifier's slow settling. Open.
+     - the CPU time that .ci/run prints, with each bench's time from its
+       log; signoff/pending
    * - D4
      - Amplifier loop read by one voltage injection, which shows false
        crossings above about 200 MHz; the loop gain comes back to -2.2 dB
@@ -335,7 +338,8 @@ next step of the design.
        moves with it) and trimdac's bit 5 one finger short (DNL 1.0).
      - faults bbamp_feedback_length (calibration_gain, pm) and
        trimdac_missing_finger (trim_dac_dnl, dac); detector_re_rppd in
-       signoff/pending
+       signoff/pending; the model fault model_power_unit is caught by the
+       logic bench's square-law check of a calibrated channel
    * - D10
      - On a seed that CI does not run, the trim bench's DC solution fails
        with NaN after "Irb current density is greater than jmax" warnings.

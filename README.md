@@ -22,9 +22,9 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-Every figure below comes from run M, the CI run of commit 882ab1a
+Every figure below comes from run N, the CI run of commit a3064f2
 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-24 from
-14:51), from build/signoff/valdetect/spec. The rows are transistor-level
+19:13), from build/signoff/valdetect/spec. The rows are transistor-level
 ngspice runs with the detector core taken from its extracted layout
 (capacitance only), except the logic and flow rows. The detcore
 configuration (DRC, LVS, extraction, core_rl) and the valdetect
@@ -43,20 +43,20 @@ at each corner.
 |---|---|---|---|---|---|
 | return_loss_76 | at least 10 dB | 9.503 | 9.489 | 9.264 | rl |
 | return_loss_81 | at least 10 dB | 9.155 | 9.156 | 8.931 | rl |
-| power_point_error | at most 1 dB | 0.461 | 0.1637 | 0.7847 | ppe |
-| trim_lsb | at most 0.5 | 0.4773 | 0.4843 | 0.4542 | ppe |
-| error_band_wide | at most 1 dB (stretch) | 0.4505 | 0.1931 | 0.9467 | ppe |
-| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | 0.001 | 0.602 | -1.106 | ppe |
+| power_point_error | at most 1 dB | 0.4613 | 0.1633 | 0.7791 | ppe |
+| trim_lsb | at most 0.5 | 0.4805 | 0.4882 | 0.4567 | ppe |
+| error_band_wide | at most 1 dB (stretch) | 0.4495 | 0.1909 | 0.9537 | ppe |
+| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | -0.03 | 0.568 | -1.133 | ppe |
 | calibration_cycles | at most 64 cycles | 56 | 56 | 56 | whole |
-| residual_zero | at most -40 dBm | -55.8 | -51.63 | -47.87 | whole |
-| residual_zero_mismatch | at most -40 dBm, out of reach | -52.63 to -27.45 dBm (20 samples, 9 over the limit) | | | trim |
-| offset_before_trim | reported (stretch) | -45.67 to -24.87 dBm; -5.1 mean and 18.8 sigma V(-40) (20 samples) | | | trim |
+| residual_zero | at most -40 dBm | -55.74 | -51.58 | -47.82 | whole |
+| residual_zero_mismatch | at most -40 dBm, out of reach | -52.61 to -27.44 dBm (20 samples, 9 over the limit) | | | trim |
+| offset_before_trim | reported (stretch) | -45.65 to -24.85 dBm; -5.1 mean and 18.9 sigma V(-40) (20 samples) | | | trim |
 | output_noise | at most -45 dBm | -45.19 |  |  | noise |
 | phase_margin_measure | at least 55 deg | 68.47 | 84.65 | 58.15 | pm |
 | phase_margin_calibrate | at least 55 deg | 90.09 | 90.6 | 90.31 | pm |
-| supply_current | at most 2 mA | 1.849 |  |  | whole |
-| channel_typical | at most 1 dB | 0.4378 |  |  | whole |
-| channel_corners | at most 1 dB | 0.4378 | 0.1134 | 0.6976 | whole |
+| supply_current | at most 2 mA | 1.847 |  |  | whole |
+| channel_typical | at most 1 dB | 0.4514 |  |  | whole |
+| channel_corners | at most 1 dB | 0.4514 | 0.1279 | 0.7022 | whole |
 | model_agreement | at most 0.5 dB | 0.1313 | 0.1395 | 0.0973 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
@@ -65,14 +65,14 @@ at each corner.
 | flow_hold_slow | at least 0 ns | 0.3287 |  |  | flow |
 | flow_setup_fast | at least 0 ns | 39.39 |  |  | flow |
 | flow_hold_fast | at least 0 ns | 0.1074 |  |  | flow |
-| ppe_settled | at most 0.05 dB | 0.0221 | 0.0134 | 0.0419 | ppe |
+| ppe_settled | at most 0.05 dB | 0.0222 | 0.0135 | 0.042 | ppe |
 | ppe_zero_floor | at most 0.1 | 0 | 0 | 0 | ppe |
-| rl_zero_floor | at most 0.1 | 8.928e-08 | 1.179e-07 | 1.003e-06 | rl |
+| rl_zero_floor | at most 0.1 | 1.144e-07 | 1.254e-07 | 1.009e-06 | rl |
 | noise_zero_floor | at most 0.1 | 0 |  |  | noise |
 | trim_zero_floor | at most 0.1 | 0 (20 samples) | | | trim |
-| whole_settled | at most 0.05 dB | 0.019 | 0.0397 | 0.0107 | whole |
-| follower_headroom | at least 0.1 V | 0.3273 | 0.1465 | 0.5467 | ppe |
-| follower_gain | at least -0.1 and at most 0.1 dB | 0.0455 | 0.0066 | 0.2586 | ppe |
+| whole_settled | at most 0.05 dB | 0.0228 | 0.0429 | 0.0144 | whole |
+| follower_headroom | at least 0.1 V | 0.3278 | 0.1469 | 0.5472 | ppe |
+| follower_gain | at least -0.1 and at most 0.1 dB | 0.0451 | 0.0065 | 0.2577 | ppe |
 | calibration_edge | at least -1 and at most 1 | 0 | 0 | 0 | caledge |
 | residual_half_step | at least -0.5 and at most 0.5 | -0.0556 | -0.1446 | 0.3552 | ppe |
 | calibration_gain | at least 29.5 and at most 30.5 dB | 30.18 | 30.21 | 29.87 | pm |
@@ -102,19 +102,35 @@ mismatch, so it was not kept (doc/failures.rst 1.14, 3.6).
 The misses are listed with their figures and reasons in signoff/pending,
 which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
 run's CPU time (user and system time of every process that it waits for)
-at its end: 264.3 minutes in run M (user 262.9, system 1.4), against the 150 CPU-minutes that would fit
-into 120 minutes on two cores. signoff's logs hold no CPU figure, so each
-bench's time below is the wall time of its run folders (file times), with
-one ngspice thread a run and eight runs side by side on eight cores, which
-is close to its CPU time: whole 25.4, 26.9 and 27.5 minutes at tt,
-slow_cold and fast_hot, ppe 21.5 to 22.8, trim 2.8 to 4.9 minutes a sample
-(67.8 for the 20, samples 1 to 5 also read -40 C), model 3.7 to 4.2,
-caledge 3.5 to 3.6, rl 2.4 to 2.5, noise 4.5, flow 1.0, comp_offset 2.3
-for the 20 samples, dac, trimstart, pm, comp and logic 0.2 or less a run.
-The faults stage reran the model bench (model_power_unit) and the rl bench
-(detector_re_rppd) at three corners, and pm, dac and logic. The first
-minutes of run M ran beside the faults stage of an earlier run, so its
-times are a little long.
+at its end: 190.9 minutes in run N (user 189.5, system 1.3), against the
+150 CPU-minutes that would fit into 120 minutes on two cores, and 264.3 in
+the run before the benches were cut (doc/failures.rst 2.14 to 2.18). Run N
+shared the machine with three trim runs of seeds that CI does not run, so
+eleven single-thread jobs ran on eight cores for most of it.
+
+Every bench prints its own time into its log, and .ci/run sums them per
+bench through benches/cputime.py. The command benches print the CPU time
+of their simulations. The decks print ngspice's analysis time, which
+follows the wall clock and so reads high on a loaded machine. In run N:
+
+| Bench | Runs | Minutes | Measure |
+|---|---|---|---|
+| whole | 3 | 69.2 | ngspice analysis time |
+| ppe | 3 | 54.0 | ngspice analysis time |
+| trim | 20 | 46.0 | CPU |
+| model | 3 | 14.8 | CPU |
+| caledge | 3 | 12.7 | CPU |
+| noise | 1 | 8.3 | ngspice analysis time |
+| rl | 3 | 8.2 | ngspice analysis time |
+| comp_offset | 20 | 3.8 | ngspice analysis time |
+| flow | 1 | 1.6 | CPU |
+| dac, trimstart, pm, comp, logic | 13 | 2.1 | both |
+| core_rl (detcore) | 3 | 1.7 | ngspice analysis time |
+| faults stage: rl, dac, pm, logic | 11 | 5.7 | both |
+
+Measured alone by `signoff sim` (CPU time of the process), whole took 17.0
+to 18.4 minutes a corner and ppe 10.1 to 12.7, against 25 to 28 and 21.5
+to 22.8 before.
 
 ![detcore layout](doc/detcore_layout.png)
 
@@ -136,8 +152,8 @@ budget procedures that signoff ships (/opt/signoff/sdc.tcl).
 
 Run the whole channel at one corner (calibration, code, residual and
 readings at -32, -30, -20 and -10 dBm) on the extracted core. It is one
-ngspice run of about 25 minutes on one core (23.4 at tt beside four to six
-other runs, 2026-12-23), and its results go to build/whole/CORNER:
+ngspice run of about 18 minutes on one core (17.0 CPU minutes at tt,
+2026-12-24), and its results go to build/whole/CORNER:
 
     make whole CORNER=fast_hot
 
@@ -179,7 +195,7 @@ other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
 down.
 
 Compare the whole bench's solver settings (KLU, trapezoidal, reltol 3e-5,
-no pacing source in the bursts) with reltol 1e-5 and 1e-4, with the
+bursts at trtol 50 paced near 12 steps a period) with reltol 1e-5 and 1e-4, with the
 earlier Gear settings and with Gear and trapezoidal references of reltol
 1e-6, on the extracted core (nine ngspice runs, at most one a core; the
 Gear reference took 10.6 minutes beside five other runs; results on the
