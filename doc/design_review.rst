@@ -346,7 +346,9 @@ next step of the design.
      - serious
      - Newton's first pass from the initial guess drove the core's resistors
        past jmax and fed NaN to the HBT self-heating limiter. Every trim
-       deck sets noopiter, so gmin stepping starts from the initial guess
-       (failures 2.16).
-     - make trimseeds over seeds 101 to 200; 23 of them run, all converged;
-       the rest in signoff/pending
+       deck sets noopiter, so gmin stepping starts from the initial guess,
+       and the code sweep is one transient from a single operating point,
+       because a falling bit left a DAC tail floating in Newton's first
+       iteration (failures 2.15, 2.16).
+     - make trimseeds over seeds 101 to 200: all 100 converged with the
+       bench as it stands (failures 2.16)

@@ -1161,6 +1161,14 @@ same, and their power points differ from KLU's by roundoff only, but
 whether each fresh operating point converges depends on the path of gmin
 stepping, so they are not yet shown to pass with the bench as it stands.
 
+All 100 seeds were then rerun with the bench as it stands, Sparse in the
+power points (benches/trim.py --seeds 101-200 --jobs 3, extracted core,
+2026-12-24 from 19:01, beside a CI run): 100 of 100 passed, in 87.5 to
+156.1 CPU seconds a seed (198.1 CPU minutes in all, 74.9 minutes on three
+jobs). 39 seeds read a residual over -40 dBm (worst -24.29 dBm) and 43
+found code 0 or 63, which is the out-of-reach offset spread of 3.1, not a
+failed operating point.
+
 2.17 Whole bench time
 ---------------------
 

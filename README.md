@@ -190,6 +190,9 @@ folder a seed and a summary in build/trimseeds/seeds.txt):
 
     make trimseeds
 
+All 100 seeds converged with the bench as it stands (2026-12-24, about 75
+minutes on three jobs, doc/failures.rst 2.16).
+
 `benches/breakdown.py --groups hbt --samples 100 --first-seed 101` draws
 other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
 down.
