@@ -283,8 +283,8 @@ next step of the design.
        paced near 12 steps a period, because ngspice holds trtol at 1 with
        XSPICE devices (failures 2.17), ppe points at 12 steps a period and
        rl's 79 GHz runs likewise (failures 2.18), faults aimed at short
-       benches, the run's CPU time printed by .ci/run. 190.9 minutes in the
-       CI run of commit a3064f2 (264.3 before). The whole bench's bursts
+       benches, the run's CPU time printed by .ci/run. 173.2 minutes in the
+       CI run of commit 96abfea (264.3 before). The whole bench's bursts
        stay at 40 ns, because they creep by the detector pair's self-heating
        and the amplifier's slow settling. Open.
      - the CPU time that .ci/run prints, with each bench's time from its

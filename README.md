@@ -102,35 +102,33 @@ mismatch, so it was not kept (doc/failures.rst 1.14, 3.6).
 The misses are listed with their figures and reasons in signoff/pending,
 which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
 run's CPU time (user and system time of every process that it waits for)
-at its end: 190.9 minutes in run N (user 189.5, system 1.3), against the
-150 CPU-minutes that would fit into 120 minutes on two cores, and 264.3 in
-the run before the benches were cut (doc/failures.rst 2.14 to 2.18). Run N
-shared the machine with three trim runs of seeds that CI does not run, so
-eleven single-thread jobs ran on eight cores for most of it.
+at its end. Run O, the CI run of commit 96abfea (fresh clone, empty HOME,
+2026-12-24 from 20:15, 32 minutes of wall time on eight cores, nothing else
+running), took 173.2 CPU-minutes (user 172.1, system 1.1), against the 150
+that would fit into 120 minutes on two cores and 264.3 before the benches
+were cut (doc/failures.rst 2.14 to 2.18). Its figures equal run N's to
+every digit. Run N took 190.9 CPU-minutes, because it shared the machine
+with three trim runs of other seeds.
 
 Every bench prints its own time into its log, and .ci/run sums them per
 bench through benches/cputime.py. The command benches print the CPU time
 of their simulations. The decks print ngspice's analysis time, which
-follows the wall clock and so reads high on a loaded machine. In run N:
+follows the wall clock and so reads high on a loaded machine. In run O:
 
 | Bench | Runs | Minutes | Measure |
 |---|---|---|---|
-| whole | 3 | 69.2 | ngspice analysis time |
-| ppe | 3 | 54.0 | ngspice analysis time |
-| trim | 20 | 46.0 | CPU |
-| model | 3 | 14.8 | CPU |
-| caledge | 3 | 12.7 | CPU |
-| noise | 1 | 8.3 | ngspice analysis time |
-| rl | 3 | 8.2 | ngspice analysis time |
-| comp_offset | 20 | 3.8 | ngspice analysis time |
-| flow | 1 | 1.6 | CPU |
-| dac, trimstart, pm, comp, logic | 13 | 2.1 | both |
-| core_rl (detcore) | 3 | 1.7 | ngspice analysis time |
-| faults stage: rl, dac, pm, logic | 11 | 5.7 | both |
-
-Measured alone by `signoff sim` (CPU time of the process), whole took 17.0
-to 18.4 minutes a corner and ppe 10.1 to 12.7, against 25 to 28 and 21.5
-to 22.8 before.
+| whole | 3 | 49.1 | ngspice analysis time |
+| trim | 20 | 43.1 | CPU |
+| ppe | 3 | 34.5 | ngspice analysis time |
+| model | 3 | 12.6 | CPU |
+| caledge | 3 | 10.8 | CPU |
+| noise | 1 | 5.0 | ngspice analysis time |
+| rl | 3 | 4.4 | ngspice analysis time |
+| comp_offset | 20 | 2.3 | ngspice analysis time |
+| flow | 1 | 1.3 | CPU |
+| dac, trimstart, pm, comp, logic | 13 | 1.5 | both |
+| core_rl (detcore) | 3 | 1.5 | ngspice analysis time |
+| faults stage: rl, dac, pm, logic | 11 | 5.1 | both |
 
 ![detcore layout](doc/detcore_layout.png)
 
