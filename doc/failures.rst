@@ -1466,6 +1466,12 @@ it found code 47 for a true code of 47 in 56 cycles as before, with 50841
 time points in place of 56593 (signoff sim, 2026-12-24, 263 CPU seconds
 beside three trim runs).
 
+With the cuts of 2.15, 2.17 and this section, the CI run of commit 96abfea
+(fresh clone, empty HOME, 2026-12-24 from 20:15, nothing else running)
+took 173.2 CPU-minutes against 264.3 for commit 882ab1a, still over the 150
+that fit on two cores. By the benches' own logs whole took 49.1, trim 43.1,
+ppe 34.5, model 12.6 and caledge 10.8 minutes.
+
 3. Limits still missed
 ======================
 
