@@ -1,4 +1,4 @@
-* rl   Differential return loss of the detector core
+* rl   Differential and common-mode return loss of the detector core
 * ==============================================================================
 * rl.sp   Return loss at 76 and 81 GHz, zero-input check
 * ==============================================================================
@@ -12,14 +12,20 @@
 * ------------------------------------------------------------------------------
 
 * Each side of the 100 ohm differential source is half the open-circuit
-* voltage, sqrt(200 P) for available power P.
+* voltage, sqrt(200 P) for available power P. A second tone drives both
+* sides in phase, each from its 50 ohm, for the common-mode return loss.
 .param frequency = 79g
+.param common    = 81g
 .param power_dbm = -30
 .param drive     = 1
+.param cm_drive  = 0
 .param amplitude = {drive * sqrt(200 * 1e-3 * pwr(10, power_dbm / 10))}
+.param cm_amp    = {cm_drive * sqrt(200 * 1e-3 * pwr(10, power_dbm / 10))}
 
-Vsp     sp   0    sin(0 {amplitude} {frequency} 0 0 0)
-Vsn     sn   0    sin(0 {amplitude} {frequency} 0 0 180)
+Vsp     sdp  0    sin(0 {amplitude} {frequency} 0 0 0)
+Vsn     sdn  0    sin(0 {amplitude} {frequency} 0 0 180)
+Vcp     sp   sdp  sin(0 {cm_amp} {common} 0 0 0)
+Vcn     sn   sdn  sin(0 {cm_amp} {common} 0 0 0)
 Rsp     sp   rfp  50
 Rsn     sn   rfn  50
 
@@ -80,21 +86,34 @@ op
 let offset = v(xch.rep) - v(xch.det)
 set offset_value = $&offset
 
-* return loss from the fundamental phasors over 40 settled periods
+* Return loss in both modes from the fundamental phasors. Each run drives
+* the differential mode at one frequency and the common mode at the other,
+* so one window of 1 ns, a whole number of periods of both, separates them
+* by mode and by frequency. The step is that of 81 GHz at 32 a period.
+alterparam cm_drive = 1
 foreach point 76 81
-  alterparam frequency = {$point}g
+  if $point = 76
+    alterparam frequency = 76g
+    alterparam common = 81g
+    set other = 81
+  else
+    alterparam frequency = 81g
+    alterparam common = 76g
+    set other = 76
+  end
   rusage time
   reset
-  let period = 1 / ($point * 1e9)
-  let step = period / 32
-  let stop = 2e-9 + 40 * period
-  tran $&step $&stop 2n $&step
+  let step = 1 / (81e9 * 32)
+  tran $&step 2.4n 1.4n $&step
   linearize v(sp) v(sn) v(rfp) v(rfn)
   let last = length(time) - 2
+  let current_p = (v(sp)[0, last] - v(rfp)[0, last]) / 50
+  let current_n = (v(sn)[0, last] - v(rfn)[0, last]) / 50
+
+  * differential at this point, 100 ohm
   let phase = 2 * pi * $point * 1e9 * time[0, last]
   let voltage = v(rfp)[0, last] - v(rfn)[0, last]
-  let current = ((v(sp)[0, last] - v(rfp)[0, last])
-+               - (v(sn)[0, last] - v(rfn)[0, last])) / 100
+  let current = (current_p - current_n) / 2
   let v_real = mean(voltage * cos(phase))
   let v_imag = mean(voltage * sin(phase))
   let i_real = mean(current * cos(phase))
@@ -103,7 +122,21 @@ foreach point 76 81
   let reflected = (v_real - 100 * i_real)^2 + (v_imag - 100 * i_imag)^2
   let rl = 10 * log10(incident / reflected)
   echo rl_{$point}_db = $&rl
+
+  * common mode at the other point, 25 ohm
+  let phase = 2 * pi * $other * 1e9 * time[0, last]
+  let voltage = (v(rfp)[0, last] + v(rfn)[0, last]) / 2
+  let current = current_p + current_n
+  let v_real = mean(voltage * cos(phase))
+  let v_imag = mean(voltage * sin(phase))
+  let i_real = mean(current * cos(phase))
+  let i_imag = mean(current * sin(phase))
+  let incident = (v_real + 25 * i_real)^2 + (v_imag + 25 * i_imag)^2
+  let reflected = (v_real - 25 * i_real)^2 + (v_imag - 25 * i_imag)^2
+  let rl = 10 * log10(incident / reflected)
+  echo rl_cm_{$other}_db = $&rl
 end
+alterparam cm_drive = 0
 
 * 79 GHz point and zero input, 158 whole periods after 4 ns. The -30 dBm
 * point only scales the zero-input floor; in the CI run of commit 5401c35

@@ -30,6 +30,8 @@ GROUPS = [
     ("RF input and square-law", [
         ("return_loss_76", "Differential return loss, 76 GHz"),
         ("return_loss_81", "Differential return loss, 81 GHz"),
+        ("return_loss_cm_76", "Common-mode return loss, 76 GHz"),
+        ("return_loss_cm_81", "Common-mode return loss, 81 GHz"),
         ("power_point_error", "Power-point error, -30 to -10 dBm"),
         ("error_band_wide", "Power-point error, -32 to -8 dBm"),
         ("responsivity_spread", "Responsivity against the typical value"),
