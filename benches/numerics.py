@@ -103,12 +103,6 @@ wrdata {name}.txt out
 """
 
 
-BURST_PACING = """Vburst1 burst1 0 sin(1 0.12 158e9 0 0 0)
-Vburst2 burst2 0 sin(1 0.12 158e9 0 0 90)
-Cburst1 burst1 0 1p
-Cburst2 burst2 0 1p"""
-
-
 def blocks():
     if not CORE.is_file():
         sys.exit(f"{CORE} is missing; run signoff extract signoff/valdetect.toml detcore")
@@ -122,7 +116,7 @@ def deck_text(name):
     options, half = VARIANTS[name]
     pace = "* no pacing source"
     if half == QUADRATURE:
-        pace = BURST_PACING
+        pace = ".param burst_start=0\n" + deck.without_includes(ROOT / "benches/burst_pacing.sp")
     elif half:
         period = f"{2 * float(half[:-1]):.4f}p"
         pace = f"Vpace   pace 0 pulse(0 1 0 {half} {half} 0 {period})\nRpace   pace 0 1k"
