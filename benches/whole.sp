@@ -12,8 +12,10 @@ whole: calibration and readings of the whole channel
 
 * start rises at 250 ns, mid-cycle. A calibration of 64 cycles, the most
 * allowed, raises done by 6.75 us, so the zero window (6.80 to 6.90 us) and
-* the bursts of -32, -30, -20 and -10 dBm (from 6.90, 6.94, 6.98 and
-* 7.02 us, each read over its last 10 ns) wait for the latest legal done.
+* the bursts of -32, -30, -20 and -10 dBm (from 6.90, 6.94, 6.975 and
+* 7.015 us, each read over its last 10 ns) wait for the latest legal done.
+* The -30 dBm burst is 35 ns long, because it starts from the settled
+* -32 dBm one.
 
 * ------------------------------------------------------------------------------
 * Supply, bias and loads
@@ -42,12 +44,12 @@ Xdstart start starts vdd 0 sg13g2_buf_1
 * Steps add in series; each delay is a whole number of RF periods (79 GHz).
 Vp32    srcp  p1 sin(0 11.2335m 79e9 6.90u)
 Vp30    p1    p2 sin(0 2.9086m  79e9 6.94u)
-Vp20    p2    p3 sin(0 30.5793m 79e9 6.98u)
-Vp10    p3    0  sin(0 96.6996m 79e9 7.02u)
+Vp20    p2    p3 sin(0 30.5793m 79e9 6.975u)
+Vp10    p3    0  sin(0 96.6996m 79e9 7.015u)
 Vn32    srcn  n1 sin(0 -11.2335m 79e9 6.90u)
 Vn30    n1    n2 sin(0 -2.9086m  79e9 6.94u)
-Vn20    n2    n3 sin(0 -30.5793m 79e9 6.98u)
-Vn10    n3    0  sin(0 -96.6996m 79e9 7.02u)
+Vn20    n2    n3 sin(0 -30.5793m 79e9 6.975u)
+Vn10    n3    0  sin(0 -96.6996m 79e9 7.015u)
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
@@ -55,15 +57,9 @@ Rsrcn   srcn rfn 50
 * Step pacing
 * ------------------------------------------------------------------------------
 
+.param burst_start=6.90u
 .include benches/pacing.sp
-
-* The bursts run at trtol 50, so the channel's own truncation error no
-* longer sets their steps. Cburst1 and Cburst2, on 158 GHz sines in
-* quadrature from 6.90 us, hold the step near 12 a 79 GHz period instead.
-Vburst1 burst1 0 sin(1 0.12 158e9 6.90u 0 0)
-Vburst2 burst2 0 sin(1 0.12 158e9 6.90u 0 90)
-Cburst1 burst1 0 1p
-Cburst2 burst2 0 1p
+.include benches/burst_pacing.sp
 
 * ------------------------------------------------------------------------------
 * Channel
@@ -72,7 +68,7 @@ Cburst2 burst2 0 1p
 Xdut    rfp rfn outp outn ibias clk start done code0 code1 code2 code3 code4 code5
 +       vdd 0                                                         valdetect
 
-.tran 1n 7.06u
+.tran 1n 7.055u
 
 .control
 set num_threads=1
@@ -88,8 +84,9 @@ save v(outp) v(outn) v(start) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3)
 
 * ngspice sets trtol to 1 in any circuit with XSPICE devices, whatever the
 * options say, unless the variable xtrtol is set. The calibration and the
-* zero window keep trtol 1, and the run stops where the bursts begin to go
-* on at trtol 50.
+* zero window run at 7, the default without such devices, and the run stops
+* where the bursts begin to go on at 50.
+set xtrtol=7
 stop when time > 6.9u
 run
 delete all
@@ -113,7 +110,7 @@ echo "done_us = $&t_done_us"
 echo "done $&t_done" > scalars.txt
 
 meas tran idd_zero avg i(vdd) from=6.8u to=6.9u
-meas tran idd_m10 avg i(vdd) from=7.04u to=7.06u
+meas tran idd_m10 avg i(vdd) from=7.035u to=7.055u
 let idd = 1000*max(abs(idd_zero), abs(idd_m10))
 echo "idd_ma = $&idd"
 

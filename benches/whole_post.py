@@ -20,7 +20,7 @@ FREQUENCY = 79e9
 WINDOW = 10e-9
 ZERO_START = 6.80e-6
 ZERO_END = 6.90e-6
-BURSTS = {-32: 6.94e-6, -30: 6.98e-6, -20: 7.02e-6, -10: 7.06e-6}     # dBm: end of burst
+BURSTS = {-32: 6.94e-6, -30: 6.975e-6, -20: 7.015e-6, -10: 7.055e-6}   # dBm: end of burst
 FIT = (-30, -20, -10)
 
 
