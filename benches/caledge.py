@@ -113,10 +113,23 @@ Ioffset xdut.xchannel.trimd 0 pwl(0 0 50n {offset})
 .control
 set num_threads=1
 * KLU: Sparse 1.3 missed this operating point at fast_hot (failures 2.11).
-option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+* The integration and trtol are the whole bench's calibration settings.
+option klu reltol=3e-5 vntol=1e-8 abstol=1e-14 method=trap
 save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1n 6.8u
 let half = @vdd[dc]/2
+
+* The last code bit changes on the clock edge that raises done, so the run
+* goes on for 20 ns after done and then ends.
+set xtrtol=7
+stop when v(done) > $&half
+tran 1n 6.8u
+if time[length(time)-1] < 6.8u
+  let finish = time[length(time)-1] + 20n
+  delete all
+  stop when time > $&finish
+  resume
+end
+
 meas tran t_start when v(start)=half rise=1
 meas tran t_done when v(done)=half rise=1
 let cycles = floor((t_done - 50n)/100n) - floor((t_start - 50n)/100n)
