@@ -1472,6 +1472,217 @@ took 173.2 CPU-minutes against 264.3 for commit 882ab1a, still over the 150
 that fit on two cores. By the benches' own logs whole took 49.1, trim 43.1,
 ppe 34.5, model 12.6 and caledge 10.8 minutes.
 
+2.20 Calibration time in the whole and caledge benches
+------------------------------------------------------
+
+In the CI run of commit 0954954 (extracted core) the whole bench took
+30378 to 30652 time points up to 6.9 µs, 17737 of them at slow_cold in the
+3 ns comparator windows of benches/pacing.sp, and the calibration deck of
+caledge took 49690 to 50841 points up to 6.8 µs, about 177 s of its 198 CPU
+seconds at tt (file times). Every window after a rising clock edge was paced, but strobe,
+which clocks the StrongARM, rises on only 6 of the 56 cycles of a
+calibration, and the comparator is held in reset for the others. Outside the
+windows the calibration ran at the trtol of 1 that ngspice sets for XSPICE
+devices (2.17).
+
+The pacing gate now also follows the channel's strobe (a tanh of
+v(xdut.strobe) in the B-sources), and the calibration and the zero window
+run at xtrtol=7, the default trtol of a circuit without XSPICE devices. The
+pacing sines were raised from 0.045 V to 0.4 V to hold the window steps at
+trtol 7. Copies of the CI run's decks, stopped at 6.9 µs with 0.315 V of
+pacing, seven times the old amplitude (run by hand, extracted core,
+2026-12-24, two side by side), compare with the CI run as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt, CI
+     - tt
+     - slow_cold, CI
+     - slow_cold
+   * - code, cycles
+     - 28, 56
+     - 28, 56
+     - 27, 56
+     - 27, 56
+   * - done (µs)
+     - 5.850821
+     - 5.850822
+     - 5.850936
+     - 5.850933
+   * - zero window (µV)
+     - -4.1072
+     - -4.1072
+     - -12.6933
+     - -12.6933
+   * - longest window step (ps)
+     - 15.14
+     - 15.77
+     - 15.15
+     - 15.91
+   * - points up to 6.9 µs
+     - 30652
+     - 14277
+     - 30378
+     - 14194
+
+The output at each of the six rising strobes, which the comparator
+decides on, lies within 0.1 µV of the CI waveform at both corners. The
+longest step in a window, 15.9 ps, was longer than before, so the bench
+uses 0.4 V, with which it is at most 15.03 ps in the signoff runs below,
+against 15.08 to 15.15 ps in the CI run. The same copies at xtrtol=50
+(0.4 V of pacing at 8.34 GHz, for the same window steps) took 12167 and
+12090 points in 71.4 and 73.1 s of analysis time, against 72.5 and 76.4 s
+at 7, and read the same code and done, so the calibration stays at 7.
+
+The -30 dBm burst starts from the settled -32 dBm one and now lasts 35 ns,
+so the -20 and -10 dBm bursts begin 5 ns earlier. Read 35 ns into that
+burst, the CI run's waveforms give a change of 0.0062, 0.0318 and
+0.0081 dB between its last two windows at tt, slow_cold and fast_hot
+(0.0044, 0.0131 and 0.0014 dB at 40 ns), against the 0.05 dB of
+whole_settled, and a reading 0.08 % lower at slow_cold (1.8142 against
+1.8157 mV). The -32, -20 and -10 dBm bursts keep 40 ns, because at 35 ns
+the -32 and -10 dBm ones change by 0.092 and 0.096 dB at slow_cold.
+
+The whole bench with both changes (signoff sim, extracted core,
+2026-12-24, CPU time as user and system time of signoff sim, on the shared
+machine at a load average of 4 to 6) read against the CI run of commit 0954954:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt, CI
+     - tt
+     - slow_cold, CI
+     - slow_cold
+     - fast_hot, CI
+     - fast_hot
+   * - code, cycles
+     - 28, 56
+     - 28, 56
+     - 27, 56
+     - 27, 56
+     - 30, 56
+     - 30, 56
+   * - residual_dbm
+     - -55.74
+     - -55.74
+     - -51.58
+     - -51.58
+     - -47.82
+     - -47.82
+   * - out -32, -30 dBm (mV)
+     - 0.9657, 1.5369
+     - 0.9657, 1.5366
+     - 1.1371, 1.8157
+     - 1.1371, 1.8142
+     - 0.7539, 1.1865
+     - 0.7539, 1.1864
+   * - out -20, -10 dBm (mV)
+     - 16.084, 183.75
+     - 16.089, 183.64
+     - 18.893, 190.61
+     - 18.895, 190.54
+     - 12.205, 153.36
+     - 12.212, 153.25
+   * - ppe_db
+     - 0.4514
+     - 0.4495
+     - 0.1279
+     - 0.1299
+     - 0.7022
+     - 0.6992
+   * - settle_db
+     - 0.0228
+     - 0.0201
+     - 0.0429
+     - 0.0412
+     - 0.0144
+     - 0.0113
+   * - idd_ma
+     - 1.8468
+     - 1.8468
+     - 1.7907
+     - 1.7907
+     - 1.8729
+     - 1.8729
+   * - time points
+     - 182392
+     - 161390
+     - 182118
+     - 161316
+     - 182509
+     - 161594
+   * - CPU minutes
+     - 15.2
+     - 13.9
+     - 16.1
+     - 14.7
+     - 14.7
+     - 13.3
+
+The CI column's minutes are ngspice's analysis time on an otherwise idle
+machine. A copy of the CI run's slow_cold deck, run beside the changed
+bench at slow_cold, read the CI figures to all printed digits in 16.3 CPU
+minutes (182118 points) against 14.7, so the changes save about 10 % of
+the bench's time. An earlier run of the changed bench at slow_cold, beside
+four other runs, read the same figures in 17.2 CPU minutes. The
+calibration took 12456 to 12697 points in place of about 26000, the wait
+up to 6.9 µs 1865 to 1903 in place of about 4550, and the -30 dBm burst
+33202 in place of 37942, while the other bursts keep about 37930 each.
+
+The -20 and -10 dBm readings moved by at most 0.07 %, because their
+windows now fall differently against the clock edges at 7.00 and
+7.05 µs, each of which restarts the step. Against the finer reference of
+2.17 at tt (1.5469, 16.196 and 184.91 mV, ppe_db 0.4502, settle_db 0.0189)
+the changed bench reads -0.67 %, -0.66 % and -0.69 % at -30, -20 and
+-10 dBm, ppe_db 0.0007 dB under it and settle_db 0.0012 dB over it. The CI
+run read -0.65 %, -0.69 % and -0.63 %, 0.0012 dB and 0.0039 dB over it.
+
+caledge's calibration deck now runs at xtrtol=7 with the gated pacing,
+integrates by the trapezoidal rule at reltol 3e-5, as the whole bench does,
+in place of Gear at 1e-5, and stops 20 ns after done rises, because the
+last code bit changes on the same clock edge as done. A copy of its tt
+deck (by hand, 2026-12-24) took 17812 points in 95.5 s of analysis time
+with Gear at 1e-5 and 12621 points in 69.0 s with the trapezoidal rule,
+and both found 47 in 56 cycles. Through signoff sim (extracted core,
+2026-12-24) caledge read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - true_code, found_code, code_error
+     - 47, 47, 0
+     - 47, 47, 0
+     - 47, 47, 0
+   * - cal_cycles
+     - 56
+     - 56
+     - 56
+   * - offset_ua
+     - 1.9935
+     - 1.5815
+     - 2.5579
+   * - CPU seconds (CI run)
+     - 93.8 (197.7)
+     - 94.9 (195.3)
+     - 82.1 (203.6)
+
+At tt the calibration deck took 63 s of caledge's 94 (file times), and
+the code search the rest. Over the three corners the two benches save
+about 10 CPU minutes against the CI run of commit 0954954 (whole about
+10 %, caledge 5.4 minutes), short of what the CI run needs to stay under
+150 minutes. 91 % of the whole bench's points now fall in its bursts.
+
 3. Limits still missed
 ======================
 
