@@ -106,8 +106,9 @@ Rsrcn   srcn rfn 50"""
 
 
 # A second StrongARM on its own inputs, and the bisection of its trip point at
-# the common mode held in the vector common, in 12 decisions; the deck
-# defines half, low, high, middle, count and trip in the constant plot.
+# the common mode held in the vector common; the deck defines half, low, high,
+# middle, count and trip in the constant plot, and trip_deck sets the clock
+# edge, the span, the decisions and the run length.
 TRIP_COMPARATOR = """* ------------------------------------------------------------------------------
 * Second comparator for the trip point
 * ------------------------------------------------------------------------------
@@ -115,7 +116,7 @@ TRIP_COMPARATOR = """* ---------------------------------------------------------
 Vcm2    cm2 0 0.4
 Voff2   inp2 cm2 0
 Rcm2    cm2 inn2 1
-Vclk2   clks2 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+Vclk2   clks2 0 pulse(0 {vdd} {trip_delay} 1n 1n 49n 100n)
 Xdclk2  clk2 clks2 vdd 0 sg13g2_buf_2
 Xcmp2   inp2 inn2 clk2 q2 qb2 vdd 0                                   strongarm"""
 
@@ -127,13 +128,13 @@ TRIP_SEARCH = """* -------------------------------------------------------------
 * regeneration from a small imbalance is lost, and the trip moves by up to
 * 11 mV (trip.sp).
 alter vcm2 dc = $&common
-let low = -20m
-let high = 20m
+let low = -{trip_span}
+let high = {trip_span}
 let count = 0
-while count < 12
+while count < {trip_decisions}
   let middle = (low + high)/2
   alter voff2 dc = $&middle
-  tran 1n 30n 0 25p
+  tran 1n {trip_stop} 0 25p
   if v(q2)[length(time)-1] gt half
     let high = middle
   else
@@ -223,11 +224,15 @@ def write_spiceinit(folder):
         f"osdi {osdi / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
 
 
-def trip_deck(common, options=""):
+def trip_deck(common, options="", span=20e-3, decisions=12, delay=5e-9, stop=30e-9):
     """The trip-point deck at input common mode common (V), with options
-    added to its .option line."""
-    text = TRIP_DECK.replace("{options}", f" {options}" if options else "")
-    return expand(text).replace("{common}", f"{common:.9g}")
+    added to its .option line: decisions between -span and +span (V), the
+    clock rising at delay and each decision read at stop (s)."""
+    text = expand(TRIP_DECK.replace("{options}", f" {options}" if options else ""))
+    for key, value in (("{common}", common), ("{trip_span}", span), ("{trip_decisions}", decisions),
+                       ("{trip_delay}", delay), ("{trip_stop}", stop)):
+        text = text.replace(key, f"{value:.9g}")
+    return text
 
 
 def report_cpu():

@@ -24,9 +24,16 @@ from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158                    # 2 ns
-BURST_PERIODS = 632                     # 8 ns at each power
 POWERS = (-32, -30)
+# Periods of the zero window and of each power, per temperature
+PERIODS = {27:  (158, 632, 553),        # 2, 8 and 7 ns
+           -40: (0,   632, 553)}
 DRIFT_SAMPLES = 5                       # seeds that also read the -40 C points
+# Comparator bisection over +-5 mV, 8 sigma of the trip point's spread, in 10
+# decisions of 24 ns each after the clock edge. These fall on the 9.8 uV grid
+# of the +-20 mV search in 12 decisions that trip_deck runs by default, so the
+# trip point is the same (failures 2.21).
+TRIP = {"span": 5e-3, "decisions": 10, "delay": 1e-9, "stop": 26e-9}
 SOURCES = ["spice/channel.sp", "benches/fixture.sp"]
 
 # ------------------------------------------------------------------------------
@@ -63,7 +70,7 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 # at some codes failed in samples 11 and 14 of a CI run (failures 2.13).
 #
 # The codes are stepped in one transient from a single operating point, each
-# held for HOLD after a 100 ps edge and read at the end of its hold. A dc
+# held for HOLD after an edge of EDGE and read at the end of its hold. A dc
 # sweep from code to code falls back to gmin stepping at every falling bit:
 # the DAC derives each switch's complement through an inverter, which does
 # not respond in Newton's first iteration, so both switches of the pair are
@@ -71,9 +78,10 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 # jmax and the HBTs' self-heating limiter to NaN (failures 2.15). In the
 # transient the node capacitances hold the tail. trtol=50 leaves the step to
 # Newton and the 250 ns limit, because only the settled end of each hold is
-# read.
-HOLD = 5e-6
-EDGE = 100e-12
+# read. A 4 us hold reads every code within 23 nV of fresh operating points,
+# 5 us within 13 nV (failures 2.21).
+HOLD = 4e-6
+EDGE = 20e-12
 
 SWEEP = CIRCUIT + """
 Vselect select 0 pwl({ramp})
@@ -117,8 +125,10 @@ def held(raw):
 
 # The found code stays set while the temperature moves, as on a chip that was
 # calibrated at 27 C. Each temperature gets its own zero and its own -32 and
-# -30 dBm points in one transient: 2 ns at zero input, then 8 ns at each power,
-# the amplitudes adding in series sources whose delays are whole periods.
+# -30 dBm points in one transient, the amplitudes adding in series sources
+# whose delays are whole periods. Only 27 C reads the 2 ns window at zero
+# input, so at -40 C the -32 dBm point starts at 0. The -30 dBm point starts
+# from the settled -32 dBm one and takes 7 ns (failures 2.21).
 # Trapezoidal integration at 12 steps a period with trtol=50, as in the model
 # bench, so that every step is the fixed one (failures 2.14, 2.15). Sparse and
 # not KLU, because with KLU the gmin stepping of a fresh operating point
@@ -126,10 +136,10 @@ def held(raw):
 # 2.10).
 POINTS = CIRCUIT + """
 Vselect select 0 0
-Vrf32p  srcp rf30p sin(0 {a32} 79e9 {t32})
-Vrf30p  rf30p 0    sin(0 {a30} 79e9 {t30})
-Vrf32n  srcn rf30n sin(0 -{a32} 79e9 {t32})
-Vrf30n  rf30n 0    sin(0 -{a30} 79e9 {t30})
+Vrf32p  srcp rf30p sin(0 0 79e9 0)
+Vrf30p  rf30p 0    sin(0 0 79e9 0)
+Vrf32n  srcn rf30n sin(0 0 79e9 0)
+Vrf30n  rf30n 0    sin(0 0 79e9 0)
 
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
 
@@ -152,22 +162,27 @@ end
 let select = 64 + {found}
 alter vselect dc = $&select
 option abstol=1e-14
-foreach temperature {temperatures}
-  option temp=$temperature
-  save v(outp) v(outn) v(xch.rep) v(xch.det)
-  tran 1.0548p {stop} 0 1.0548p
-  let out_zero = v(outp)[0] - v(outn)[0]
-  let core_offset = v(xch.rep)[0] - v(xch.det)[0]
-  echo "out_zero_$temperature $&out_zero" >> points.txt
-  echo "core_zero_$temperature $&core_offset" >> points.txt
-  let core = v(xch.rep) - v(xch.det)
-  wrdata point_{$temperature}.txt core
-  destroy all
-end
+{transients}
 quit
 .endc
 .end
 """
+
+TRANSIENT = """
+option temp={temperature}
+alter @vrf32p[sin] = [ 0 {a32} 79e9 {t32} ]
+alter @vrf32n[sin] = [ 0 -{a32} 79e9 {t32} ]
+alter @vrf30p[sin] = [ 0 {a30} 79e9 {t30} ]
+alter @vrf30n[sin] = [ 0 -{a30} 79e9 {t30} ]
+save v(outp) v(outn) v(xch.rep) v(xch.det)
+tran 1.0548p {stop} 0 1.0548p
+let out_zero = v(outp)[0] - v(outn)[0]
+let core_offset = v(xch.rep)[0] - v(xch.det)[0]
+echo "out_zero_{temperature} $&out_zero" >> points.txt
+echo "core_zero_{temperature} $&core_offset" >> points.txt
+let core = v(xch.rep) - v(xch.det)
+wrdata point_{temperature}.txt core
+destroy all"""
 
 
 def amplitude(power_dbm):
@@ -175,14 +190,27 @@ def amplitude(power_dbm):
     return float(np.sqrt(200e-3 * 10 ** (power_dbm / 10)))
 
 
+def starts(temperature):
+    """Start of the -32 dBm point, start of the -30 dBm point and end of the
+    record (s)."""
+    zero, low, high = (periods / FREQUENCY for periods in PERIODS[temperature])
+    return zero, zero + low, zero + low + high
+
+
 def points_deck(found, temperatures):
-    start = WINDOW_PERIODS / FREQUENCY
-    step = BURST_PERIODS / FREQUENCY
     low, high = (amplitude(power) for power in POWERS)
-    values = {"{a32}": f"{low:.6g}", "{a30}": f"{high - low:.6g}",
-              "{t32}": f"{start:.6g}", "{t30}": f"{start + step:.6g}",
-              "{stop}": f"{start + 2 * step:.6g}", "{found}": str(found),
-              "{codes}": " ".join(map(str, codes(found))), "{temperatures}": " ".join(map(str, temperatures))}
+    transients = []
+    for temperature in temperatures:
+        t32, t30, stop = starts(temperature)
+        values = {"{temperature}": str(temperature), "{a32}": f"{low:.6g}",
+                  "{a30}": f"{high - low:.6g}", "{t32}": f"{t32:.6g}", "{t30}": f"{t30:.6g}",
+                  "{stop}": f"{stop:.6g}"}
+        text = TRANSIENT
+        for key, value in values.items():
+            text = text.replace(key, value)
+        transients.append(text)
+    values = {"{found}": str(found), "{codes}": " ".join(map(str, codes(found))),
+              "{transients}": "\n".join(transients)}
     text = POINTS.replace("{rf_source}", "Rsrcp   srcp rfp 50\nRsrcn   srcn rfn 50")
     for key, value in values.items():
         text = text.replace(key, value)
@@ -190,9 +218,10 @@ def points_deck(found, temperatures):
 
 
 def codes(found):
-    """Codes read at measurement gain: mid-code, the found code and its
-    neighbour."""
-    return sorted({32, found, 62 if found == 63 else found + 1})
+    """Codes read at measurement gain by operating point: mid-code and the
+    found code's neighbour. The found code itself is read from the operating
+    point that starts the 27 C transient."""
+    return sorted({32, 62 if found == 63 else found + 1})
 
 
 def search(out_cal, trip):
@@ -219,8 +248,10 @@ def run(folder, seed):
 
     # comparator trip at the calibration common mode, and the search
     deck.run(folder, "trip", deck.assemble("trim: comparator trip point", SOURCES,
-                                           deck.trip_deck(common, "noopiter")))
+                                           deck.trip_deck(common, "noopiter", **TRIP)))
     trip = read_scalars(folder / "trip.txt", ["trip"])["trip"]
+    if abs(trip) > TRIP["span"] * (1 - 2.0 ** (1 - TRIP["decisions"])):
+        sys.exit(f"trip point {trip:.6g} V at the edge of the +-{TRIP['span']:g} V search")
     found = search(out_cal, trip)
     neighbour = 62 if found == 63 else found + 1
 
@@ -229,7 +260,7 @@ def run(folder, seed):
     scalars = read_scalars(folder / "points.txt",
                            [f"{kind}_zero_{t}" for t in temperatures for kind in ("out", "core")]
                            + [f"{kind}_{code}" for code in codes(found) for kind in ("out", "core")])
-    out, core = (f"out_{found}", f"core_{found}")
+    out, core = ("out_zero_27", "core_zero_27")
     scalars.update(found=found, trip=trip, pretrim=scalars["out_32"],
                    residual=scalars[out], core_zero=scalars[core],
                    gain=(scalars[f"out_{neighbour}"] - scalars[out])
@@ -238,17 +269,14 @@ def run(folder, seed):
 
 
 def report(folder, temperatures, scalars, sweep):
-    start = WINDOW_PERIODS / FREQUENCY
-    step = BURST_PERIODS / FREQUENCY
-
     # V(-40) at the output at each temperature, from its own two points
     m40 = {}
     for temperature in temperatures:
         core_zero = scalars[f"core_zero_{temperature}"]
         table = read_table(folder / f"point_{temperature}.txt", ["time", "core"])
+        start, *ends = starts(temperature)
         points = []
-        for index in range(len(POWERS)):
-            end = start + (index + 1) * step
+        for end in ends:
             inside = table["time"] <= end * (1 + 1e-9)
             time_, core_ = table["time"][inside], table["core"][inside]
             # 2 % of the response between the last two windows
