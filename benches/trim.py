@@ -29,10 +29,10 @@ POWERS = (-32, -30)
 PERIODS = {27:  (158, 632, 553),        # 2, 8 and 7 ns
            -40: (0,   632, 553)}
 DRIFT_SAMPLES = 5                       # seeds that also read the -40 C points
-# Comparator bisection over +-5 mV, 8 sigma of the trip point's spread, in 10
-# decisions of 24 ns each after the clock edge. These fall on the 9.8 uV grid
-# of the +-20 mV search in 12 decisions that trip_deck runs by default, so the
-# trip point is the same (failures 2.21).
+# Comparator bisection over +-5 mV, about nine sigma of the comparator's
+# offset (failures 1.9), in 10 decisions of 24 ns after the clock edge. It
+# tests the 9.8 uV grid of trip_deck's default search, 12 decisions over
+# +-20 mV, and ends at the same trip point (failures 2.21).
 TRIP = {"span": 5e-3, "decisions": 10, "delay": 1e-9, "stop": 26e-9}
 SOURCES = ["spice/channel.sp", "benches/fixture.sp"]
 

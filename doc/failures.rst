@@ -1472,6 +1472,160 @@ took 173.2 CPU-minutes against 264.3 for commit 882ab1a, still over the 150
 that fit on two cores. By the benches' own logs whole took 49.1, trim 43.1,
 ppe 34.5, model 12.6 and caledge 10.8 minutes.
 
+2.21 Trim bench time, second pass
+---------------------------------
+
+In the CI run of commit 0954954 (clean clone, extracted core, 2026-12-24)
+the trim bench took 40.6 CPU minutes, 99 to 113 CPU seconds for a sample at
+27 C alone and 166 to 181 for a sample with its -40 C points. In sample 7 the
+code sweep, the trip point and the power points took 22, 7 and 77 s by the
+times of their files. The tolerances do not change the cost of a time point
+(2.14), so the cuts below remove time points and analyses. Each was tried on
+single samples with the CI run's netlists and headers (the bench's script or
+copies of its decks run by hand, extracted core, 2026-12-24, two runs side by
+side beside other work). CPU times beside other work vary by
+up to a third, so the tables give time points and Newton iterations.
+
+A code of the sweep takes 60 to 90 time points: about 6 in its edge, 15 to
+30 steps of about 7 ps while the kit buffers and the DAC switch, about 20 while
+the step grows to the 250 ns limit, and the rest at the limit. Only the last
+part scales with the hold. The loop rings after each edge (150 µV at 0.6 µs
+after a 2.9 mV step in sample 7), and a larger step limit slows the numerical
+decay of that ringing (2.15), so the limit stays at 250 ns. Sample 1's sweep
+compares as follows with fresh operating points at every code (same options):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Hold and edge
+     - Time points
+     - Iterations
+     - Worst code (nV)
+   * - 5 µs, 100 ps (before)
+     - 4886
+     - 16036
+     - 12.5
+   * - 5 µs, 20 ps
+     - 4853
+     - 15227
+     - 13.0
+   * - 4 µs, 20 ps (kept)
+     - 4597
+     - 14709
+     - 22.8
+   * - 3.5 µs, 20 ps
+     - 4472
+     - 14444
+     - 32.0
+   * - 3 µs, 20 ps
+     - 4344
+     - 14138
+     - 35.5
+   * - 3 µs, 100 ps
+     - 4374
+     - 14982
+     - 36.0
+
+The time points are ngspice's own count, which exceeds the rows written (4164
+before and 4012 kept). The kept sweep
+takes 8 % fewer iterations, and a code step at calibration gain is 2 to 3 mV,
+so 23 nV does not touch the search.
+
+The comparator's bisection took 12 decisions over ±20 mV, each a 30 ns
+transient with the clock rising at 5 ns. The trip points of the 20 CI samples
+lie within ±1.08 mV, with a sigma of 0.45 mV. Ten decisions over ±5 mV
+test the same 9.8 µV grid as the old search from its third decision on, so
+they end at the same trip point whenever it lies inside ±5 mV, and the bench
+stops with an error if the search ends in the outermost step. One grid step
+either side of sample 1's trip point, the latch had resolved 9 and 14 ns after
+the clock edge, so every decision keeps its 24 ns after the edge. The clock now
+rises at 1 ns, since the comparator starts at its reset operating point. The
+deck runs 10 transients of 26 ns in place of 12 of 30 ns. trip_deck keeps the
+old search as its default, which the model bench still uses.
+
+The -30 dBm point starts from the settled -32 dBm point, so cutting the CI
+run's records short gives a shorter -30 dBm point exactly. Over the 20 samples
+at 27 C and samples 1 to 5 at -40 C, V(-40) and the change between the last
+two windows of the -30 dBm point read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - -30 dBm point
+     - V(-40), 27 C
+     - Change, 27 C
+     - V(-40), -40 C
+     - Change, -40 C
+   * - 8 ns (before)
+     - 0
+     - 0.55 to 0.60 %
+     - 0
+     - 0.21 to 0.26 %
+   * - 7.5 ns
+     - -0.037 to -0.042 %
+     - 0.79 to 0.85 %
+     - -0.010 to -0.016 %
+     - 0.33 to 0.39 %
+   * - 7 ns (kept)
+     - -0.091 to -0.103 %
+     - 1.15 to 1.22 %
+     - -0.028 to -0.040 %
+     - 0.54 to 0.60 %
+   * - 6.5 ns
+     - -0.166 to -0.184 %
+     - 1.69 to 1.77 %
+     - -0.056 to -0.074 %
+     - 0.87 to 0.95 %
+   * - 6 ns
+     - -0.276 to -0.303 %
+     - 2.55 to 2.65 %
+     - -0.103 to -0.128 %
+     - 1.46 to 1.55 %
+
+At 6 ns the settling test's 2 % fails at 27 C, and at 6.5 ns V(-40) moves by
+nearly 0.2 %. The records up to the end of the -32 dBm point are the same
+for a shorter point, and over the 20 samples at 27 C its last two windows
+differ by 1.36 to 1.49 % at 8 ns, 1.99 to 2.15 % at 7.5 ns and 2.98 to
+3.17 % at 7 ns, so it keeps 8 ns. Both points read short of their end values. A copy
+of sample 7's points deck at 27 C with 12 ns points, as a finer reference,
+read the core's V(-40) as 168.921 µV, against 168.381 µV with 8 ns points and
+168.213 µV with the kept 8 and 7 ns (transients alone, 129, 91 and 83 CPU
+seconds). The 8 ns points thus read 0.32 % low and the kept ones 0.42 %.
+
+At -40 C nothing reads the window at zero input, so that transient starts
+with the -32 dBm point at 0. With both points at 8 ns, sample 1 read the
+core's V(-40) at -40 C as 146.2540 µV, against 146.2538 µV in the CI run.
+In sample 1, points of 7 and 7 ns there read 0.15 % lower, and points of 6
+and 6 ns failed the settling test at -30 dBm (2.05 %), so -40 C takes 8 and
+7 ns as 27 C does.
+
+The operating point of the found code at measurement gain read the same as the
+operating point that starts the 27 C transient (12.7449 µV in sample 7 of the
+CI run), so the found code is read from the transient's start, and two fresh
+operating points at measurement gain remain.
+
+A sample thus runs the sweep in 14709 iterations in place of 16036 (sample 1),
+the trip point in 10 transients of 26 ns, and the power points in 16125 time
+points in place of 17073 at 27 C and 14229 in place of 17073 at -40 C.
+`signoff sim` of the bench at tt on two jobs (extracted core, 2026-12-24 from
+22:54, beside other runs) took 36.7 CPU minutes by the samples' logs, against
+40.6 in the CI run, 86 to 101 CPU seconds for a sample at 27 C and 137 to 168
+with the -40 C points. Sample 7's sweep, trip point and power points took 21,
+6 and 71 s by the times of their files. Every sample found the code and the
+trip point of the CI run, with the same in_range, monotonic and zero_ratio.
+V(-40) fell by 0.10 %, so residual_ratio and offset_pretrim_ratio grew by that
+share, residual_dbm and offset_pretrim_dbm moved by at most 0.01 dB (the worst
+sample, 14, reads -27.43 dBm against -27.44 dBm), and residual_cold_dbm read
+as before in samples 1 to 5.
+
+The changed bench ran seeds 122 to 128 and 165 to 171 through its seeds entry
+(two runs of one job side by side, extracted core, 2026-12-24 from 22:42). All
+14 converged and passed, in 80 to 119 CPU seconds a seed. Seed 127 found code
+0 with -35.31 dBm and seed 169 code 52 with -45.56 dBm, as in 2.16. The other
+86 seeds of 2.16 were not rerun with this bench.
+
 3. Limits still missed
 ======================
 
