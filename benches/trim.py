@@ -76,17 +76,19 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 # not respond in Newton's first iteration, so both switches of the pair are
 # off, their tail floats, and the next iterations drive the replica past
 # jmax and the HBTs' self-heating limiter to NaN (failures 2.15). In the
-# transient the node capacitances hold the tail. trtol=50 leaves the step to
-# Newton and the 250 ns limit, because only the settled end of each hold is
-# read. A 4 us hold reads every code within 23 nV of fresh operating points,
-# 5 us within 13 nV (failures 2.21).
+# transient the node capacitances hold the tail. trtol=50 and a charge
+# tolerance of 1 pC leave the step to Newton and the 250 ns limit, because
+# only the settled end of each hold is read. With the kit's 10 fC the steps
+# stayed near 7 ps for 15 to 30 steps after each edge while the buffers
+# switched. A 4 us hold reads every code within 22 nV of fresh operating
+# points (failures 2.21).
 HOLD = 4e-6
 EDGE = 20e-12
 
 SWEEP = CIRCUIT + """
 Vselect select 0 pwl({ramp})
 
-.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear trtol=50
+.option reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear trtol=50 chgtol=1e-12
 
 .control
 set num_threads=1
