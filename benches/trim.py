@@ -78,10 +78,10 @@ Xch     rfp rfn outp outn ibias code0 code1 code2 code3 code4 code5
 # jmax and the HBTs' self-heating limiter to NaN (failures 2.15). In the
 # transient the node capacitances hold the tail. trtol=50 and a charge
 # tolerance of 1 pC leave the step to Newton and the 250 ns limit, because
-# only the settled end of each hold is read. With the kit's 10 fC the steps
-# stayed near 7 ps for 15 to 30 steps after each edge while the buffers
-# switched. A 4 us hold reads every code within 22 nV of fresh operating
-# points (failures 2.21).
+# only the settled end of each hold is read. With ngspice's default of
+# 10 fC the steps stayed near 7 ps for 15 to 30 steps after each edge. A 4 us
+# hold reads every code within 22 nV of fresh operating points (failures
+# 2.21).
 HOLD = 4e-6
 EDGE = 20e-12
 

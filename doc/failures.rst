@@ -1510,7 +1510,7 @@ compares as follows with fresh operating points at every code (same options):
      - 4853
      - 15227
      - 13.0
-   * - 4 µs, 20 ps (kept)
+   * - 4 µs, 20 ps
      - 4597
      - 14709
      - 22.8
@@ -1526,11 +1526,34 @@ compares as follows with fresh operating points at every code (same options):
      - 4374
      - 14982
      - 36.0
+   * - 4 µs, 20 ps, itl4=40
+     - 4597
+     - 14709
+     - 22.8
+   * - 4 µs, 20 ps, trtol=500
+     - 3026
+     - 9376
+     - 24.3
+   * - 4 µs, 20 ps, chgtol=1e-13
+     - 3065
+     - 9490
+     - 24.6
+   * - 4 µs, 20 ps, chgtol=1e-12 (kept)
+     - 2540
+     - 7657
+     - 21.6
 
 The time points are ngspice's own count, which exceeds the rows written (4164
-before and 4012 kept). The kept sweep
-takes 8 % fewer iterations, and a code step at calibration gain is 2 to 3 mV,
-so 23 nV does not touch the search.
+before and 2521 kept). The steps of about 7 ps after each edge did not come
+from Newton, since itl4=40 left them as they were, but from the truncation
+error of the small node charges, which trtol=50 scales and the charge
+tolerance (chgtol, 1e-14 C by default) bounds from below. With chgtol=1e-12
+the step doubles from the first step after each edge, and a code takes about
+40 time points. The kept sweep takes 52 % fewer iterations than before and
+reads every code within 22 nV of the fresh operating points, against 12.5 nV
+before. A code step at calibration gain is 2 to 3 mV, so 22 nV does not touch
+the search. Sample 7 read every code within 17 nV of the CI run's sweep, in
+2578 time points.
 
 The comparator's bisection took 12 decisions over ±20 mV, each a 30 ns
 transient with the clock rising at 5 ns. The trip points of the 20 CI samples
@@ -1606,25 +1629,31 @@ operating point that starts the 27 C transient (12.7449 µV in sample 7 of the
 CI run), so the found code is read from the transient's start, and two fresh
 operating points at measurement gain remain.
 
-A sample thus runs the sweep in 14709 iterations in place of 16036 (sample 1),
+A sample thus runs the sweep in 7657 iterations in place of 16036 (sample 1),
 the trip point in 10 transients of 26 ns, and the power points in 16125 time
 points in place of 17073 at 27 C and 14229 in place of 17073 at -40 C.
 `signoff sim` of the bench at tt on two jobs (extracted core, 2026-12-24 from
-22:54, beside other runs) took 36.7 CPU minutes by the samples' logs, against
-40.6 in the CI run, 86 to 101 CPU seconds for a sample at 27 C and 137 to 168
-with the -40 C points. Sample 7's sweep, trip point and power points took 21,
-6 and 71 s by the times of their files. Every sample found the code and the
-trip point of the CI run, with the same in_range, monotonic and zero_ratio.
-V(-40) fell by 0.10 %, so residual_ratio and offset_pretrim_ratio grew by that
-share, residual_dbm and offset_pretrim_dbm moved by at most 0.01 dB (the worst
-sample, 14, reads -27.43 dBm against -27.44 dBm), and residual_cold_dbm read
-as before in samples 1 to 5.
+23:20, beside other runs) took 35.5 CPU minutes by the samples' logs, against
+40.6 in the CI run, 78 to 98 CPU seconds for a sample at 27 C and 148 to 154
+with the -40 C points. Sample 7's sweep, trip point and power points took 11,
+5 and 62 s by the times of their files. The same run without the charge
+tolerance (from 22:54) took 36.7 CPU minutes and printed the same figures.
+Every sample found the code and the trip point of the CI run, with the same
+in_range, monotonic and zero_ratio. V(-40) fell by 0.10 %, so residual_ratio
+and offset_pretrim_ratio grew by that share, residual_dbm and
+offset_pretrim_dbm moved by at most 0.01 dB (the worst sample, 14, reads
+-27.43 dBm against -27.44 dBm), and residual_cold_dbm read as before in
+samples 1 to 5.
 
 The changed bench ran seeds 122 to 128 and 165 to 171 through its seeds entry
-(two runs of one job side by side, extracted core, 2026-12-24 from 22:42). All
-14 converged and passed, in 80 to 119 CPU seconds a seed. Seed 127 found code
-0 with -35.31 dBm and seed 169 code 52 with -45.56 dBm, as in 2.16. The other
-86 seeds of 2.16 were not rerun with this bench.
+(two runs of one job side by side, extracted core, 2026-12-24), first without
+the charge tolerance (from 22:42) and then as kept (from 23:39). All 14
+converged and passed in both runs, with the same code and residual each, in
+80 to 119 and 84 to 121 CPU seconds a seed. The sweeps of seeds 127 and 169
+took 15 and 14 s by the times of their files, against 26 and 23 s in the first
+run. Seed 127 found code 0 with -35.31 dBm and seed 169 code 52 with
+-45.56 dBm, as in 2.16. The other 86 seeds of 2.16 were not rerun with this
+bench.
 
 3. Limits still missed
 ======================
