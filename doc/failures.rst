@@ -1483,8 +1483,8 @@ times of their files. The tolerances do not change the cost of a time point
 (2.14), so the cuts below remove time points and analyses. Each was tried on
 single samples with the CI run's netlists and headers (the bench's script or
 copies of its decks run by hand, extracted core, 2026-12-24, two runs side by
-side beside other work). CPU times beside other work vary by
-up to a third, so the tables give time points and Newton iterations.
+side beside other work). CPU times beside other work vary by up to a third,
+so the tables give time points and Newton iterations.
 
 A code of the sweep takes 60 to 90 time points: about 6 in its edge, 15 to
 30 steps of about 7 ps while the kit buffers and the DAC switch, about 20 while
@@ -1557,12 +1557,12 @@ the search. Sample 7 read every code within 17 nV of the CI run's sweep, in
 
 The comparator's bisection took 12 decisions over ±20 mV, each a 30 ns
 transient with the clock rising at 5 ns. The trip points of the 20 CI samples
-lie within ±1.08 mV, with a sigma of 0.45 mV. Ten decisions over ±5 mV
-test the same 9.8 µV grid as the old search from its third decision on, so
+lie within ±1.08 mV, with a sigma of 0.45 mV. Ten decisions over ±5 mV test
+the same 9.8 µV grid as the old search from its third decision on, so
 they end at the same trip point whenever it lies inside ±5 mV, and the bench
 stops with an error if the search ends in the outermost step. One grid step
-either side of sample 1's trip point, the latch had resolved 9 and 14 ns after
-the clock edge, so every decision keeps its 24 ns after the edge. The clock now
+either side of sample 1's trip point, the latch had resolved by 9 and by 14 ns
+after the clock edge, so every decision keeps its 24 ns after the edge. The clock now
 rises at 1 ns, since the comparator starts at its reset operating point. The
 deck runs 10 transients of 26 ns in place of 12 of 30 ns. trip_deck keeps the
 old search as its default, which the model bench still uses.
@@ -1611,8 +1611,8 @@ At 6 ns the settling test's 2 % fails at 27 C, and at 6.5 ns V(-40) moves by
 nearly 0.2 %. The records up to the end of the -32 dBm point are the same
 for a shorter point, and over the 20 samples at 27 C its last two windows
 differ by 1.36 to 1.49 % at 8 ns, 1.99 to 2.15 % at 7.5 ns and 2.98 to
-3.17 % at 7 ns, so it keeps 8 ns. Both points read short of their end values. A copy
-of sample 7's points deck at 27 C with 12 ns points, as a finer reference,
+3.17 % at 7 ns, so it keeps 8 ns. Both points read short of their end
+values. A copy of sample 7's points deck at 27 C with 12 ns points, as a finer reference,
 read the core's V(-40) as 168.921 µV, against 168.381 µV with 8 ns points and
 168.213 µV with the kept 8 and 7 ns (transients alone, 129, 91 and 83 CPU
 seconds). The 8 ns points thus read 0.32 % low and the kept ones 0.42 %.
