@@ -34,11 +34,63 @@ Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 +       cal strobe vdd 0                                              drivers
 
 * ------------------------------------------------------------------------------
-* 100 ohm differential source
+* 100 ohm differential source, power staircase
 * ------------------------------------------------------------------------------
 
-Vrfp    srcp 0 dc 0 sin(0 0 79e9)
-Vrfn    srcn 0 dc 0 sin(0 0 79e9)
+* One transient from the operating point with RF off: zero input for one
+* window, then each power in turn. Each series source adds one power's
+* amplitude step after a whole number of periods, so the steps add in phase.
+* Every power from -28 dBm on starts from the level of the one below, 63 %
+* of its own, which saves about a time constant, and is held 8.5 ns (672
+* periods), because with 8 ns ppe_settled would read 0.047 dB at fast_hot.
+* -32 and -30 dBm give V(-40) and keep the 10 ns that every point had when
+* each started from zero (failures 2.19).
+.func amplitude(power) {sqrt(200e-3*pow(10, power/10))}
+.param frf    = 79e9
+.param hold32 = 790
+.param hold30 = 790
+.param hold   = 672
+.param t32    = {158/frf}
+.param t30    = {t32 + hold32/frf}
+.param t28    = {t30 + hold30/frf}
+.param t26    = {t28 + hold/frf}
+.param t24    = {t26 + hold/frf}
+.param t22    = {t24 + hold/frf}
+.param t20    = {t22 + hold/frf}
+.param t18    = {t20 + hold/frf}
+.param t16    = {t18 + hold/frf}
+.param t14    = {t16 + hold/frf}
+.param t12    = {t14 + hold/frf}
+.param t10    = {t12 + hold/frf}
+.param t8     = {t10 + hold/frf}
+.csparam tstop = {t8 + hold/frf}
+
+Vrf32p  srcp  sp30  dc 0 sin(0 {amplitude(-32)} {frf} {t32})
+Vrf30p  sp30  sp28  dc 0 sin(0 {(amplitude(-30) - amplitude(-32))} {frf} {t30})
+Vrf28p  sp28  sp26  dc 0 sin(0 {(amplitude(-28) - amplitude(-30))} {frf} {t28})
+Vrf26p  sp26  sp24  dc 0 sin(0 {(amplitude(-26) - amplitude(-28))} {frf} {t26})
+Vrf24p  sp24  sp22  dc 0 sin(0 {(amplitude(-24) - amplitude(-26))} {frf} {t24})
+Vrf22p  sp22  sp20  dc 0 sin(0 {(amplitude(-22) - amplitude(-24))} {frf} {t22})
+Vrf20p  sp20  sp18  dc 0 sin(0 {(amplitude(-20) - amplitude(-22))} {frf} {t20})
+Vrf18p  sp18  sp16  dc 0 sin(0 {(amplitude(-18) - amplitude(-20))} {frf} {t18})
+Vrf16p  sp16  sp14  dc 0 sin(0 {(amplitude(-16) - amplitude(-18))} {frf} {t16})
+Vrf14p  sp14  sp12  dc 0 sin(0 {(amplitude(-14) - amplitude(-16))} {frf} {t14})
+Vrf12p  sp12  sp10  dc 0 sin(0 {(amplitude(-12) - amplitude(-14))} {frf} {t12})
+Vrf10p  sp10  sp8   dc 0 sin(0 {(amplitude(-10) - amplitude(-12))} {frf} {t10})
+Vrf8p   sp8   0     dc 0 sin(0 {(amplitude(-8) - amplitude(-10))} {frf} {t8})
+Vrf32n  srcn  sn30  dc 0 sin(0 {-amplitude(-32)} {frf} {t32})
+Vrf30n  sn30  sn28  dc 0 sin(0 {-(amplitude(-30) - amplitude(-32))} {frf} {t30})
+Vrf28n  sn28  sn26  dc 0 sin(0 {-(amplitude(-28) - amplitude(-30))} {frf} {t28})
+Vrf26n  sn26  sn24  dc 0 sin(0 {-(amplitude(-26) - amplitude(-28))} {frf} {t26})
+Vrf24n  sn24  sn22  dc 0 sin(0 {-(amplitude(-24) - amplitude(-26))} {frf} {t24})
+Vrf22n  sn22  sn20  dc 0 sin(0 {-(amplitude(-22) - amplitude(-24))} {frf} {t22})
+Vrf20n  sn20  sn18  dc 0 sin(0 {-(amplitude(-20) - amplitude(-22))} {frf} {t20})
+Vrf18n  sn18  sn16  dc 0 sin(0 {-(amplitude(-18) - amplitude(-20))} {frf} {t18})
+Vrf16n  sn16  sn14  dc 0 sin(0 {-(amplitude(-16) - amplitude(-18))} {frf} {t16})
+Vrf14n  sn14  sn12  dc 0 sin(0 {-(amplitude(-14) - amplitude(-16))} {frf} {t14})
+Vrf12n  sn12  sn10  dc 0 sin(0 {-(amplitude(-12) - amplitude(-14))} {frf} {t12})
+Vrf10n  sn10  sn8   dc 0 sin(0 {-(amplitude(-10) - amplitude(-12))} {frf} {t10})
+Vrf8n   sn8   0     dc 0 sin(0 {-(amplitude(-8) - amplitude(-10))} {frf} {t8})
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
@@ -75,7 +127,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
-let frf = 79e9
 
 * Vectors made by let live in the plot of the last analysis, so results that
 * must outlive the next op are declared here, in the constant plot.
@@ -181,7 +232,7 @@ let follower_n = v(xamp.xcore.fbn)
 wrdata transfer.txt vin vout follower follower_n
 
 * ------------------------------------------------------------------------------
-* Power points, 10 ns each, last 4.1 ns kept
+* Power staircase, one transient
 * ------------------------------------------------------------------------------
 
 * Numerical floor, schematic at tt, with the first bbamp: the -30 dBm point
@@ -195,7 +246,6 @@ wrdata transfer.txt vin vout follower follower_n
 * 0.7847 at fast_hot, with V(-40) 0.7 % lower, in 10 CPU minutes a corner
 * against 22 (failures 2.18).
 
-* Each point starts from the DC operating point with RF off; 99 stands for no RF.
 rusage time
 reset
 let rest = code
@@ -205,19 +255,19 @@ foreach index 0 1 2 3 4 5
   alter vb$index dc = $&level
 end
 
-foreach power 99 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
-  let amplitude = 0
-  if $power < 50
-    let amplitude = sqrt(200e-3*10^($power/10))
-  end
-  let negative = -amplitude
-  alter @vrfp[sin] = [ 0 $&amplitude $&frf ]
-  alter @vrfn[sin] = [ 0 $&negative $&frf ]
-  tran 1.0548p 10n 5.9n 1.0548p
-  let core = v(rep) - v(det)
-  wrdata point_{$power}.txt core
-  destroy all
+* start of each power, for the post script
+foreach level 32 30 28 26 24 22 20 18 16 14 12 10 8
+  let source = @vrf{$level}p[sin]
+  let start = source[3]
+  echo "start_m$level $&start" >> scalars.txt
 end
+echo "stop $&tstop" >> scalars.txt
+
+save v(rep) v(det)
+let stop = tstop + 2e-12
+tran 1.0548p $&stop 0 1.0548p
+let core = v(rep) - v(det)
+wrdata staircase.txt core
 
 * analysis time for the run's log, also before every reset, which clears it
 rusage time

@@ -16,42 +16,61 @@ from valdetect.squarelaw import errors_db, fit_responsivity, minus40_equivalent,
 from valdetect.waveform import WaveformError, read_table
 
 FREQUENCY = 79e9
-WINDOW_PERIODS = 158                     # 2 ns, two windows in the kept 4.1 ns
+WINDOW_PERIODS = 158                     # 2 ns, two windows at the end of each hold
 POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
 CODES = 64
 TYPICAL_RESPONSIVITY = 1.643             # V/mW, the datasheet's typical figure (ppe at tt, extracted core)
 
 
-def window_means(path):
-    table = read_table(path, ["time", "core"])
-    time, core = table["time"], table["core"]
-    stop = time[-1]
-    last = period_mean(time, core, FREQUENCY, WINDOW_PERIODS, stop)
+def window_means(time, core, end):
+    last = period_mean(time, core, FREQUENCY, WINDOW_PERIODS, end)
     before = period_mean(time, core, FREQUENCY, WINDOW_PERIODS,
-                         stop - WINDOW_PERIODS / FREQUENCY)
+                         end - WINDOW_PERIODS / FREQUENCY)
     return last, before
+
+
+def whole_periods(seconds, name):
+    periods = seconds * FREQUENCY
+    if abs(periods - round(periods)) > 0.1:
+        raise WaveformError(f"{name} = {seconds:.6g} s is not a whole number of periods")
+    return round(periods)
+
+
+def hold_ends(scalars):
+    """End of the zero-input hold and of each power's hold, in seconds."""
+    starts = [whole_periods(scalars[f"start_m{-power}"], f"start_m{-power}") for power in POWERS]
+    ends = starts + [whole_periods(scalars["stop"], "stop")]
+    if ends[0] < WINDOW_PERIODS:
+        raise WaveformError("zero input is held for less than one window")
+    if any(later - earlier < 2 * WINDOW_PERIODS for earlier, later in zip(ends, ends[1:])):
+        raise WaveformError("a power is held for less than two windows")
+    return ends[0] / FREQUENCY, [end / FREQUENCY for end in ends[1:]]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     scalars = read_scalars(folder / "scalars.txt",
-                           ["code", "core_step", "out_zero", "core_zero", "supply"])
+                           ["code", "core_step", "out_zero", "core_zero", "supply", "stop"]
+                           + [f"start_m{-power}" for power in POWERS])
 
     transfer = read_table(folder / "transfer.txt", ["vin", "vout", "follower", "follower_n"])
     vin = transfer["vin"]
     if np.any(np.diff(vin) <= 0):
         raise WaveformError("transfer.txt: input not increasing")
 
-    # core output of each point, and how far it still moved
+    # core output at the end of each hold, and how far it still moved
+    staircase = read_table(folder / "staircase.txt", ["time", "core"])
+    time, trace = staircase["time"], staircase["core"]
+    zero_end, ends = hold_ends(scalars)
     core = []
     settle = []
-    for power in POWERS:
-        last, before = window_means(folder / f"point_{power}.txt")
+    for end in ends:
+        last, before = window_means(time, trace, end)
         core.append(last)
         settle.append(abs(10 * np.log10(abs(last / before))) if last * before > 0 else np.inf)
     core = np.array(core)
-    zero_last, _ = window_means(folder / "point_99.txt")
+    zero_last = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, zero_end)
 
     # channel output through the chain's DC transfer
     if core.max() > vin[-1]:
