@@ -37,8 +37,20 @@ Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 * 100 ohm differential source
 * ------------------------------------------------------------------------------
 
-Vrfp    srcp 0 dc 0 ac 1 sin(0 0 79e9)
-Vrfn    srcn 0 dc 0 sin(0 0 79e9)
+* Zero input for one window, then -32 and -30 dBm, held as in the ppe bench's
+* staircase. The delays are whole periods, so the two steps add in phase.
+.func amplitude(power) {sqrt(200e-3*pow(10, power/10))}
+.param frf    = 79e9
+.param hold32 = 790
+.param hold30 = 790
+.param t32    = {158/frf}
+.param t30    = {t32 + hold32/frf}
+.csparam tstop = {t30 + hold30/frf}
+
+Vrf32p  srcp  sp30  dc 0 ac 1 sin(0 {amplitude(-32)} {frf} {t32})
+Vrf30p  sp30  0     dc 0 sin(0 {(amplitude(-30) - amplitude(-32))} {frf} {t30})
+Vrf32n  srcn  sn30  dc 0 sin(0 {-amplitude(-32)} {frf} {t32})
+Vrf30n  sn30  0     dc 0 sin(0 {-(amplitude(-30) - amplitude(-32))} {frf} {t30})
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 
@@ -89,7 +101,7 @@ let gain_calibrate = (v(outp) - v(outn) - out_cal)/(v(xch.rep) - v(xch.det) - co
 * Noise at calibration gain, 1 kHz to 100 MHz
 * ------------------------------------------------------------------------------
 
-noise v(outp,outn) vrfp dec 20 1k 100meg
+noise v(outp,outn) vrf32p dec 20 1k 100meg
 let noise_calibrate = onoise_total
 
 * ------------------------------------------------------------------------------
@@ -101,7 +113,7 @@ let noise_calibrate = onoise_total
 * drop it.
 
 alter vcal dc = 0
-noise v(outp,outn) vrfp dec 20 1k 1meg
+noise v(outp,outn) vrf32p dec 20 1k 1meg
 let noise_measure = onoise_total
 echo "gain_measure $&gain_measure" > scalars.txt
 echo "gain_calibrate $&gain_calibrate" >> scalars.txt
@@ -113,21 +125,23 @@ echo "core_zero $&core_mid" >> scalars.txt
 * Responsivity from the -32 and -30 dBm points, and zero input
 * ------------------------------------------------------------------------------
 
-* Same circuit, settings and step as the ppe points; the zero-input run gives
-* the numerical floor.
-foreach power -32 -30 99
-  let amplitude = 0
-  if $power < 50
-    let amplitude = sqrt(200e-3*10^($power/10))
-  end
-  let negative = -amplitude
-  alter @vrfp[sin] = [ 0 $&amplitude 79e9 ]
-  alter @vrfn[sin] = [ 0 $&negative 79e9 ]
-  tran 0.4p 10n 5.9n 0.4p
-  let core = v(xch.rep) - v(xch.det)
-  wrdata point_{$power}.txt core
-  destroy all
+* Same staircase, options and step as the ppe bench. Options given in .control
+* are lost at reset (failures 2.12), so they are given again after it. KLU
+* only here, because ngspice 45 runs no noise analysis with it.
+rusage time
+reset
+option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
+foreach level 32 30
+  let source = @vrf{$level}p[sin]
+  let start = source[3]
+  echo "start_m$level $&start" >> scalars.txt
 end
+echo "stop $&tstop" >> scalars.txt
+save v(xch.rep) v(xch.det)
+let stop = tstop + 2e-12
+tran 1.0548p $&stop 0 1.0548p
+let core = v(xch.rep) - v(xch.det)
+wrdata staircase.txt core
 
 * analysis time for the run's log, also before every reset, which clears it
 rusage time

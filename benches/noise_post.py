@@ -9,29 +9,45 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import period_mean, settled_mean
+from valdetect.powerpoint import period_mean
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import MINUS40_MW, equivalent_dbm, minus40_equivalent
-from valdetect.waveform import read_table
+from valdetect.waveform import WaveformError, read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158
 
 
+def whole_periods(seconds, name):
+    periods = seconds * FREQUENCY
+    if abs(periods - round(periods)) > 0.1:
+        raise WaveformError(f"{name} = {seconds:.6g} s is not a whole number of periods")
+    return round(periods)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     scalars = read_scalars(folder / "scalars.txt", [
-        "gain_measure", "gain_calibrate", "noise_measure", "noise_calibrate", "core_zero"])
+        "gain_measure", "gain_calibrate", "noise_measure", "noise_calibrate", "core_zero",
+        "start_m32", "start_m30", "stop"])
+    ends = [whole_periods(scalars[name], name) / FREQUENCY
+            for name in ("start_m32", "start_m30", "stop")]
+    table = read_table(folder / "staircase.txt", ["time", "core"])
+    time, trace = table["time"], table["core"]
+
+    # each power's windows at the end of its own hold
     points = []
-    for power in (-32, -30):
-        table = read_table(folder / f"point_{power}.txt", ["time", "core"])
-        core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
-                               tolerance=0.01 * abs(table["core"][-1]))
-        points.append(core - scalars["core_zero"])
+    for power, end in zip((-32, -30), ends[1:]):
+        last = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, end)
+        before = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS,
+                             end - WINDOW_PERIODS / FREQUENCY)
+        if abs(last - before) > 0.01 * abs(last):
+            raise WaveformError(f"{power} dBm not settled: successive windows read "
+                                f"{before:.6g} and {last:.6g}")
+        points.append(last - scalars["core_zero"])
     core_m40 = minus40_equivalent([-32, -30], points)
 
-    zero = read_table(folder / "point_99.txt", ["time", "core"])
-    zero_last = period_mean(zero["time"], zero["core"], FREQUENCY, WINDOW_PERIODS)
+    zero_last = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, ends[0])
 
     output_responsivity = core_m40 * scalars["gain_measure"] / MINUS40_MW
     calibrate_input = scalars["noise_calibrate"] / scalars["gain_calibrate"]
