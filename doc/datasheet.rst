@@ -535,8 +535,7 @@ gains, core points at -30 and -10 dBm, a step of one code at calibration gain
 and one of 16 mV at measurement gain, and the comparator's trip point. It then
 runs the transistors' own search and reads their output at -20 dBm, and
 compares it with the model's after the model's own calibration. Its RF points
-take 16 steps a period where the ppe bench takes 32, so its responsivity reads
-about 1 % under ppe's.
+take 12 steps a period, as the ppe bench's do.
 
 .. begin generated model
 

@@ -1472,6 +1472,194 @@ took 173.2 CPU-minutes against 264.3 for commit 882ab1a, still over the 150
 that fit on two cores. By the benches' own logs whole took 49.1, trim 43.1,
 ppe 34.5, model 12.6 and caledge 10.8 minutes.
 
+2.19 Power-point bench time, staircase
+--------------------------------------
+
+The ppe bench took 32.2 minutes for its three corners in the CI run of
+commit 0954954 (ngspice analysis time, 10.6, 11.4 and 10.2 minutes at tt,
+slow_cold and fast_hot), nearly all of it in fourteen 10 ns transients that
+each started from the operating point with RF off. In that run the core
+settled with a time constant of 1.0 ns at -32 dBm to 2.2 ns at -10 dBm at
+tt, and 1.6 to 1.9 ns at fast_hot, read from the last 4 ns of its points.
+
+The bench now runs one transient, a staircase: zero input for one 2 ns
+window, then each power in turn, each added by a pair of series sources
+whose delays are whole periods. A power 2 dB above the one before starts at
+63 % of its own level, so it is about one time constant nearer its end value
+than a point started from zero. ppe_post.py reads each power's two windows at
+the end of its own hold, and the deck saves only rep and det in the
+transient. The noise bench runs the same staircase up to -30 dBm.
+
+A staircase with 10 ns holds (signoff sim, extracted core, 2026-12-24)
+read ppe_settled 0.0163 dB at fast_hot and 0.0057 dB at slow_cold, against
+0.0420 and 0.0135 dB for the separate points. Read from its fast_hot
+waveform, holds of 8, 8.5 and 9 ns would give 0.047, 0.035 and 0.027 dB
+(at the band's worst point). The powers from -28 dBm up are held 8.5 ns
+(672 periods). A first run that held -30 dBm for 8.5 ns as well read
+V(-40) 0.28 % under the finer reference below, where the separate points
+read 0.21 % under it, so -32 and -30 dBm, which give V(-40), keep 10 ns.
+
+Every staircase point reads higher than the separate point, because it
+starts nearer its end value and the detector pair is already warm from the
+powers below it. At fast_hot the 8.5 ns staircase reads -30 dBm 0.1 % and
+-8 dBm 0.4 % over the separate points, which moves ppe_db by 0.012 dB, more
+than its numerical noise. A staircase with 20 ns holds (ppe_settled
+0.0018 dB) serves as the finer reference. The runs at fast_hot compare as
+follows (signoff sim, extracted core, 2026-12-24, two runs side by side
+beside other helpers' runs, minutes of ngspice analysis time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Separate, CI
+     - Staircase, 10 ns
+     - Kept
+     - Reference, 20 ns
+   * - ppe_db
+     - 0.7791
+     - 0.7929
+     - 0.7908
+     - 0.8021
+   * - ppe_wide_db
+     - 0.9537
+     - 0.9703
+     - 0.9669
+     - 0.9807
+   * - lsb_ratio
+     - 0.4567
+     - 0.4565
+     - 0.4565
+     - 0.4558
+   * - m40_uv
+     - 118.997
+     - 119.053
+     - 119.053
+     - 119.245
+   * - settle_db
+     - 0.0420
+     - 0.0163
+     - 0.0350
+     - 0.0018
+   * - responsivity_v_per_mw
+     - 1.2657
+     - 1.2694
+     - 1.2666
+     - 1.2721
+   * - transfer_error_db
+     - 0.2577
+     - 0.2592
+     - 0.2585
+     - 0.2602
+   * - minutes
+     - 10.2
+     - 11.3
+     - 7.9
+     - 18.8
+
+At fast_hot every figure of the kept bench but settle_db lies closer to the
+finer reference than the separate points' figure. ppe_db and ppe_wide_db
+rise by 0.012 and 0.013 dB towards it, and V(-40) is the same as with 10 ns
+holds, because -32 and -30 dBm run exactly as there.
+
+The kept bench read the following at the three corners, against the CI run
+of commit 0954954 (signoff sim, extracted core, 2026-12-24, two runs side by
+side beside other helpers' runs, minutes of ngspice analysis time, which
+follow the wall clock and read high on a loaded machine):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt, CI
+     - tt
+     - slow_cold, CI
+     - slow_cold
+     - fast_hot, CI
+     - fast_hot
+   * - ppe_db
+     - 0.4613
+     - 0.4711
+     - 0.1633
+     - 0.1687
+     - 0.7791
+     - 0.7908
+   * - ppe_wide_db
+     - 0.4495
+     - 0.4592
+     - 0.1909
+     - 0.1954
+     - 0.9537
+     - 0.9669
+   * - lsb_ratio
+     - 0.4805
+     - 0.4801
+     - 0.4882
+     - 0.4876
+     - 0.4567
+     - 0.4565
+   * - m40_uv
+     - 152.561
+     - 152.700
+     - 179.809
+     - 180.034
+     - 118.997
+     - 119.053
+   * - settle_db
+     - 0.0222
+     - 0.0228
+     - 0.0135
+     - 0.0141
+     - 0.0420
+     - 0.0350
+   * - responsivity_v_per_mw
+     - 1.6316
+     - 1.6359
+     - 1.8725
+     - 1.8795
+     - 1.2657
+     - 1.2666
+   * - transfer_error_db
+     - 0.0451
+     - 0.0457
+     - 0.0065
+     - 0.0067
+     - 0.2577
+     - 0.2585
+   * - minutes
+     - 10.6
+     - 8.1
+     - 11.4
+     - 9.2
+     - 10.2
+     - 7.9
+
+The bench took 25.2 minutes for the three corners against 32.2, still over
+the 7 minutes a corner aimed at. The holds cannot be much shorter, because
+each reading needs its two 2 ns windows after about 4.5 ns of settling at
+fast_hot's time constant.
+
+The noise bench's -32 and -30 dBm points and its zero-input run took 0.4 ps
+steps with Gear, three transients of 10 ns. They now run the ppe bench's
+staircase up to -30 dBm with the same holds, steps and options (KLU after a
+reset, because the noise analyses before it must keep Sparse 1.3), so its
+V(-40) is measured as the ppe bench's is. At tt it read noise_dbm -45.19,
+noise_uv 46.59, calibrate_noise_ratio 0.4084 and zero_ratio 0.0000 in 1.3
+minutes, against -45.19, 46.59, 0.4081 and 0.0000 in 4.6 minutes in the CI
+run (signoff sim, 2026-12-24). A first run with -30 dBm held 8.5 ns read
+-45.18 and 0.4085.
+
+The model bench is unchanged. Its RF powers lie 10 dB apart (-30, -20 and
+-10 dBm), so a point that starts from the one below is still 90 % of its
+step away and a staircase saves about a tenth of a time constant, and its
+-20 dBm reading needs 26 ns to settle with the loop at measurement gain
+(2.14).
+
+Together the ppe and noise benches take about 10 CPU-minutes less than in
+the CI run of commit 0954954, by the figures above.
+
 3. Limits still missed
 ======================
 
