@@ -1478,9 +1478,10 @@ ppe 34.5, model 12.6 and caledge 10.8 minutes.
 The ppe bench took 32.2 minutes for its three corners in the CI run of
 commit 0954954 (ngspice analysis time, 10.6, 11.4 and 10.2 minutes at tt,
 slow_cold and fast_hot), nearly all of it in fourteen 10 ns transients that
-each started from the operating point with RF off. In that run the core
-settled with a time constant of 1.0 ns at -32 dBm to 2.2 ns at -10 dBm at
-tt, and 1.6 to 1.9 ns at fast_hot, read from the last 4 ns of its points.
+each started from the operating point with RF off, 132700 time points a
+corner at the fixed step. In that run the core settled with a time constant of 1.0 ns at
+-32 dBm to 2.2 ns at -10 dBm at tt, and 1.6 to 1.9 ns at fast_hot, read from
+the last 4 ns of its points.
 
 The bench now runs one transient, a staircase: zero input for one 2 ns
 window, then each power in turn, each added by a pair of series sources
@@ -1493,153 +1494,223 @@ transient. The noise bench runs the same staircase up to -30 dBm.
 A staircase with 10 ns holds (signoff sim, extracted core, 2026-12-24)
 read ppe_settled 0.0163 dB at fast_hot and 0.0057 dB at slow_cold, against
 0.0420 and 0.0135 dB for the separate points. Read from its fast_hot
-waveform, holds of 8, 8.5 and 9 ns would give 0.047, 0.035 and 0.027 dB
-(at the band's worst point). The powers from -28 dBm up are held 8.5 ns
-(672 periods). A first run that held -30 dBm for 8.5 ns as well read
-V(-40) 0.28 % under the finer reference below, where the separate points
-read 0.21 % under it, so -32 and -30 dBm, which give V(-40), keep 10 ns.
+waveform, holds of 8, 8.5 and 9 ns would give 0.047, 0.035 and 0.027 dB at
+the band's worst point. The powers from -28 dBm up were then held 8.5 ns
+(672 periods). A first run that held -30 dBm for 8.5 ns as well read V(-40)
+0.28 % under the finer reference below, where the separate points read
+0.21 % under it, so -32 and -30 dBm, which give V(-40), keep 10 ns.
+
+The holds were shortened further with a kick. Every power from -28 dBm up
+opens with 75 periods (0.95 ns) at 2P - P', where P' is the power below, and
+is held 6.5 ns (514 periods) in all. For a first-order response the kick
+lands the output on its end value after ln 2 time constants, 1.1 ns at
+fast_hot. Where the time constant is shorter (small powers at tt and
+slow_cold) the output overshoots, and the overshoot decays faster. The
+kick's length and the hold were chosen by superposing the step responses of
+the 20 ns staircases below, which predicted ppe_settled 0.016, 0.014 and
+0.025 dB at fast_hot, tt and slow_cold, where the runs read 0.0163, 0.0142
+and 0.0247 dB. The kick changes neither the windows nor the settling test,
+and the figures stay within 0.004 dB and 0.1 % of those with plain 8.5 ns
+holds.
 
 Every staircase point reads higher than the separate point, because it
 starts nearer its end value and the detector pair is already warm from the
-powers below it. At fast_hot the 8.5 ns staircase reads -30 dBm 0.1 % and
--8 dBm 0.4 % over the separate points, which moves ppe_db by 0.012 dB, more
-than its numerical noise. A staircase with 20 ns holds (ppe_settled
-0.0018 dB) serves as the finer reference. The runs at fast_hot compare as
+powers below it. At fast_hot the kept bench reads -30 dBm 0.1 % and -8 dBm
+0.4 % over the separate points, which moves ppe_db by 0.011 dB, more than
+its numerical noise. A staircase with 20 ns holds at each corner (ppe_settled
+at most 0.0018 dB) serves as the finer reference. The runs compare as
 follows (signoff sim, extracted core, 2026-12-24, two runs side by side
-beside other helpers' runs, minutes of ngspice analysis time):
+beside other helpers' runs; minutes of ngspice analysis time, which follow
+the wall clock and read high on a loaded machine):
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 28 14 14 14 16 14
 
    * - Figure
+     - Corner
      - Separate, CI
-     - Staircase, 10 ns
-     - Kept
-     - Reference, 20 ns
+     - Staircase
+     - Kicked (kept)
+     - Reference
    * - ppe_db
+     - tt
+     - 0.4613
+     - 0.4711
+     - 0.4679
+     - 0.4807
+   * - ppe_db
+     - slow_cold
+     - 0.1633
+     - 0.1687
+     - 0.1725
+     - 0.1727
+   * - ppe_db
+     - fast_hot
      - 0.7791
-     - 0.7929
      - 0.7908
+     - 0.7899
      - 0.8021
    * - ppe_wide_db
+     - tt
+     - 0.4495
+     - 0.4592
+     - 0.4565
+     - 0.4684
+   * - ppe_wide_db
+     - slow_cold
+     - 0.1909
+     - 0.1954
+     - 0.1951
+     - 0.1996
+   * - ppe_wide_db
+     - fast_hot
      - 0.9537
-     - 0.9703
      - 0.9669
+     - 0.9637
      - 0.9807
    * - lsb_ratio
+     - tt
+     - 0.4805
+     - 0.4801
+     - 0.4801
+     - 0.4788
+   * - lsb_ratio
+     - slow_cold
+     - 0.4882
+     - 0.4876
+     - 0.4876
+     - 0.4859
+   * - lsb_ratio
+     - fast_hot
      - 0.4567
      - 0.4565
      - 0.4565
      - 0.4558
    * - m40_uv
+     - tt
+     - 152.561
+     - 152.700
+     - 152.700
+     - 153.095
+   * - m40_uv
+     - slow_cold
+     - 179.809
+     - 180.034
+     - 180.034
+     - 180.642
+   * - m40_uv
+     - fast_hot
      - 118.997
      - 119.053
      - 119.053
      - 119.245
    * - settle_db
-     - 0.0420
-     - 0.0163
-     - 0.0350
-     - 0.0018
-   * - responsivity_v_per_mw
-     - 1.2657
-     - 1.2694
-     - 1.2666
-     - 1.2721
-   * - transfer_error_db
-     - 0.2577
-     - 0.2592
-     - 0.2585
-     - 0.2602
-   * - minutes
-     - 10.2
-     - 11.3
-     - 7.9
-     - 18.8
-
-At fast_hot every figure of the kept bench but settle_db lies closer to the
-finer reference than the separate points' figure. ppe_db and ppe_wide_db
-rise by 0.012 and 0.013 dB towards it, and V(-40) is the same as with 10 ns
-holds, because -32 and -30 dBm run exactly as there.
-
-The kept bench read the following at the three corners, against the CI run
-of commit 0954954 (signoff sim, extracted core, 2026-12-24, two runs side by
-side beside other helpers' runs, minutes of ngspice analysis time, which
-follow the wall clock and read high on a loaded machine):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
-
-   * - Figure
-     - tt, CI
      - tt
-     - slow_cold, CI
-     - slow_cold
-     - fast_hot, CI
-     - fast_hot
-   * - ppe_db
-     - 0.4613
-     - 0.4711
-     - 0.1633
-     - 0.1687
-     - 0.7791
-     - 0.7908
-   * - ppe_wide_db
-     - 0.4495
-     - 0.4592
-     - 0.1909
-     - 0.1954
-     - 0.9537
-     - 0.9669
-   * - lsb_ratio
-     - 0.4805
-     - 0.4801
-     - 0.4882
-     - 0.4876
-     - 0.4567
-     - 0.4565
-   * - m40_uv
-     - 152.561
-     - 152.700
-     - 179.809
-     - 180.034
-     - 118.997
-     - 119.053
-   * - settle_db
      - 0.0222
      - 0.0228
+     - 0.0142
+     - 0.0016
+   * - settle_db
+     - slow_cold
      - 0.0135
      - 0.0141
+     - 0.0247
+     - 0.0017
+   * - settle_db
+     - fast_hot
      - 0.0420
      - 0.0350
+     - 0.0163
+     - 0.0018
    * - responsivity_v_per_mw
+     - tt
      - 1.6316
      - 1.6359
+     - 1.6369
+     - 1.6420
+   * - responsivity_v_per_mw
+     - slow_cold
      - 1.8725
      - 1.8795
+     - 1.8812
+     - 1.8866
+   * - responsivity_v_per_mw
+     - fast_hot
      - 1.2657
      - 1.2666
+     - 1.2671
+     - 1.2721
    * - transfer_error_db
+     - tt
      - 0.0451
      - 0.0457
+     - 0.0457
+     - 0.0465
+   * - transfer_error_db
+     - slow_cold
      - 0.0065
      - 0.0067
+     - 0.0067
+     - 0.0068
+   * - transfer_error_db
+     - fast_hot
      - 0.2577
      - 0.2585
+     - 0.2584
+     - 0.2602
+   * - time points, thousands
+     - tt
+     - 132.7
+     - 110.5
+     - 89.5
+     - 250.5
+   * - time points, thousands
+     - slow_cold
+     - 132.7
+     - 110.6
+     - 89.6
+     - 250.8
+   * - time points, thousands
+     - fast_hot
+     - 132.7
+     - 110.2
+     - 89.3
+     - 249.8
    * - minutes
+     - tt
      - 10.6
      - 8.1
+     - 8.0
+     - 18.7
+   * - minutes
+     - slow_cold
      - 11.4
      - 9.2
+     - 8.9
+     - 21.9
+   * - minutes
+     - fast_hot
      - 10.2
      - 7.9
+     - 7.2
+     - 18.8
 
-The bench took 25.2 minutes for the three corners against 32.2, still over
-the 7 minutes a corner aimed at. The holds cannot be much shorter, because
-each reading needs its two 2 ns windows after about 4.5 ns of settling at
-fast_hot's time constant.
+Every figure of the kept bench but settle_db lies closer to the finer
+reference than the separate points' figure. ppe_db and ppe_wide_db rise by
+0.004 to 0.011 dB towards it, and V(-40) is the same as with 10 ns holds,
+because -32 and -30 dBm run exactly as there. The points from -28 dBm up
+still read 0.3 % to 0.8 % under the reference at fast_hot, the most at the
+top powers, as they did with plain 8.5 ns holds.
+
+The kept bench runs 19 % fewer time points than the plain 8.5 ns staircase
+and 33 % fewer than the separate points, at the same 3.6 Newton iterations a
+point. Run side by side at fast_hot, the two took 7.5 and 9.4 minutes, with
+326275 and 406065 transient iterations and the figures of the table. Over
+the three corners the kept bench took 24.0 minutes against 32.2 in the CI
+run, still over the 7 minutes a corner aimed at, because each power needs
+its two 2 ns windows after the kick and the -32 and -30 dBm points keep
+their 10 ns.
 
 The noise bench's -32 and -30 dBm points and its zero-input run took 0.4 ps
 steps with Gear, three transients of 10 ns. They now run the ppe bench's
@@ -1656,9 +1727,6 @@ The model bench is unchanged. Its RF powers lie 10 dB apart (-30, -20 and
 step away and a staircase saves about a tenth of a time constant, and its
 -20 dBm reading needs 26 ns to settle with the loop at measurement gain
 (2.14).
-
-Together the ppe and noise benches take about 10 CPU-minutes less than in
-the CI run of commit 0954954, by the figures above.
 
 3. Limits still missed
 ======================
