@@ -1479,9 +1479,9 @@ The ppe bench took 32.2 minutes for its three corners in the CI run of
 commit 0954954 (ngspice analysis time, 10.6, 11.4 and 10.2 minutes at tt,
 slow_cold and fast_hot), nearly all of it in fourteen 10 ns transients that
 each started from the operating point with RF off, 132700 time points a
-corner at the fixed step. In that run the core settled with a time constant of 1.0 ns at
--32 dBm to 2.2 ns at -10 dBm at tt, and 1.6 to 1.9 ns at fast_hot, read from
-the last 4 ns of its points.
+corner at the fixed step. In that run the core settled with a time constant
+of 1.0 ns at -32 dBm to 2.2 ns at -10 dBm at tt, and 1.6 to 1.9 ns at
+fast_hot, read from the last 4 ns of its points.
 
 The bench now runs one transient, a staircase: zero input for one 2 ns
 window, then each power in turn, each added by a pair of series sources
@@ -1510,8 +1510,8 @@ kick's length and the hold were chosen by superposing the step responses of
 the 20 ns staircases below, which predicted ppe_settled 0.016, 0.014 and
 0.025 dB at fast_hot, tt and slow_cold, where the runs read 0.0163, 0.0142
 and 0.0247 dB. The kick changes neither the windows nor the settling test,
-and the figures stay within 0.004 dB and 0.1 % of those with plain 8.5 ns
-holds.
+and every figure but settle_db stays within 0.004 dB or 0.1 % of the plain
+8.5 ns staircase's.
 
 Every staircase point reads higher than the separate point, because it
 starts nearer its end value and the detector pair is already warm from the
@@ -1530,9 +1530,9 @@ the wall clock and read high on a loaded machine):
    * - Figure
      - Corner
      - Separate, CI
-     - Staircase
+     - Staircase, 8.5 ns
      - Kicked (kept)
-     - Reference
+     - Reference, 20 ns
    * - ppe_db
      - tt
      - 0.4613
@@ -1700,13 +1700,15 @@ Every figure of the kept bench but settle_db lies closer to the finer
 reference than the separate points' figure. ppe_db and ppe_wide_db rise by
 0.004 to 0.011 dB towards it, and V(-40) is the same as with 10 ns holds,
 because -32 and -30 dBm run exactly as there. The points from -28 dBm up
-still read 0.3 % to 0.8 % under the reference at fast_hot, the most at the
-top powers, as they did with plain 8.5 ns holds.
+still read 0.34 % to 0.80 % under the reference at fast_hot, the most at
+the top powers, about as they did with plain 8.5 ns holds.
 
 The kept bench runs 19 % fewer time points than the plain 8.5 ns staircase
 and 33 % fewer than the separate points, at the same 3.6 Newton iterations a
-point. Run side by side at fast_hot, the two took 7.5 and 9.4 minutes, with
-326275 and 406065 transient iterations and the figures of the table. Over
+point. Copies of the two decks that also print ngspice's iteration counts,
+run side by side at fast_hot (2026-12-24), took 7.5 minutes for the kept
+bench and 9.4 for the plain staircase, with 326275 and 406065 transient
+iterations, and read the figures of the table. Over
 the three corners the kept bench took 24.0 minutes against 32.2 in the CI
 run, still over the 7 minutes a corner aimed at, because each power needs
 its two 2 ns windows after the kick and the -32 and -30 dBm points keep
