@@ -235,8 +235,8 @@ sign-off results. The findings and where each is covered are listed below.
 The channel with its drawn core, model, logic bench, flow and datasheet was
 reviewed by reading its netlists, benches, layout script, sign-off results
 and documents, with short runs of its own. D9 and D10 are closed in this
-design, and D1 and D3 were worked but stay open. D2 and D4 to D8 are the
-next step of the design.
+design, D3 is closed, and D1 was worked but stays open. D2 and D4 to D8
+are the next step of the design.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +259,12 @@ next step of the design.
        but missed ppe_settled at fast_hot through the detector pair's
        self-heating tail, the model bench's settling check at fast_hot and
        two trim operating points, so it was not kept (failures 1.14, 3.4,
-       3.6). Open.
-     - return_loss_76, return_loss_81 (rl), core_return_loss_81 (core_rl),
-       extracted core, every corner; signoff/pending
+       3.6). The rl bench prints the common-mode return loss beside the
+       differential one, 12.25 dB at worst on the kept core (CI run of
+       commit 0d7c980). Open.
+     - return_loss_76, return_loss_81, return_loss_cm_76,
+       return_loss_cm_81 (rl), core_return_loss_81 (core_rl), extracted
+       core, every corner; signoff/pending
    * - D2
      - Residual under mismatch: 9 of 20 samples over -40 dBm. The detector
        pair alone gives 12 to 14 V(-40) of pre-trim sigma in every network
@@ -283,12 +286,17 @@ next step of the design.
        paced near 12 steps a period, because ngspice holds trtol at 1 with
        XSPICE devices (failures 2.17), ppe points at 12 steps a period and
        rl's 79 GHz runs likewise (failures 2.18), faults aimed at short
-       benches, the run's CPU time printed by .ci/run. 173.2 minutes in the
-       CI run of commit 96abfea (264.3 before). The whole bench's bursts
-       stay at 40 ns, because they creep by the detector pair's self-heating
-       and the amplifier's slow settling. Open.
+       benches, the run's CPU time printed by .ci/run. Then the ppe points
+       as one staircase transient and the noise bench's points on it
+       (failures 2.19), the calibration of the whole and caledge benches at
+       xtrtol 7 with the comparator pacing on strobe cycles only and a 35 ns
+       -30 dBm burst (failures 2.20), shorter trim holds, edges and trip
+       search (failures 2.21). 147.5 minutes in the CI run of commit
+       0d7c980, against 162.8 for commit 0954954 and 264.3 for 882ab1a. The
+       -32, -20 and -10 dBm bursts stay at 40 ns, because they settle with
+       the amplifier's loop at slow_cold (failures 2.17, 2.20).
      - the CPU time that .ci/run prints, with each bench's time from its
-       log; signoff/pending
+       log (README, section 1)
    * - D4
      - Amplifier loop read by one voltage injection, which shows false
        crossings above about 200 MHz; the loop gain comes back to -2.2 dB

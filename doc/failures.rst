@@ -378,6 +378,9 @@ the model bench's -30 dBm point failed its own settling check at fast_hot,
 and the trim bench's operating point failed on samples 4 and 16 in the HBT
 self-heating limiter. The core went back to the network of 3.4, and the
 port-terminated one stands as the fourth attempt at the return-loss rows.
+The common-mode rows went out with it and are back on the rl bench: the
+kept network reads 12.25 dB at 81 GHz and 12.49 dB at 76 GHz at fast_hot
+(CI run of commit 0d7c980).
 The search that led to it follows.
 
 Each line was terminated through its emitter resistor Re and a 17 µm
@@ -2123,6 +2126,14 @@ took 15 and 14 s by the times of their files, against 26 and 23 s in the first
 run. Seed 127 found code 0 with -35.31 dBm and seed 169 code 52 with
 -45.56 dBm, as in 2.16. The other 86 seeds of 2.16 were not rerun with this
 bench.
+
+With 2.19 to 2.21 the CI run of commit 0d7c980 (fresh clone, empty HOME,
+2026-12-25 from 00:04, nothing else running) took 147.5 CPU-minutes, against
+162.8 for commit 0954954. By the benches' logs ppe took 23.0 minutes
+against 32.2, caledge 4.6 against 9.9, noise 1.6 against 4.6 and trim 38.4
+against 40.6, while whole read 46.2 against 46.0 with about 11 % fewer
+time points and the unchanged model bench 14.1 against 11.7, so this run
+took longer per time point than the one before it.
 
 3. Limits still missed
 ======================

@@ -22,9 +22,9 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-Every figure below comes from run N, the CI run of commit a3064f2
-(`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-24 from
-19:13), from build/signoff/valdetect/spec. The rows are transistor-level
+Every figure below comes from run P, the CI run of commit 0d7c980
+(`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25 from
+00:04), from build/signoff/valdetect/spec. The rows are transistor-level
 ngspice runs with the detector core taken from its extracted layout
 (capacitance only), except the logic and flow rows. The detcore
 configuration (DRC, LVS, extraction, core_rl) and the valdetect
@@ -41,22 +41,22 @@ at each corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| return_loss_76 | at least 10 dB | 9.503 | 9.489 | 9.264 | rl |
+| return_loss_76 | at least 10 dB | 9.505 | 9.491 | 9.266 | rl |
 | return_loss_81 | at least 10 dB | 9.155 | 9.156 | 8.931 | rl |
-| power_point_error | at most 1 dB | 0.4613 | 0.1633 | 0.7791 | ppe |
-| trim_lsb | at most 0.5 | 0.4805 | 0.4882 | 0.4567 | ppe |
-| error_band_wide | at most 1 dB (stretch) | 0.4495 | 0.1909 | 0.9537 | ppe |
-| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | -0.03 | 0.568 | -1.133 | ppe |
+| power_point_error | at most 1 dB | 0.4679 | 0.1725 | 0.7899 | ppe |
+| trim_lsb | at most 0.5 | 0.4801 | 0.4876 | 0.4565 | ppe |
+| error_band_wide | at most 1 dB (stretch) | 0.4565 | 0.1951 | 0.9637 | ppe |
+| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | -0.016 | 0.588 | -1.128 | ppe |
 | calibration_cycles | at most 64 cycles | 56 | 56 | 56 | whole |
 | residual_zero | at most -40 dBm | -55.74 | -51.58 | -47.82 | whole |
-| residual_zero_mismatch | at most -40 dBm, out of reach | -52.61 to -27.44 dBm (20 samples, 9 over the limit) | | | trim |
+| residual_zero_mismatch | at most -40 dBm, out of reach | -52.61 to -27.43 dBm (20 samples, 9 over the limit) | | | trim |
 | offset_before_trim | reported (stretch) | -45.65 to -24.85 dBm; -5.1 mean and 18.9 sigma V(-40) (20 samples) | | | trim |
 | output_noise | at most -45 dBm | -45.19 |  |  | noise |
 | phase_margin_measure | at least 55 deg | 68.47 | 84.65 | 58.15 | pm |
 | phase_margin_calibrate | at least 55 deg | 90.09 | 90.6 | 90.31 | pm |
 | supply_current | at most 2 mA | 1.847 |  |  | whole |
-| channel_typical | at most 1 dB | 0.4514 |  |  | whole |
-| channel_corners | at most 1 dB | 0.4514 | 0.1279 | 0.7022 | whole |
+| channel_typical | at most 1 dB | 0.4495 |  |  | whole |
+| channel_corners | at most 1 dB | 0.4495 | 0.1299 | 0.6992 | whole |
 | model_agreement | at most 0.5 dB | 0.1313 | 0.1395 | 0.0973 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
@@ -65,14 +65,16 @@ at each corner.
 | flow_hold_slow | at least 0 ns | 0.3287 |  |  | flow |
 | flow_setup_fast | at least 0 ns | 39.39 |  |  | flow |
 | flow_hold_fast | at least 0 ns | 0.1074 |  |  | flow |
-| ppe_settled | at most 0.05 dB | 0.0222 | 0.0135 | 0.042 | ppe |
+| ppe_settled | at most 0.05 dB | 0.0142 | 0.0247 | 0.0163 | ppe |
 | ppe_zero_floor | at most 0.1 | 0 | 0 | 0 | ppe |
 | rl_zero_floor | at most 0.1 | 1.144e-07 | 1.254e-07 | 1.009e-06 | rl |
+| return_loss_cm_76 | at least 10 dB | 13.67 | 14.25 | 12.49 | rl |
+| return_loss_cm_81 | at least 10 dB | 13.37 | 13.94 | 12.25 | rl |
 | noise_zero_floor | at most 0.1 | 0 |  |  | noise |
 | trim_zero_floor | at most 0.1 | 0 (20 samples) | | | trim |
-| whole_settled | at most 0.05 dB | 0.0228 | 0.0429 | 0.0144 | whole |
-| follower_headroom | at least 0.1 V | 0.3278 | 0.1469 | 0.5472 | ppe |
-| follower_gain | at least -0.1 and at most 0.1 dB | 0.0451 | 0.0065 | 0.2577 | ppe |
+| whole_settled | at most 0.05 dB | 0.0201 | 0.0412 | 0.0113 | whole |
+| follower_headroom | at least 0.1 V | 0.3271 | 0.1462 | 0.5468 | ppe |
+| follower_gain | at least -0.1 and at most 0.1 dB | 0.0457 | 0.0067 | 0.2584 | ppe |
 | calibration_edge | at least -1 and at most 1 | 0 | 0 | 0 | caledge |
 | residual_half_step | at least -0.5 and at most 0.5 | -0.0556 | -0.1446 | 0.3552 | ppe |
 | calibration_gain | at least 29.5 and at most 30.5 dB | 30.18 | 30.21 | 29.87 | pm |
@@ -93,42 +95,45 @@ at each corner.
 | comparator_offset_sigma_high | at most 1 mV | 0.519 (20 samples) | | | comp_offset |
 
 The core_return_loss_81 row of the detcore configuration read 9.13 dB at
-slow_cold and 8.89 dB at fast_hot (limit 10). A port-terminated input
-network met all three return-loss rows on a redrawn core (10.12 dB at
-81 GHz at worst, common mode 13.95 dB) but missed ppe_settled, the model
-bench's settling check and two trim operating points at fast_hot and under
-mismatch, so it was not kept (doc/failures.rst 1.14, 3.6).
+slow_cold and 8.89 dB at fast_hot (limit 10). The common-mode return loss
+(both lines in phase from 25 ohm) is met with more than 2 dB to spare, while
+the differential one is not. A port-terminated input network met all three
+differential rows on a redrawn core (10.12 dB at 81 GHz at worst, common
+mode 13.95 dB) but missed ppe_settled, the model bench's settling check and
+two trim operating points at fast_hot and under mismatch, so it was not kept
+(doc/failures.rst 1.14, 3.6).
 
 The misses are listed with their figures and reasons in signoff/pending,
 which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
 run's CPU time (user and system time of every process that it waits for)
-at its end. Run O, the CI run of commit 96abfea (fresh clone, empty HOME,
-2026-12-24 from 20:15, 32 minutes of wall time on eight cores, nothing else
-running), took 173.2 CPU-minutes (user 172.1, system 1.1), against the 150
-that would fit into 120 minutes on two cores and 264.3 before the benches
-were cut (doc/failures.rst 2.14 to 2.18). Its figures equal run N's to
-every digit. Run N took 190.9 CPU-minutes, because it shared the machine
-with three trim runs of other seeds.
+at its end. Run P (24 minutes of wall time on eight cores, nothing else
+running) took 147.5 CPU-minutes (user 146.5, system 1.0), within the 150
+that fit into 120 minutes on two cores. The CI runs of commits 96abfea and
+0954954, before the cuts of doc/failures.rst 2.19 to 2.21, took 173.2 and
+162.8, and that of commit 882ab1a 264.3.
 
 Every bench prints its own time into its log, and .ci/run sums them per
 bench through benches/cputime.py. The command benches print the CPU time
 of their simulations. The decks print ngspice's analysis time, which
-follows the wall clock and so reads high on a loaded machine. In run O:
+follows the wall clock and so reads high on a loaded machine. The same
+bench can vary by a fifth from run to run: the model bench, unchanged
+since, took 11.7 minutes in the run of commit 0954954 and 14.1 in run P.
+The table gives both runs.
 
-| Bench | Runs | Minutes | Measure |
-|---|---|---|---|
-| whole | 3 | 49.1 | ngspice analysis time |
-| trim | 20 | 43.1 | CPU |
-| ppe | 3 | 34.5 | ngspice analysis time |
-| model | 3 | 12.6 | CPU |
-| caledge | 3 | 10.8 | CPU |
-| noise | 1 | 5.0 | ngspice analysis time |
-| rl | 3 | 4.4 | ngspice analysis time |
-| comp_offset | 20 | 2.3 | ngspice analysis time |
-| flow | 1 | 1.3 | CPU |
-| dac, trimstart, pm, comp, logic | 13 | 1.5 | both |
-| core_rl (detcore) | 3 | 1.5 | ngspice analysis time |
-| faults stage: rl, dac, pm, logic | 11 | 5.1 | both |
+| Bench | Runs | Minutes in run P | Minutes, commit 0954954 | Measure |
+|---|---|---|---|---|
+| whole | 3 | 46.2 | 46.0 | ngspice analysis time |
+| trim | 20 | 38.4 | 40.6 | CPU |
+| ppe | 3 | 23.0 | 32.2 | ngspice analysis time |
+| model | 3 | 14.1 | 11.7 | CPU |
+| caledge | 3 | 4.6 | 9.9 | CPU |
+| rl | 3 | 4.5 | 4.6 | ngspice analysis time |
+| comp_offset | 20 | 2.7 | 2.3 | ngspice analysis time |
+| noise | 1 | 1.6 | 4.6 | ngspice analysis time |
+| flow | 1 | 1.5 | 1.2 | CPU |
+| dac, trimstart, pm, comp, logic | 13 | 1.8 | 1.5 | both |
+| core_rl (detcore) | 3 | 1.6 | 1.6 | ngspice analysis time |
+| faults stage: rl, dac, pm, logic | 11 | 5.7 | 4.6 | both |
 
 ![detcore layout](doc/detcore_layout.png)
 
@@ -150,8 +155,8 @@ budget procedures that signoff ships (/opt/signoff/sdc.tcl).
 
 Run the whole channel at one corner (calibration, code, residual and
 readings at -32, -30, -20 and -10 dBm) on the extracted core. It is one
-ngspice run of about 18 minutes on one core (17.0 CPU minutes at tt,
-2026-12-24), and its results go to build/whole/CORNER:
+ngspice run of about 15 minutes on one core (13.9 CPU minutes at tt,
+2026-12-24, doc/failures.rst 2.20), and its results go to build/whole/CORNER:
 
     make whole CORNER=fast_hot
 
