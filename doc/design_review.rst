@@ -358,5 +358,5 @@ are the next step of the design.
        and the code sweep is one transient from a single operating point,
        because a falling bit left a DAC tail floating in Newton's first
        iteration (failures 2.15, 2.16).
-     - make trimseeds over seeds 101 to 200: all 100 converged with the
-       bench as it stands (failures 2.16)
+     - make trimseeds over seeds 101 to 200: all 100 converged, and again
+       with the shorter holds and edges of failures 2.21

@@ -2124,8 +2124,11 @@ converged and passed in both runs, with the same code and residual each, in
 80 to 119 and 84 to 121 CPU seconds a seed. The sweeps of seeds 127 and 169
 took 15 and 14 s by the times of their files, against 26 and 23 s in the first
 run. Seed 127 found code 0 with -35.31 dBm and seed 169 code 52 with
--45.56 dBm, as in 2.16. The other 86 seeds of 2.16 were not rerun with this
-bench.
+-45.56 dBm, as in 2.16. All 100 seeds 101 to 200 were then rerun with the
+bench as merged (benches/trim.py --seeds 101-200 --jobs 8, extracted core,
+2026-12-25 from 00:43, nothing else running): 100 of 100 passed, in 151.5
+CPU minutes and 20 minutes of wall time. As in 2.16, 39 seeds read a
+residual over -40 dBm (worst -24.29 dBm) and 43 found code 0 or 63.
 
 With 2.19 to 2.21 the CI run of commit 0d7c980 (fresh clone, empty HOME,
 2026-12-25 from 00:04, nothing else running) took 147.5 CPU-minutes, against

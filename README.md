@@ -193,8 +193,8 @@ folder a seed and a summary in build/trimseeds/seeds.txt):
 
     make trimseeds
 
-All 100 seeds converged with the bench as it stands (2026-12-24, about 75
-minutes on three jobs, doc/failures.rst 2.16).
+All 100 seeds converged with the bench as it stands (2026-12-25, 151.5
+CPU minutes, 20 minutes on eight jobs, doc/failures.rst 2.21).
 
 `benches/breakdown.py --groups hbt --samples 100 --first-seed 101` draws
 other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
