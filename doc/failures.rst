@@ -2137,6 +2137,9 @@ against 32.2, caledge 4.6 against 9.9, noise 1.6 against 4.6 and trim 38.4
 against 40.6, while whole read 46.2 against 46.0 with about 11 % fewer
 time points and the unchanged model bench 14.1 against 11.7, so this run
 took longer per time point than the one before it.
+A second CI run, of commit 81de1c1 (documents changed only, 2026-12-25
+from 01:08, nothing else running), gave the same values.csv in 136.3
+CPU-minutes, with whole 43.3, trim 36.0, ppe 21.8 and model 12.0.
 
 3. Limits still missed
 ======================

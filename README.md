@@ -108,32 +108,36 @@ which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
 run's CPU time (user and system time of every process that it waits for)
 at its end. Run P (24 minutes of wall time on eight cores, nothing else
 running) took 147.5 CPU-minutes (user 146.5, system 1.0), within the 150
-that fit into 120 minutes on two cores. The CI runs of commits 96abfea and
-0954954, before the cuts of doc/failures.rst 2.19 to 2.21, took 173.2 and
-162.8, and that of commit 882ab1a 264.3.
+that fit into 120 minutes on two cores. Run Q, the CI run of commit 81de1c1
+(fresh clone, empty HOME, 2026-12-25 from 01:08, 22 minutes of wall time,
+nothing else running), whose changes after run P touch only the documents,
+gave the same values.csv to every digit in 136.3 CPU-minutes (user 135.4,
+system 0.9). The CI runs of commits 96abfea and 0954954, before the cuts
+of doc/failures.rst 2.19 to 2.21, took 173.2 and 162.8, and that of commit
+882ab1a 264.3.
 
 Every bench prints its own time into its log, and .ci/run sums them per
 bench through benches/cputime.py. The command benches print the CPU time
 of their simulations. The decks print ngspice's analysis time, which
 follows the wall clock and so reads high on a loaded machine. The same
 bench can vary by a fifth from run to run: the model bench, unchanged
-since, took 11.7 minutes in the run of commit 0954954 and 14.1 in run P.
-The table gives both runs.
+since, took 11.7 minutes in the run of commit 0954954, 14.1 in run P and
+12.0 in run Q. The table gives the three runs.
 
-| Bench | Runs | Minutes in run P | Minutes, commit 0954954 | Measure |
-|---|---|---|---|---|
-| whole | 3 | 46.2 | 46.0 | ngspice analysis time |
-| trim | 20 | 38.4 | 40.6 | CPU |
-| ppe | 3 | 23.0 | 32.2 | ngspice analysis time |
-| model | 3 | 14.1 | 11.7 | CPU |
-| caledge | 3 | 4.6 | 9.9 | CPU |
-| rl | 3 | 4.5 | 4.6 | ngspice analysis time |
-| comp_offset | 20 | 2.7 | 2.3 | ngspice analysis time |
-| noise | 1 | 1.6 | 4.6 | ngspice analysis time |
-| flow | 1 | 1.5 | 1.2 | CPU |
-| dac, trimstart, pm, comp, logic | 13 | 1.8 | 1.5 | both |
-| core_rl (detcore) | 3 | 1.6 | 1.6 | ngspice analysis time |
-| faults stage: rl, dac, pm, logic | 11 | 5.7 | 4.6 | both |
+| Bench | Runs | Run Q | Run P | Commit 0954954 | Measure |
+|---|---|---|---|---|---|
+| whole | 3 | 43.3 | 46.2 | 46.0 | ngspice analysis time |
+| trim | 20 | 36.0 | 38.4 | 40.6 | CPU |
+| ppe | 3 | 21.8 | 23.0 | 32.2 | ngspice analysis time |
+| model | 3 | 12.0 | 14.1 | 11.7 | CPU |
+| caledge | 3 | 4.2 | 4.6 | 9.9 | CPU |
+| rl | 3 | 4.1 | 4.5 | 4.6 | ngspice analysis time |
+| comp_offset | 20 | 2.4 | 2.7 | 2.3 | ngspice analysis time |
+| noise | 1 | 1.3 | 1.6 | 4.6 | ngspice analysis time |
+| flow | 1 | 1.3 | 1.5 | 1.2 | CPU |
+| dac, trimstart, pm, comp, logic | 13 | 1.4 | 1.8 | 1.5 | both |
+| core_rl (detcore) | 3 | 1.6 | 1.6 | 1.6 | ngspice analysis time |
+| faults stage: rl, dac, pm, logic | 11 | 5.0 | 5.7 | 4.6 | both |
 
 ![detcore layout](doc/detcore_layout.png)
 
