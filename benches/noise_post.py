@@ -9,20 +9,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import period_mean
+from valdetect.powerpoint import period_mean, settled_mean, whole_periods
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import MINUS40_MW, equivalent_dbm, minus40_equivalent
-from valdetect.waveform import WaveformError, read_table
+from valdetect.waveform import read_table
 
 FREQUENCY = 79e9
 WINDOW_PERIODS = 158
-
-
-def whole_periods(seconds, name):
-    periods = seconds * FREQUENCY
-    if abs(periods - round(periods)) > 0.1:
-        raise WaveformError(f"{name} = {seconds:.6g} s is not a whole number of periods")
-    return round(periods)
 
 
 def main():
@@ -30,7 +23,7 @@ def main():
     scalars = read_scalars(folder / "scalars.txt", [
         "gain_measure", "gain_calibrate", "noise_measure", "noise_calibrate", "core_zero",
         "start_m32", "start_m30", "stop"])
-    ends = [whole_periods(scalars[name], name) / FREQUENCY
+    ends = [whole_periods(scalars[name], FREQUENCY, name) / FREQUENCY
             for name in ("start_m32", "start_m30", "stop")]
     table = read_table(folder / "staircase.txt", ["time", "core"])
     time, trace = table["time"], table["core"]
@@ -38,12 +31,9 @@ def main():
     # each power's windows at the end of its own hold
     points = []
     for power, end in zip((-32, -30), ends[1:]):
-        last = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, end)
-        before = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS,
-                             end - WINDOW_PERIODS / FREQUENCY)
-        if abs(last - before) > 0.01 * abs(last):
-            raise WaveformError(f"{power} dBm not settled: successive windows read "
-                                f"{before:.6g} and {last:.6g}")
+        scale = abs(period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, end))
+        last, _ = settled_mean(time, trace, FREQUENCY, WINDOW_PERIODS,
+                               tolerance=0.01 * scale, end=end)
         points.append(last - scalars["core_zero"])
     core_m40 = minus40_equivalent([-32, -30], points)
 

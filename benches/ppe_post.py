@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import period_mean
+from valdetect.powerpoint import period_mean, whole_periods
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import errors_db, fit_responsivity, minus40_equivalent, worst
 from valdetect.waveform import WaveformError, read_table
@@ -30,17 +30,11 @@ def window_means(time, core, end):
     return last, before
 
 
-def whole_periods(seconds, name):
-    periods = seconds * FREQUENCY
-    if abs(periods - round(periods)) > 0.1:
-        raise WaveformError(f"{name} = {seconds:.6g} s is not a whole number of periods")
-    return round(periods)
-
-
 def hold_ends(scalars):
     """End of the zero-input hold and of each power's hold, in seconds."""
-    starts = [whole_periods(scalars[f"start_m{-power}"], f"start_m{-power}") for power in POWERS]
-    ends = starts + [whole_periods(scalars["stop"], "stop")]
+    starts = [whole_periods(scalars[f"start_m{-power}"], FREQUENCY, f"start_m{-power}")
+              for power in POWERS]
+    ends = starts + [whole_periods(scalars["stop"], FREQUENCY, "stop")]
     if ends[0] < WINDOW_PERIODS:
         raise WaveformError("zero input is held for less than one window")
     if any(later - earlier < 2 * WINDOW_PERIODS for earlier, later in zip(ends, ends[1:])):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from valdetect.powerpoint import period_mean, settled_mean
+from valdetect.powerpoint import period_mean, settled_mean, whole_periods
 from valdetect.waveform import WaveformError, read_table
 
 CASES = "tests/cases"
@@ -54,6 +54,22 @@ def test_settled_signal_passes_and_settling_one_fails():
     settling = value + 1e-4 * np.exp(-time / 0.1e-9)
     with pytest.raises(WaveformError, match="not settled"):
         settled_mean(time, settling, FREQUENCY, 10, tolerance=1e-6)
+
+
+def test_settled_mean_ends_where_asked():
+    # a step at 20 periods: settled before it, and not settled across it
+    time, value = rf_record(1e-3)
+    stepped = value + 1e-4 * (time > 20 / FREQUENCY)
+    mean, _ = settled_mean(time, stepped, FREQUENCY, 5, tolerance=1e-6, end=20 / FREQUENCY)
+    assert mean == pytest.approx(1e-3, rel=1e-4)
+    with pytest.raises(WaveformError, match="not settled"):
+        settled_mean(time, stepped, FREQUENCY, 5, tolerance=1e-6, end=25 / FREQUENCY)
+
+
+def test_whole_periods():
+    assert whole_periods(158 / FREQUENCY, FREQUENCY, "start") == 158
+    with pytest.raises(WaveformError, match="whole number"):
+        whole_periods(158.5 / FREQUENCY, FREQUENCY, "start")
 
 
 def test_read_table(tmp_path):

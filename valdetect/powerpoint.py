@@ -29,11 +29,12 @@ def period_mean(time, value, frequency, periods, end=None):
     return area / (stop - start)
 
 
-def settled_mean(time, value, frequency, periods, tolerance):
-    """Mean over the last `periods` periods, checked against the mean of the
-    `periods` before them.  Raises when the two windows differ by more than
-    `tolerance` (same unit as value).  Returns (mean, change)."""
-    stop = np.asarray(time, dtype=float)[-1]
+def settled_mean(time, value, frequency, periods, tolerance, end=None):
+    """Mean over the last `periods` periods up to `end` (default: the last
+    time point), checked against the mean of the `periods` before them.
+    Raises when the two windows differ by more than `tolerance` (same unit
+    as value).  Returns (mean, change)."""
+    stop = np.asarray(time, dtype=float)[-1] if end is None else float(end)
     last = period_mean(time, value, frequency, periods, stop)
     before = period_mean(time, value, frequency, periods, stop - periods / frequency)
     change = last - before
@@ -42,3 +43,11 @@ def settled_mean(time, value, frequency, periods, tolerance):
             f"not settled: successive windows read {before:.6g} and {last:.6g} "
             f"(change {change:.3g}, tolerance {tolerance:.3g})")
     return last, change
+
+
+def whole_periods(seconds, frequency, name):
+    """seconds as a count of RF periods; raises unless it is a whole one."""
+    periods = seconds * frequency
+    if abs(periods - round(periods)) > 0.1:
+        raise WaveformError(f"{name} = {seconds:.6g} s is not a whole number of periods")
+    return round(periods)
