@@ -2312,11 +2312,21 @@ extracted netlist:
    fast_hot (rl bench, extracted), and 10.23, 10.18 and 10.08 dB from
    core_rl.
 
-return_loss_76, return_loss_81 and core_return_loss_81 are met at every
-corner, with at least 0.08 dB of margin, short of the 11 dB aimed at. The
-remaining capacitance is the devices' own Cbe across the port, the plate
-loads and about 1.5 fF of wiring on each emitter node, and further return
-loss costs response (1.14). The common mode reads at least 13.9 dB.
+With network 8, return_loss_76, return_loss_81 and core_return_loss_81
+were met at every corner, with at least 0.08 dB of margin, short of the 11
+dB aimed at. The remaining capacitance is the devices' own Cbe across the
+port, the plate loads and about 1.5 fF of wiring on each emitter node, and
+further return loss costs response (1.14). The common mode read at least
+13.9 dB.
+
+Network 8 was not kept: in the CI run of commit a95a3a3 it missed
+ppe_settled at fast_hot (3.6), the model bench's settling check at fast_hot
+and the trim operating points of samples 4 and 16, all of which the
+network of attempt 2 meets (1.14). The core went back to attempt 2, and the
+three rows stay in signoff/pending with its figures: 9.26 and 8.93 dB at 76
+and 81 GHz at fast_hot (rl bench) and 8.89 dB at fast_hot from core_rl.
+The common mode of that core reads 12.25 dB at worst (CI run of commit
+0d7c980).
 
 3.5 follower_gain
 -----------------
