@@ -2140,6 +2140,11 @@ took longer per time point than the one before it.
 A second CI run, of commit 81de1c1 (documents changed only, 2026-12-25
 from 01:08, nothing else running), gave the same values.csv in 136.3
 CPU-minutes, with whole 43.3, trim 36.0, ppe 21.8 and model 12.0.
+A third, of commit 391a8dc (post scripts' shared window code and documents
+changed, 2026-12-25 from 01:58, nothing else running), gave every README
+figure within 0.2 % of the run of 0d7c980 in 102.3 CPU-minutes, with whole
+32.5, trim 24.6, ppe 15.8 and model 10.8; the benches are unchanged, so
+the drop is the machine's speed on that run, not the design.
 
 3. Limits still missed
 ======================

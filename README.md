@@ -122,22 +122,29 @@ of their simulations. The decks print ngspice's analysis time, which
 follows the wall clock and so reads high on a loaded machine. The same
 bench can vary by a fifth from run to run: the model bench, unchanged
 since, took 11.7 minutes in the run of commit 0954954, 14.1 in run P and
-12.0 in run Q. The table gives the three runs.
+12.0 in run Q.
 
-| Bench | Runs | Run Q | Run P | Commit 0954954 | Measure |
-|---|---|---|---|---|---|
-| whole | 3 | 43.3 | 46.2 | 46.0 | ngspice analysis time |
-| trim | 20 | 36.0 | 38.4 | 40.6 | CPU |
-| ppe | 3 | 21.8 | 23.0 | 32.2 | ngspice analysis time |
-| model | 3 | 12.0 | 14.1 | 11.7 | CPU |
-| caledge | 3 | 4.2 | 4.6 | 9.9 | CPU |
-| rl | 3 | 4.1 | 4.5 | 4.6 | ngspice analysis time |
-| comp_offset | 20 | 2.4 | 2.7 | 2.3 | ngspice analysis time |
-| noise | 1 | 1.3 | 1.6 | 4.6 | ngspice analysis time |
-| flow | 1 | 1.3 | 1.5 | 1.2 | CPU |
-| dac, trimstart, pm, comp, logic | 13 | 1.4 | 1.8 | 1.5 | both |
-| core_rl (detcore) | 3 | 1.6 | 1.6 | 1.6 | ngspice analysis time |
-| faults stage: rl, dac, pm, logic | 11 | 5.0 | 5.7 | 4.6 | both |
+Run R, the CI run of commit 391a8dc (fresh clone, empty HOME, 2026-12-25
+from 01:58, under 27 minutes of wall time, nothing else running), whose changes
+after run Q touch only the post scripts' shared window code and the
+documents, gave every figure of the table below within 0.2 % of run P in
+102.3 CPU-minutes (user 101.4, system 0.9); its benches summed to 101.3
+minutes. The table gives the four runs.
+
+| Bench | Runs | Run R | Run Q | Run P | Commit 0954954 | Measure |
+|---|---|---|---|---|---|---|
+| whole | 3 | 32.5 | 43.3 | 46.2 | 46.0 | ngspice analysis time |
+| trim | 20 | 24.6 | 36.0 | 38.4 | 40.6 | CPU |
+| ppe | 3 | 15.8 | 21.8 | 23.0 | 32.2 | ngspice analysis time |
+| model | 3 | 10.8 | 12.0 | 14.1 | 11.7 | CPU |
+| caledge | 3 | 3.7 | 4.2 | 4.6 | 9.9 | CPU |
+| rl | 3 | 3.3 | 4.1 | 4.5 | 4.6 | ngspice analysis time |
+| comp_offset | 20 | 2.0 | 2.4 | 2.7 | 2.3 | ngspice analysis time |
+| noise | 1 | 1.2 | 1.3 | 1.6 | 4.6 | ngspice analysis time |
+| flow | 1 | 1.3 | 1.3 | 1.5 | 1.2 | CPU |
+| dac, trimstart, pm, comp, logic | 13 | 1.3 | 1.4 | 1.8 | 1.5 | both |
+| core_rl (detcore) | 3 | 0.9 | 1.6 | 1.6 | 1.6 | ngspice analysis time |
+| faults stage: rl, dac, pm, logic | 11 | 3.9 | 5.0 | 5.7 | 4.6 | both |
 
 ![detcore layout](doc/detcore_layout.png)
 
