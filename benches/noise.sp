@@ -37,14 +37,9 @@ Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 * 100 ohm differential source
 * ------------------------------------------------------------------------------
 
-* Zero input for one window, then -32 and -30 dBm, held as in the ppe bench's
-* staircase. The delays are whole periods, so the two steps add in phase.
-.func amplitude(power) {sqrt(200e-3*pow(10, power/10))}
-.param frf    = 79e9
-.param hold32 = 790
-.param hold30 = 790
-.param t32    = {158/frf}
-.param t30    = {t32 + hold32/frf}
+* Zero input for one window, then -32 and -30 dBm, the ppe bench's
+* staircase up to its -28 dBm step.
+.include benches/staircase.sp
 .csparam tstop = {t30 + hold30/frf}
 
 Vrf32p  srcp  sp30  dc 0 ac 1 sin(0 {amplitude(-32)} {frf} {t32})

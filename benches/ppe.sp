@@ -41,21 +41,17 @@ Xdrv    b0 b1 b2 b3 b4 b5 bc bs code0 code1 code2 code3 code4 code5
 * window, then each power in turn. Each series source adds one amplitude
 * step after a whole number of periods, so the steps add in phase.
 * -32 and -30 dBm give V(-40) and keep the 10 ns that every point had when
-* each started from zero. Every later power starts from the level of the one
-* below, 63 % of its own, and opens with a kick of 75 periods (0.95 ns) at
-* 2P - P', where P' is the power below, which brings the core near its end
-* value, so that it is held 6.5 ns (514 periods) in all. Held 8.5 ns without
-* the kick, they read ppe_settled 0.035 dB at fast_hot against 0.016 with it,
-* and lay as far from a staircase of 20 ns holds (failures 2.19).
-.func amplitude(power) {sqrt(200e-3*pow(10, power/10))}
+* each started from zero (staircase.sp). Every later power starts from the
+* level of the one below, 63 % of its own, and opens with a kick of 75
+* periods (0.95 ns) at 2P - P', where P' is the power below, which brings
+* the core near its end value, so that it is held 6.5 ns (514 periods) in
+* all. Held 8.5 ns without the kick, they read ppe_settled 0.035 dB at
+* fast_hot against 0.016 with it, and lay as far from a staircase of 20 ns
+* holds (failures 2.19).
+.include benches/staircase.sp
 .func kick(power)      {sqrt(200e-3*(2*pow(10, power/10) - pow(10, (power - 2)/10)))}
-.param frf    = 79e9
-.param hold32 = 790
-.param hold30 = 790
 .param hold   = 514
 .param kicked = 75
-.param t32    = {158/frf}
-.param t30    = {t32 + hold32/frf}
 .param t28    = {t30 + hold30/frf}
 .param t26    = {t28 + hold/frf}
 .param t24    = {t26 + hold/frf}
@@ -104,41 +100,8 @@ Von10p  sp31  sp32  dc 0 sin(0 {(kick(-10) - amplitude(-10))} {frf} {t10})
 Voff10p sp32  sp33  dc 0 sin(0 {-(kick(-10) - amplitude(-10))} {frf} {t10 + kicked/frf})
 Von8p   sp33  sp34  dc 0 sin(0 {(kick(-8) - amplitude(-8))} {frf} {t8})
 Voff8p  sp34  0     dc 0 sin(0 {-(kick(-8) - amplitude(-8))} {frf} {t8 + kicked/frf})
-Vrf32n  srcn  sn1   dc 0 sin(0 {-amplitude(-32)} {frf} {t32})
-Vrf30n  sn1   sn2   dc 0 sin(0 {-(amplitude(-30) - amplitude(-32))} {frf} {t30})
-Vrf28n  sn2   sn3   dc 0 sin(0 {-(amplitude(-28) - amplitude(-30))} {frf} {t28})
-Vrf26n  sn3   sn4   dc 0 sin(0 {-(amplitude(-26) - amplitude(-28))} {frf} {t26})
-Vrf24n  sn4   sn5   dc 0 sin(0 {-(amplitude(-24) - amplitude(-26))} {frf} {t24})
-Vrf22n  sn5   sn6   dc 0 sin(0 {-(amplitude(-22) - amplitude(-24))} {frf} {t22})
-Vrf20n  sn6   sn7   dc 0 sin(0 {-(amplitude(-20) - amplitude(-22))} {frf} {t20})
-Vrf18n  sn7   sn8   dc 0 sin(0 {-(amplitude(-18) - amplitude(-20))} {frf} {t18})
-Vrf16n  sn8   sn9   dc 0 sin(0 {-(amplitude(-16) - amplitude(-18))} {frf} {t16})
-Vrf14n  sn9   sn10  dc 0 sin(0 {-(amplitude(-14) - amplitude(-16))} {frf} {t14})
-Vrf12n  sn10  sn11  dc 0 sin(0 {-(amplitude(-12) - amplitude(-14))} {frf} {t12})
-Vrf10n  sn11  sn12  dc 0 sin(0 {-(amplitude(-10) - amplitude(-12))} {frf} {t10})
-Vrf8n   sn12  sn13  dc 0 sin(0 {-(amplitude(-8) - amplitude(-10))} {frf} {t8})
-Von28n  sn13  sn14  dc 0 sin(0 {-(kick(-28) - amplitude(-28))} {frf} {t28})
-Voff28n sn14  sn15  dc 0 sin(0 {(kick(-28) - amplitude(-28))} {frf} {t28 + kicked/frf})
-Von26n  sn15  sn16  dc 0 sin(0 {-(kick(-26) - amplitude(-26))} {frf} {t26})
-Voff26n sn16  sn17  dc 0 sin(0 {(kick(-26) - amplitude(-26))} {frf} {t26 + kicked/frf})
-Von24n  sn17  sn18  dc 0 sin(0 {-(kick(-24) - amplitude(-24))} {frf} {t24})
-Voff24n sn18  sn19  dc 0 sin(0 {(kick(-24) - amplitude(-24))} {frf} {t24 + kicked/frf})
-Von22n  sn19  sn20  dc 0 sin(0 {-(kick(-22) - amplitude(-22))} {frf} {t22})
-Voff22n sn20  sn21  dc 0 sin(0 {(kick(-22) - amplitude(-22))} {frf} {t22 + kicked/frf})
-Von20n  sn21  sn22  dc 0 sin(0 {-(kick(-20) - amplitude(-20))} {frf} {t20})
-Voff20n sn22  sn23  dc 0 sin(0 {(kick(-20) - amplitude(-20))} {frf} {t20 + kicked/frf})
-Von18n  sn23  sn24  dc 0 sin(0 {-(kick(-18) - amplitude(-18))} {frf} {t18})
-Voff18n sn24  sn25  dc 0 sin(0 {(kick(-18) - amplitude(-18))} {frf} {t18 + kicked/frf})
-Von16n  sn25  sn26  dc 0 sin(0 {-(kick(-16) - amplitude(-16))} {frf} {t16})
-Voff16n sn26  sn27  dc 0 sin(0 {(kick(-16) - amplitude(-16))} {frf} {t16 + kicked/frf})
-Von14n  sn27  sn28  dc 0 sin(0 {-(kick(-14) - amplitude(-14))} {frf} {t14})
-Voff14n sn28  sn29  dc 0 sin(0 {(kick(-14) - amplitude(-14))} {frf} {t14 + kicked/frf})
-Von12n  sn29  sn30  dc 0 sin(0 {-(kick(-12) - amplitude(-12))} {frf} {t12})
-Voff12n sn30  sn31  dc 0 sin(0 {(kick(-12) - amplitude(-12))} {frf} {t12 + kicked/frf})
-Von10n  sn31  sn32  dc 0 sin(0 {-(kick(-10) - amplitude(-10))} {frf} {t10})
-Voff10n sn32  sn33  dc 0 sin(0 {(kick(-10) - amplitude(-10))} {frf} {t10 + kicked/frf})
-Von8n   sn33  sn34  dc 0 sin(0 {-(kick(-8) - amplitude(-8))} {frf} {t8})
-Voff8n  sn34  0     dc 0 sin(0 {(kick(-8) - amplitude(-8))} {frf} {t8 + kicked/frf})
+* The negative side is the positive one inverted.
+Esrcn   srcn  0     srcp 0 -1
 Rsrcp   srcp rfp 50
 Rsrcn   srcn rfn 50
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import period_mean, whole_periods
+from valdetect.powerpoint import period_mean, settling_db, whole_periods
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import errors_db, fit_responsivity, minus40_equivalent, worst
 from valdetect.waveform import WaveformError, read_table
@@ -21,13 +21,6 @@ POWERS = np.arange(-32, -7, 2)
 BAND = (-30, -10)
 CODES = 64
 TYPICAL_RESPONSIVITY = 1.643             # V/mW, the datasheet's typical figure (ppe at tt, extracted core)
-
-
-def window_means(time, core, end):
-    last = period_mean(time, core, FREQUENCY, WINDOW_PERIODS, end)
-    before = period_mean(time, core, FREQUENCY, WINDOW_PERIODS,
-                         end - WINDOW_PERIODS / FREQUENCY)
-    return last, before
 
 
 def hold_ends(scalars):
@@ -60,9 +53,9 @@ def main():
     core = []
     settle = []
     for end in ends:
-        last, before = window_means(time, trace, end)
+        last, change = settling_db(time, trace, FREQUENCY, WINDOW_PERIODS, end)
         core.append(last)
-        settle.append(abs(10 * np.log10(abs(last / before))) if last * before > 0 else np.inf)
+        settle.append(change)
     core = np.array(core)
     zero_last = period_mean(time, trace, FREQUENCY, WINDOW_PERIODS, zero_end)
 

@@ -279,11 +279,13 @@ def report(folder, temperatures, scalars, sweep):
         start, *ends = starts(temperature)
         points = []
         for end in ends:
-            inside = table["time"] <= end * (1 + 1e-9)
-            time_, core_ = table["time"][inside], table["core"][inside]
-            # 2 % of the response between the last two windows
-            core, _ = settled_mean(time_, core_, FREQUENCY, WINDOW_PERIODS,
-                                   tolerance=0.02 * abs(core_[-1] - core_zero))
+            # the transient stops at the last hold's end, whose time point
+            # may fall short of the computed end by rounding
+            end = min(end, table["time"][-1])
+            # 2 % of the response between the last two windows of the hold
+            response = np.interp(end, table["time"], table["core"]) - core_zero
+            core, _ = settled_mean(table["time"], table["core"], FREQUENCY, WINDOW_PERIODS,
+                                   tolerance=0.02 * abs(response), end=end)
             points.append(core - core_zero)
         core_m40 = minus40_equivalent(list(POWERS), points)
         m40[temperature] = core_m40 * scalars["gain"]

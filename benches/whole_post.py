@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from valdetect.powerpoint import period_mean
+from valdetect.powerpoint import period_mean, settling_db
 from valdetect.scalars import read_scalars
 from valdetect.squarelaw import (MINUS40_MW, equivalent_dbm, errors_db, fit_responsivity,
                                  minus40_equivalent, worst)
@@ -45,10 +45,9 @@ def main():
     settle = []
     for power in powers:
         end = BURSTS[power]
-        last = period_mean(time, out, FREQUENCY, periods(WINDOW), end)
-        before = period_mean(time, out, FREQUENCY, periods(WINDOW), end - WINDOW)
+        last, change = settling_db(time, out, FREQUENCY, periods(WINDOW), end)
         readings.append(last)
-        settle.append(abs(10 * np.log10(last / before)) if last * before > 0 else np.inf)
+        settle.append(change)
     readings = np.array(readings)
 
     fitted = np.isin(powers, FIT)

@@ -1493,6 +1493,11 @@ whose delays are whole periods. A power 2 dB above the one before starts at
 than a point started from zero. ppe_post.py reads each power's two windows at
 the end of its own hold, and the deck saves only rep and det in the
 transient. The noise bench runs the same staircase up to -30 dBm.
+Both now take its start from benches/staircase.sp, and the ppe bench drives
+its negative side as the positive one inverted (a voltage-controlled source)
+in place of a second chain of sources; the ppe bench at fast_hot and the
+noise bench at tt read the same figures to every printed digit as in the CI
+run of commit 391a8dc (signoff sim, 2026-12-25).
 
 A staircase with 10 ns holds (signoff sim, extracted core, 2026-12-24)
 read ppe_settled 0.0163 dB at fast_hot and 0.0057 dB at slow_cold, against

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from valdetect.powerpoint import period_mean, settled_mean, whole_periods
+from valdetect.powerpoint import period_mean, settled_mean, settling_db, whole_periods
 from valdetect.waveform import WaveformError, read_table
 
 CASES = "tests/cases"
@@ -64,6 +64,19 @@ def test_settled_mean_ends_where_asked():
     assert mean == pytest.approx(1e-3, rel=1e-4)
     with pytest.raises(WaveformError, match="not settled"):
         settled_mean(time, stepped, FREQUENCY, 5, tolerance=1e-6, end=25 / FREQUENCY)
+
+
+def test_settling_db():
+    # a 1 % step at 20 periods reads 0.043 dB across it and none before it
+    time, value = rf_record(1e-3)
+    stepped = value + 1e-5 * (time > 20 / FREQUENCY)
+    mean, change = settling_db(time, stepped, FREQUENCY, 5, end=25 / FREQUENCY)
+    assert mean == pytest.approx(1.01e-3, rel=1e-4)
+    assert change == pytest.approx(10 * np.log10(1.01), rel=1e-2)
+    assert settling_db(time, stepped, FREQUENCY, 5, end=20 / FREQUENCY)[1] < 1e-3
+    # windows of opposite sign
+    flipped = value * np.where(time > 20 / FREQUENCY, -1, 1)
+    assert settling_db(time, flipped, FREQUENCY, 5, end=25 / FREQUENCY)[1] == np.inf
 
 
 def test_whole_periods():

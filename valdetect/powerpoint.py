@@ -29,19 +29,35 @@ def period_mean(time, value, frequency, periods, end=None):
     return area / (stop - start)
 
 
+def successive_means(time, value, frequency, periods, end=None):
+    """Means over the last `periods` periods up to `end` (default: the last
+    time point) and over the `periods` before them: (last, before)."""
+    stop = np.asarray(time, dtype=float)[-1] if end is None else float(end)
+    last = period_mean(time, value, frequency, periods, stop)
+    before = period_mean(time, value, frequency, periods, stop - periods / frequency)
+    return last, before
+
+
 def settled_mean(time, value, frequency, periods, tolerance, end=None):
     """Mean over the last `periods` periods up to `end` (default: the last
     time point), checked against the mean of the `periods` before them.
     Raises when the two windows differ by more than `tolerance` (same unit
     as value).  Returns (mean, change)."""
-    stop = np.asarray(time, dtype=float)[-1] if end is None else float(end)
-    last = period_mean(time, value, frequency, periods, stop)
-    before = period_mean(time, value, frequency, periods, stop - periods / frequency)
+    last, before = successive_means(time, value, frequency, periods, end)
     change = last - before
     if abs(change) > tolerance:
         raise WaveformError(
             f"not settled: successive windows read {before:.6g} and {last:.6g} "
             f"(change {change:.3g}, tolerance {tolerance:.3g})")
+    return last, change
+
+
+def settling_db(time, value, frequency, periods, end=None):
+    """Mean over the last `periods` periods up to `end` and its change from
+    the `periods` before them in dB: (mean, |change|), the change infinite
+    where the two windows differ in sign."""
+    last, before = successive_means(time, value, frequency, periods, end)
+    change = abs(10 * np.log10(last / before)) if last * before > 0 else np.inf
     return last, change
 
 
