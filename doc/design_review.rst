@@ -292,7 +292,8 @@ are the next step of the design.
        xtrtol 7 with the comparator pacing on strobe cycles only and a 35 ns
        -30 dBm burst (failures 2.20), shorter trim holds, edges and trip
        search (failures 2.21). 147.5 minutes in the CI run of commit
-       0d7c980, 136.3 in that of 81de1c1 and 102.3 in that of 391a8dc,
+       0d7c980, 136.3 in that of 81de1c1, 102.3 in that of 391a8dc and
+       131.6 in that of 08f7106,
        against 162.8 for commit
        0954954 and 264.3 for 882ab1a. The
        -32, -20 and -10 dBm bursts stay at 40 ns, because they settle with

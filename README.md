@@ -129,7 +129,13 @@ from 01:58, under 27 minutes of wall time, nothing else running), whose changes
 after run Q touch only the post scripts' shared window code and the
 documents, gave every figure of the table below within 0.2 % of run P in
 102.3 CPU-minutes (user 101.4, system 0.9); its benches summed to 101.3
-minutes. The table gives the four runs.
+minutes. Run S, the CI run of commit 08f7106 (fresh clone, empty HOME,
+2026-12-25 from 02:35, 27 minutes of wall time), which shares the
+two-window settling test among the post scripts and the staircase's start
+between the ppe and noise benches, gave the same values.csv as run R to
+every digit in 131.6 CPU-minutes (user 130.3, system 1.3), with whole 54.8,
+trim 35.1, ppe 22.0 and model 12.4 by the benches' logs. The table gives
+runs R, Q and P and that of commit 0954954.
 
 | Bench | Runs | Run R | Run Q | Run P | Commit 0954954 | Measure |
 |---|---|---|---|---|---|---|
