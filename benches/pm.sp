@@ -53,8 +53,10 @@ Xcmp     outp    outn    strobe  q       qb      vdd     0       strongarm
 * differential injection in series with the follower gates
 Vinjp    gfp     swp     dc 0 ac 0.5
 Vinjn    gfn     swn     dc 0 ac 0.5 180
-* common-mode injection in series with the CMFB sense gate
+* common-mode break between the sensed output common mode and the CMFB gates,
+* with a voltage and a current injection (Middlebrook)
 Vinjc    cmg     cm      dc 0 ac 0
+Iinjc    0       cm      dc 0 ac 0
 
 * bbamp_core is the body of bbamp with the loops left open
 Xdut     repo deto loutp loutn cal ibo vdd 0 swp swn gfp gfn cm cmg bbamp_core
@@ -111,17 +113,26 @@ let gbw_mhz = f_measure/1e6
 print pm_measure_deg gbw_mhz
 
 * common-mode loop at measurement gain
-* The follower gates are driven in phase with the sense gate. Otherwise the
-* feedback pair tails close a positive common-mode loop of their own, and
-* the return ratio starts at -180 deg.
-alter @vinjp[acmag] = 1
-alter @vinjn[acmag] = 1
-alter @vinjn[acphase] = 0
+* The loop is broken at cm alone and the differential loop stays closed, so
+* the feedback pairs' own common-mode path through the followers is part of
+* the return ratio. That path is positive and strong at low frequency, so the
+* return ratio starts near -180 deg.
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
 alter @vinjc[acmag] = 1
 ac dec 40 100 10g
-let cmloop = -v(cm)/v(cmg)
+let voltage_ratio = -v(cm)/v(cmg)
+set voltage_plot = $curplot
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 40 100 10g
+let current_ratio = (1 + i(vinjc))/(-i(vinjc))
+let tv = {$voltage_plot}.voltage_ratio
+let cmloop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let cmloop_db = db(cmloop)
 let cmloop_deg = cph(cmloop)*180/pi
+alter @iinjc[acmag] = 0
+meas ac cmfb_dc_db find cmloop_db at=1e3
 meas ac f_cmfb when cmloop_db=0 fall=1
 meas ac ph_cmfb find cmloop_deg when cmloop_db=0 fall=1
 let cmfb_pm_deg = 180 + ph_cmfb
@@ -168,14 +179,22 @@ let settle_tau_ns = 1e9/(2*pi*f_calibrate)
 print pm_calibrate_deg settle_tau_ns
 
 * common-mode loop at calibration gain
-alter @vinjp[acmag] = 1
-alter @vinjn[acmag] = 1
-alter @vinjn[acphase] = 0
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
 alter @vinjc[acmag] = 1
 ac dec 40 100 10g
-let cmloop = -v(cm)/v(cmg)
+let voltage_ratio = -v(cm)/v(cmg)
+set voltage_plot = $curplot
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 40 100 10g
+let current_ratio = (1 + i(vinjc))/(-i(vinjc))
+let tv = {$voltage_plot}.voltage_ratio
+let cmloop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let cmloop_db = db(cmloop)
 let cmloop_deg = cph(cmloop)*180/pi
+alter @iinjc[acmag] = 0
+meas ac cmfb_dc_cal_db find cmloop_db at=1e3
 meas ac f_cmfb_cal when cmloop_db=0 fall=1
 meas ac ph_cmfb_cal find cmloop_deg when cmloop_db=0 fall=1
 let cmfb_cal_pm_deg = 180 + ph_cmfb_cal

@@ -14,8 +14,6 @@ whole: calibration and readings of the whole channel
 * allowed, raises done by 6.75 us, so the zero window (6.80 to 6.90 us) and
 * the bursts of -32, -30, -20 and -10 dBm (from 6.90, 6.94, 6.975 and
 * 7.015 us, each read over its last 10 ns) wait for the latest legal done.
-* The -30 dBm burst is 35 ns long, because it starts from the settled
-* -32 dBm one.
 
 * ------------------------------------------------------------------------------
 * Supply, bias and loads
@@ -41,23 +39,13 @@ Xdstart start starts vdd 0 sg13g2_buf_1
 * 100 ohm differential source, stepped bursts
 * ------------------------------------------------------------------------------
 
-* Steps add in series; each delay is a whole number of RF periods (79 GHz).
-Vp32    srcp  p1 sin(0 11.2335m 79e9 6.90u)
-Vp30    p1    p2 sin(0 2.9086m  79e9 6.94u)
-Vp20    p2    p3 sin(0 30.5793m 79e9 6.975u)
-Vp10    p3    0  sin(0 96.6996m 79e9 7.015u)
-Vn32    srcn  n1 sin(0 -11.2335m 79e9 6.90u)
-Vn30    n1    n2 sin(0 -2.9086m  79e9 6.94u)
-Vn20    n2    n3 sin(0 -30.5793m 79e9 6.975u)
-Vn10    n3    0  sin(0 -96.6996m 79e9 7.015u)
-Rsrcp   srcp rfp 50
-Rsrcn   srcn rfn 50
+.param burst_start=6.90u
+.include benches/bursts.sp
 
 * ------------------------------------------------------------------------------
 * Step pacing
 * ------------------------------------------------------------------------------
 
-.param burst_start=6.90u
 .include benches/pacing.sp
 .include benches/burst_pacing.sp
 
@@ -68,7 +56,7 @@ Rsrcn   srcn rfn 50
 Xdut    rfp rfn outp outn ibias clk start done code0 code1 code2 code3 code4 code5
 +       vdd 0                                                         valdetect
 
-.tran 1n 7.055u
+.tran 1n {end_10}
 
 .control
 set num_threads=1
@@ -87,7 +75,7 @@ save v(outp) v(outn) v(start) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3)
 * zero window run at 7, the default without such devices, and the run stops
 * where the bursts begin to go on at 50.
 set xtrtol=7
-stop when time > 6.9u
+stop when time > $&burst_start
 run
 delete all
 set xtrtol=50
@@ -108,6 +96,11 @@ let t_done_us = 1e6*t_done
 echo "code = $&code"
 echo "done_us = $&t_done_us"
 echo "done $&t_done" > scalars.txt
+echo "burst_start $&burst_start" >> scalars.txt
+echo "end_32 $&end_32" >> scalars.txt
+echo "end_30 $&end_30" >> scalars.txt
+echo "end_20 $&end_20" >> scalars.txt
+echo "end_10 $&end_10" >> scalars.txt
 
 meas tran idd_zero avg i(vdd) from=6.8u to=6.9u
 meas tran idd_m10 avg i(vdd) from=7.035u to=7.055u
@@ -115,7 +108,8 @@ let idd = 1000*max(abs(idd_zero), abs(idd_m10))
 echo "idd_ma = $&idd"
 
 let out = v(outp) - v(outn)
-wrdata out.txt out
+let cm = (v(outp) + v(outn))/2
+wrdata out.txt out cm
 
 * analysis time for the run's log, also before every reset, which clears it
 rusage time

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from valdetect.powerpoint import period_mean, settled_mean, settling_db, whole_periods
+from valdetect.powerpoint import (peak_to_peak, period_mean, settled_mean, settling_db,
+                                  whole_periods)
 from valdetect.waveform import WaveformError, read_table
 
 CASES = "tests/cases"
@@ -107,3 +108,28 @@ def test_bad_tables_fail(name, message):
 def test_missing_column_fails():
     with pytest.raises(WaveformError, match="no column"):
         read_table(f"{CASES}/wave_good.txt", ["v(missing)"])
+
+
+def test_peak_to_peak_of_known_ripple():
+    # 17 MHz ripple of 0.4 mV peak to peak on 50 uV, read over 100 ns
+    time = np.linspace(0, 300e-9, 3001)
+    value = 50e-6 + 0.2e-3 * np.sin(2 * np.pi * 17e6 * time)
+    assert peak_to_peak(time, value, 150e-9, 250e-9) == pytest.approx(0.4e-3, rel=1e-3)
+    assert peak_to_peak(time, np.full(time.size, 50e-6), 150e-9, 250e-9) == 0
+
+
+def test_peak_to_peak_reads_only_its_window():
+    # a step outside the window is not read, one inside it is
+    time = np.linspace(0, 300e-9, 3001)
+    value = np.where(time < 100e-9, 1.0, 0.0)
+    assert peak_to_peak(time, value, 150e-9, 250e-9) == 0
+    assert peak_to_peak(time, value, 50e-9, 250e-9) == pytest.approx(1.0)
+
+
+def test_peak_to_peak_window_must_fit():
+    time = np.linspace(0, 300e-9, 3001)
+    value = np.zeros(time.size)
+    with pytest.raises(WaveformError):
+        peak_to_peak(time, value, 250e-9, 350e-9)
+    with pytest.raises(WaveformError):
+        peak_to_peak(time, value, 200e-9, 100e-9)

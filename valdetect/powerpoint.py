@@ -61,6 +61,21 @@ def settling_db(time, value, frequency, periods, end=None):
     return last, change
 
 
+def peak_to_peak(time, value, start, end):
+    """Largest less smallest value from start to end, with the window's edges
+    interpolated; the window must lie inside the record."""
+    time, value = series(time, value)
+    if not start < end:
+        raise WaveformError("the window must end after it starts")
+    if start < time[0] or end > time[-1]:
+        raise WaveformError(
+            f"window {start:.4g} to {end:.4g} s lies outside the record "
+            f"{time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < end)
+    window = np.concatenate((np.interp([start, end], time, value), value[inside]))
+    return float(window.max() - window.min())
+
+
 def whole_periods(seconds, frequency, name):
     """seconds as a count of RF periods; raises unless it is a whole one."""
     periods = seconds * frequency
