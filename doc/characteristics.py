@@ -19,8 +19,9 @@ from valdetect.waveform import WaveformError
 
 DATASHEET = ROOT / "doc/datasheet.rst"
 CONFIGS = [ROOT / "signoff/valdetect.limits.toml", ROOT / "signoff/valdetect.toml"]
+CROSSING = ROOT / "signoff/crossing.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-BLOCKS = ["characteristics", "model"]
+BLOCKS = ["characteristics", "model", "crossing"]
 
 # ------------------------------------------------------------------------------
 # Rows by group, with the datasheet's words for them
@@ -161,6 +162,25 @@ def trim_table(folder, count):
                  ["Figure", "Value"], body)
 
 
+def crossing_table(folder):
+    """Every row of the crossing configuration with its one value."""
+    config = tomllib.loads(CROSSING.read_text())
+    corner = config["corner"][0]["name"]
+    try:
+        values, _ = read_values(folder / "spec/values.csv")
+    except WaveformError as error:
+        fail(str(error))
+    body = []
+    for spec in config["spec"]:
+        found = values.get(spec["name"], {})
+        if corner not in found:
+            fail(f"crossing row {spec['name']} has no value at {corner}")
+        body.append([spec["about"][0].upper() + spec["about"][1:], number(found[corner]),
+                     spec.get("unit", ""), limit_text(spec)])
+    return table(f"The table below gives every row at {corner}.",
+                 ["Parameter", "Value", "Unit", "Limit"], body)
+
+
 def build(values, rows, run, folder):
     lines = []
     for title, entries in GROUPS:
@@ -203,6 +223,8 @@ def build(values, rows, run, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default="build/signoff/valdetect")
+    parser.add_argument("--crossing", default="build/signoff/crossing",
+                        help="sign-off run of signoff/crossing.toml")
     parser.add_argument("--run", required=True, help="name of the sign-off run")
     arguments = parser.parse_args()
 
@@ -211,6 +233,7 @@ def main():
     except WaveformError as error:
         fail(str(error))
     generated = build(values, read_rows(), arguments.run, Path(arguments.folder))
+    generated["crossing"] = crossing_table(Path(arguments.crossing))
 
     text = DATASHEET.read_text().splitlines()
     for block in BLOCKS:

@@ -103,7 +103,10 @@ pins below.
 The channel is specified over the conditions below. The corners combine them
 as tt (typical process, 1.2 V, 27 C), slow_cold (slow MOS, worst-case
 resistors, capacitors and HBTs, 1.14 V, -40 C) and fast_hot (fast MOS,
-best-case passives and HBTs, 1.26 V, 125 C).
+best-case passives and HBTs, 1.26 V, 125 C). A fourth corner,
+slow_cold_fast_rc, crosses slow MOS at 1.14 V and -40 C with best-case
+resistors and capacitors and worst-case HBTs, and holds the amplifier's
+loops and a calibration from power-up (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +464,17 @@ which can move the last decision by one code.
 
 .. image:: plot_loopgain.png
    :alt: amplifier loop gain at both gains and three corners
+
+The CMFB phase margins are those of the common-mode loop broken between the
+sensed output common mode and the CMFB gates alone, with the differential
+loop closed, from a voltage and a current injection at that break. The
+feedback pairs' own common-mode path through the followers stays inside
+that loop, so its return ratio starts near -180 deg with 16 to 18 dB of DC
+gain.
+
+.. begin generated crossing
+
+.. end generated crossing
 
 5. Calibration sequence
 =======================

@@ -363,3 +363,26 @@ are the next step of the design.
        iteration (failures 2.15, 2.16).
      - make trimseeds over seeds 101 to 200: all 100 converged, and again
        with the shorter holds and edges of failures 2.21
+
+5. Later findings
+=================
+
+The cases below were found on the finished channel, outside the reviews
+above. Each row gives the failing case, the fix and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - Slow MOS, cold, fast passives. The catch sat half on and the
+       common-mode loop oscillated, which the old reading hid.
+     - serious
+     - Catch threshold from vref, own sense resistors, shorter CMFB
+       mirror (failures 1.15, 2.22).
+     - signoff/crossing.toml; cmfb rows

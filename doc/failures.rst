@@ -512,6 +512,87 @@ ppe_settled 0.014 dB (signoff sim, 18.6 minutes). The tt and fast_hot ppe
 runs were made with Re of 9.5 µm: 0.156 and 0.459 dB, trim_lsb 0.486 and
 0.470, and ppe_settled 0.0503 dB at fast_hot against 0.05 dB.
 
+1.15 bbamp common-mode loop with slow MOS and fast passives
+----------------------------------------------------------
+
+At the crossing of slow MOS, -40 C and 1.14 V with best-case resistors and
+capacitors (HBTs worst case, corner slow_cold_fast_rc of
+signoff/crossing.toml) the amplifier's common-mode loop oscillated. Broken
+at cm alone and read with two injections (2.22), it had 38.9 dB of DC gain
+and a phase margin of -29.1 deg at measurement gain and -66.8 deg at
+calibration gain, where the three corners read 16 to 18 dB (pm bench,
+2026-12-25). The whole circuit, calibrated 30 us after a supply ramp, read
+its -32 and -30 dBm bursts unsettled by 0.44 dB, with 0.52 mV peak to peak
+of outp - outn in the zero window, 4.5 V(-40), while its residual of
+-43.2 dBm still met the limit (powerup bench, same day).
+
+The low-state catch caused it. Its detector, a 2/1 um NMOS on cm, held
+catch at vss only above its own threshold, about 0.39 V with slow MOS at
+-40 C, while the outputs sat at 0.385 V there (vref is 0.274 V with the low
+resistors). catch rested at 0.36 V, its sinks drew from the fold nodes, and
+the high-impedance catch node made a second common-mode path of high gain.
+A PMOS pair now compares cm with vlow, the midpoint of the vref resistor,
+and the current of its vlow side, mirrored, holds catch at vss against the
+pull-up. The threshold then follows vref and lies 0.2 V or more below the
+outputs at every corner, and catch reads 21 to 34 mV in normal operation.
+
+With the catch mended, the same reading left the loop short of the
+project's 55 deg at every corner. Each step below was read on the pm
+bench's circuit at the four corners (2026-12-25), as phase margin at
+measurement and at calibration gain in degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change
+     - tt
+     - slow_cold
+     - fast_hot
+     - crossing
+   * - catch mended alone
+     - 45.4 / 24.4
+     - 46.1 / 26.9
+     - 45.5 / 32.0
+     - 42.9 / 25.3
+   * - own sense resistors, 2 x 45 kohm from the outputs to cm
+     - 47.9 / 54.6
+     - 49.6 / 58.8
+     - 47.2 / 50.3
+     - 45.2 / 52.0
+   * - sense diode and sinks at half length, 20 um capacitors across the
+       sense resistors (kept)
+     - 61.2 / 66.4
+     - 64.1 / 71.0
+     - 55.9 / 58.3
+     - 57.2 / 62.5
+
+The string's midpoint had reached cm through the inner taps at calibration
+gain, and the follower gates on those taps put a pole of 7 to 18 MHz into
+the sensed common mode. The gate capacitance at cref and the degenerated
+sense diode made a pole of about 30 MHz. The feedback pairs'
+tails also feed the fold nodes with a common-mode current that rises with
+the outputs through the followers, a positive path about an eighth as
+strong as the sense path at low frequency, which ideal tails showed to cost
+about 10 deg at measurement gain. The capacitors trade the common-mode
+margin at fast_hot against the differential one: 16 um gave 55.0 and
+57.0 deg, 20 um 55.9 and 56.1 deg, 24 um 56.7 and 55.1 deg. Sinks and
+diode of a quarter of the area gave about 2 deg more and bias mirrors and
+tails at L = 8 um about 2 deg more, at 0.07 dB of output noise and four
+times the tail area, and were not kept.
+
+Several catch and mirror sizes on the way broke the channel's operating
+point at fast_hot in one or more codes of the ppe bench's search (gmin
+stepping, source stepping and the transient start all failed, and ngspice
+reported NaN in a temperature limiting function and singular internal nodes
+of the r3_cmc resistors). Which sizes failed did not follow the size: with
+the other changes in place, an NMOS detector 1 um long converged at 8 um
+of width and failed at 6 and 10 um, and the
+unchanged design's own noise deck fails the same way at fast_hot. The kept
+sizes were checked in all nine search codes of the ppe deck at fast_hot and
+in the first operating point of the ppe, whole, rl and noise decks at the
+four corners, and then in the benches of a full sign-off run.
+
 2. Benches
 ==========
 
@@ -2150,6 +2231,30 @@ changed, 2026-12-25 from 01:58, nothing else running), gave every README
 figure within 0.2 % of the run of 0d7c980 in 102.3 CPU-minutes, with whole
 32.5, trim 24.6, ppe 15.8 and model 10.8; the benches are unchanged, so
 the drop is the machine's speed on that run, not the design.
+
+2.22 Common-mode loop reading
+-----------------------------
+
+The pm bench read the common-mode loop with the follower gates driven in
+phase with the sense gate cmg (1.6). That opens the feedback pairs' own
+common-mode path as well, from the outputs through the followers and the
+pairs' tails back into the fold nodes, so the reading was the return ratio
+of neither loop. At tt it gave 61.6 deg with 63 dB of DC gain, while the
+loop broken at cm alone, with the differential loop closed, reads 44.7 deg
+at measurement gain and 24.4 deg at calibration gain with 18.0 dB (pm
+bench, 2026-12-25). The tails' path is positive and stronger than the
+sense path at low frequency, so that return ratio starts near -180 deg.
+The bench now breaks the loop at cm alone and takes a voltage and then a
+current injection at the break, whose combination (Middlebrook) holds while
+the gates on cmg load the sense node.
+
+At the corner crossing of slow MOS with best-case resistors and
+capacitors, which the benches had not run, the same reading found the loop
+unstable (1.15). The crossing has a configuration of its own,
+signoff/crossing.toml, with the amplifier's loop rows and a whole-circuit
+calibration from power-up (powerup bench). Its zero window now also reads
+the peak-to-peak ripple of outp - outn and of the output common mode,
+because an oscillation there averages out of a 100 ns mean.
 
 3. Limits still missed
 ======================

@@ -66,10 +66,12 @@ XMNC     vbnc    vbnc    ncs     vss     sg13_lv_nmos w=6.6u l=0.5u ng=1
 XRNC     ncs     vss     vss     rppd w=0.5u l=32.8u
 
 * output common-mode reference, 10 uA x 29.5 kohm = 0.3 V, which puts the
-* outputs at 0.32 to 0.40 V over the corners
+* outputs at 0.32 to 0.41 V over the corners. Its midpoint vlow is the
+* low-state catch's threshold.
 XMP5     vref    vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
-XRREF    vref    vss     vss     rppd w=0.5u l=57u
+XRREF    vref    vlow    vss     rppd w=0.5u l=28.5u
+XRREFL   vlow    vss     vss     rppd w=0.5u l=28.5u
 
 * ------------------------------------------------------------------------------
 * Signal pair
@@ -187,12 +189,12 @@ XCCN     czn     outn    cap_cmim w=26.25u l=26.25u
 * Feedback string
 * ------------------------------------------------------------------------------
 
-* R2/(2 R1 + R2) = 1/31.6; R2 is split to give the common mode at cm. The
-* resistors are 2 um wide so that the contact resistance, which has its own
-* temperature coefficient, is a small share of R2.
+* R2/(2 R1 + R2) = 1/31.6, R2 drawn as two halves. The resistors are 2 um
+* wide so that the contact resistance, which has its own temperature
+* coefficient, is a small share of R2.
 XR1P     outp    tapp    vss     rhigh w=2u l=64.7u
-XR2P     tapp    cm      vss     rhigh w=2u l=2u
-XR2N     cm      tapn    vss     rhigh w=2u l=2u
+XR2P     tapp    mid     vss     rhigh w=2u l=2u
+XR2N     mid     tapn    vss     rhigh w=2u l=2u
 XR1N     tapn    outn    vss     rhigh w=2u l=64.7u
 
 * ------------------------------------------------------------------------------
@@ -231,6 +233,19 @@ XMFSN    fbn     vbf     vdd     vdd     sg13_lv_pmos w=288u l=0.5u ng=18
 +        as=59.520p ad=54.720p ps=327.44u pd=294.84u
 
 * ------------------------------------------------------------------------------
+* Common-mode sense
+* ------------------------------------------------------------------------------
+
+* A divider of its own from the outputs. Sensed at the string's midpoint, the
+* common mode reached cm through the inner taps, whose follower gates put a
+* pole at 7 to 18 MHz into the common-mode loop at calibration gain. The
+* capacitors cancel the pole of the sense gates.
+XRSP     outp    cm      vss     rhigh w=1u l=33u
+XRSN     outn    cm      vss     rhigh w=1u l=33u
+XCSP     outp    cm      cap_cmim w=20u l=20u
+XCSN     outn    cm      cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 
@@ -253,16 +268,18 @@ XMCR     vss     vref    csrcr   vdd     sg13_lv_pmos w=24u  l=1u   ng=3
 
 XRCM     csrcs   csrcr   vss     rhigh w=0.5u l=1.2u
 
-* sinks straight off the sense diode, so the loop has no pole below the
-* output pole. The sinks feed the fold nodes, and 2.6 kohm under each
-* (10.4 kohm under the diode) halves their offset without adding gate
-* capacitance at cref. Twice that resistance stopped the channel's operating
-* point from converging.
-XMCDR    cref    cref    crd     vss     sg13_lv_nmos w=4u   l=1u   ng=1
+* sinks straight off the sense diode. The sinks feed the fold nodes, and
+* 2.6 kohm under each (10.4 kohm under the diode) halves their offset without
+* adding gate capacitance at cref. Twice that resistance stopped the
+* channel's operating point from converging. The gate capacitance at cref
+* and the degenerated diode make the loop's second pole, so the devices are
+* half as long as the rest of the loop: at L = 1 um that pole cost the loop
+* 6 to 8 deg at its 8 to 11 MHz crossing.
+XMCDR    cref    cref    crd     vss     sg13_lv_nmos w=4u   l=0.5u ng=1
 +        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
-XMCKP    foldp   cref    ckp     vss     sg13_lv_nmos w=16u  l=1u   ng=4
+XMCKP    foldp   cref    ckp     vss     sg13_lv_nmos w=16u  l=0.5u ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
-XMCKN    foldn   cref    ckn     vss     sg13_lv_nmos w=16u  l=1u   ng=4
+XMCKN    foldn   cref    ckn     vss     sg13_lv_nmos w=16u  l=0.5u ng=4
 +        as=4.240p  ad=3.040p  ps=26.12u  pd=17.52u
 
 XRCDR    crd     vss     vss     rppd w=0.5u l=20u
@@ -276,13 +293,24 @@ XRCKN    ckn     vss     vss     rppd w=1u   l=10u
 * With both outputs near vss the feedback pair tails leave saturation, and the
 * linear sense can steer only about vref/RCM into cref. At slow_cold that is
 * too little, so a second, latched state exists and the op falls into it.
-* The detector holds catch at vss while cm is above about 0.1 V (fast_hot) to
-* 0.3 V (slow_cold). Below that the 2 uA pull-up lifts catch and the
-* sinks empty the fold nodes until the outputs leave the low state.
+* A PMOS pair compares cm with vlow. While cm is above vlow, the 10 uA that
+* the vlow side takes, mirrored, holds catch at vss against the 1.7 uA
+* pull-up, and the catch sinks are off. Below vlow the pull-up lifts catch and
+* the sinks empty the fold nodes until the outputs leave the low state. A
+* single NMOS on cm trips at its own threshold, which with slow MOS when cold
+* lies at the outputs' common mode, and left catch half on.
 XMSU     catch   vbp     vdd     vdd     sg13_lv_pmos w=1u   l=1u   ng=1
 +        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
-XMSD     catch   cmg     vss     vss     sg13_lv_nmos w=2u   l=1u   ng=1
-+        as=0.680p  ad=0.680p  ps=4.68u   pd=4.68u
+XMCT     ctail   vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
++        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
+XMCA     vss     cmg     ctail   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMCB     cdet    vlow    ctail   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
++        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+XMCD     cdet    cdet    vss     vss     sg13_lv_nmos w=1u   l=1u   ng=1
++        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
+XMCM     catch   cdet    vss     vss     sg13_lv_nmos w=1u   l=1u   ng=1
++        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
 
 * small, for little load on the fold nodes, but sized for 86 uA pairs
 XMSKP    foldp   catch   vss     vss     sg13_lv_nmos w=3u   l=1u   ng=1
