@@ -693,6 +693,10 @@ doc/failures.rst.
    * - DC transfer gain error at the -8 dBm output
      - within 0.1 dB
      - 0.258 dB at fast_hot
+   * - Trim step over V(-40) at slow_cold_fast_rc (ppe bench at that corner,
+       2026-12-25, not part of CI)
+     - at most 0.5
+     - 0.666
 
 The drift to 125 C after calibration is not reported, because the operating
 point of some mismatch samples fails at 125 C in ngspice's HBT model with

@@ -2493,6 +2493,25 @@ on the detector pair, which cuts the dissipation step, or a shorter
 thermal path in the device choice; the 10 ns record is the
 specification's.
 
+3.7 trim_lsb at slow_cold_fast_rc
+---------------------------------
+
+The ppe bench at the crossing corner of signoff/crossing.toml (signoff sim
+with that corner, 2026-12-25, extracted core, the amplifier of 1.15) read a
+trim step of 0.666 V(-40) per code, against the limit of 0.5 that holds at
+the three corners (0.457 to 0.488). V(-40) was 104.75 uV there, against
+181.3 uV at slow_cold and 153.6 uV at tt, while the code search found code
+29 and the residual after it read -0.22 steps. The step is the Vbe/R unit
+through Rs, both in rhigh, so the rhigh sheet cancels and the step grows
+with Vbe, largest when cold. V(-40) falls with the best-case rsil of the
+core's load and input network. The three corners pair cold with
+worst-case rsil and best-case rsil with 125 C, so the two extremes never
+met there. A unit that tracks rsil as well would need a second reference
+resistor in the trim reference, a change of biasgen and of the trim range
+at every corner, so the case is listed in signoff/pending with its figure
+and not mended. The ppe bench is not part of the crossing configuration,
+which holds the amplifier and the calibration there.
+
 4. Planted faults
 =================
 
