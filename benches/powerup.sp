@@ -11,12 +11,13 @@ powerup: calibration after the supply ramps up
 * ------------------------------------------------------------------------------
 
 * The supply ramps from 0 V in 100 ns with the bias current already flowing,
-* and the operating point is that of the unpowered circuit. The clock runs
-* from 200 ns. start rises start_wait after the supply is up, midway between
-* clock edges, and a calibration of 64 cycles, the most allowed, ends 6.45 us
-* later. The zero window and the -32 and -30 dBm bursts follow from 6.55 us,
-* and the run stops after the -30 dBm burst.
-.param start_wait  = 30u
+* and the operating point is that of the unpowered circuit. The clock rises
+* at 150 ns and every 100 ns after, so that start, raised start_wait after
+* the supply is up, falls midway between two rising edges. start_wait is the
+* least wait that the datasheet allows. A calibration of 64 cycles, the most
+* allowed, ends 6.45 us after start, and the zero window and the -32 and
+* -30 dBm bursts follow from 6.55 us. The run stops after the -30 dBm burst.
+.param start_wait  = 0.2u
 .param start_time  = {100n + start_wait}
 .param burst_start = {start_time + 6.65u}
 
@@ -35,7 +36,7 @@ Xloadn  outn 0 cap_cmim w=36.5u l=36.5u
 * Clock and start through kit drivers
 * ------------------------------------------------------------------------------
 
-Vclk    clks 0 pulse(0 {vdd} 200n 1n 1n 49n 100n)
+Vclk    clks 0 pulse(0 {vdd} 150n 1n 1n 49n 100n)
 Vstart  starts 0 pwl(0 0 {start_time} 0 {start_time + 1n} {vdd})
 Xdclk   clk   clks   vdd 0 sg13g2_buf_2
 Xdstart start starts vdd 0 sg13g2_buf_1
@@ -81,7 +82,7 @@ resume
 
 let half = supply/2
 meas tran t_done when v(done)=half rise=1
-let cycles = floor((t_done - 200n)/100n) - floor((start_time - 200n)/100n)
+let cycles = floor((t_done - 150n)/100n) - floor((start_time - 150n)/100n)
 let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5
