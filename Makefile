@@ -11,7 +11,7 @@ CORNER  ?= tt
 VVP     := build/rtl/cal_sar_cosim.vvp
 RTL     := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all test unit logic flow model signoff whole plots breakdown numerics trimseeds tables layout layout-picture clean
+.PHONY: all test unit logic flow model signoff whole powerup plots breakdown numerics trimseeds tables layout layout-picture clean
 
 all: $(VVP) $(PACKAGES)
 
@@ -70,6 +70,12 @@ signoff: all layout
 whole: all layout
 	signoff sim signoff/valdetect.toml whole --corner $(CORNER) --out build/whole/$(CORNER)
 	@echo "results above; decks, logs and values in build/whole/$(CORNER)/spec/whole/$(CORNER)"
+
+# Whole channel from a 100 ns supply ramp, start at the datasheet's wait,
+# calibration and residual, at one corner
+powerup: all layout
+	signoff sim signoff/valdetect.toml powerup --corner $(CORNER) --out build/powerup/$(CORNER)
+	@echo "results above; decks, logs and values in build/powerup/$(CORNER)/spec/powerup/$(CORNER)"
 
 # ------------------------------------------------------------------------------
 # Datasheet plots from a finished sign-off run in build/signoff/valdetect

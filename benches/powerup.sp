@@ -17,7 +17,7 @@ powerup: calibration after the supply ramps up
 * least wait that the datasheet allows. A calibration of 64 cycles, the most
 * allowed, ends 6.45 us after start, and the zero window and the -32 and
 * -30 dBm bursts follow from 6.55 us. The run stops after the -30 dBm burst.
-.param start_wait  = 0.2u
+.param start_wait  = 10u
 .param start_time  = {100n + start_wait}
 .param burst_start = {start_time + 6.65u}
 

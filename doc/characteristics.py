@@ -60,7 +60,7 @@ GROUPS = [
         ("comparator_delay", "Comparator clock-to-output delay"),
         ("trim_dac_dnl", "Trim DAC largest step error"),
         ("trim_dac_half_step", "Calibration half-step over the code step"),
-        ("trim_reference_start_time", "Trim reference start time"),
+        ("trim_reference_start_time", "Trim reference start time after the supply is up"),
     ]),
     ("model", [
         ("model_agreement", "Model against transistors at -20 dBm"),

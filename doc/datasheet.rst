@@ -152,8 +152,16 @@ loops and a calibration from power-up (section 4).
      -
      - pF
 
-start must be held low for at least two clock cycles after the supply and the
-bias current are present. The outputs are valid once done is high.
+start must be held low for at least 10 µs (100 clock cycles at 10 MHz) after
+the supply and the bias current are present. After a 100 ns supply ramp the
+trim DAC's current comes within 1 % of its final value 9.85 µs (tt),
+10.49 µs (slow_cold) and 10.03 µs (fast_hot) after the supply is up
+(trimstart bench), and the first decision that depends on its scale comes
+about 2 µs after start. With start raised 10 µs after the supply is up, the
+whole circuit calibrated in 57 cycles to the code of the DC search at each
+corner, with a residual of -55.78 dBm at tt, -51.60 dBm at slow_cold and
+-47.81 dBm at fast_hot (powerup bench, `signoff sim` runs of 2026-12-25 on
+the extracted core). The outputs are valid once done is high.
 
 4. Electrical characteristics
 =============================

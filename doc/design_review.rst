@@ -386,3 +386,10 @@ above. Each row gives the failing case, the fix and what now covers it.
      - Catch threshold from vref, own sense resistors, shorter CMFB
        mirror (failures 1.15, 2.22).
      - signoff/crossing.toml; cmfb rows
+   * - X2
+     - Supply ramped in 100 ns, start after two clock cycles: the trim
+       DAC's current settles about 10 us after power-up, and the search
+       ends codes off.
+     - serious
+     - Datasheet wait of 10 µs (failures 2.23).
+     - residual_after_powerup (powerup); trimstart

@@ -2256,6 +2256,26 @@ calibration from power-up (powerup bench). Its zero window now also reads
 the peak-to-peak ripple of outp - outn and of the output common mode,
 because an oscillation there averages out of a 100 ns mean.
 
+2.23 Calibration started soon after power-up
+-------------------------------------------
+
+The whole bench starts from the operating point with the supply at its DC
+value, and the trimstart bench timed the trim reference from the bench's
+start with the supply ramped from 1 to 3 us, so that its 2.66 to 3.07 us
+ended before the ramp did. Neither showed that the trim DAC's gate, 80
+units of 1/40 um charged by the 0.83 uA reference, settles slowly after
+power-up: the DAC's current comes within 1 % only 9.85 us (tt), 10.49 us
+(slow_cold) and 10.03 us (fast_hot) after a 100 ns ramp (trimstart bench,
+2026-12-25). With start raised two clock cycles after the supply is up, as
+the datasheet allowed, the powerup bench ended at code 7 against 27 from
+the DC search at slow_cold (-30.66 dBm, 8.6 V(-40)) and at code 32 against
+29 at slow_cold_fast_rc (-37.41 dBm). The datasheet now asks for 10 us
+(100 cycles), and the powerup bench raises start at that wait: codes 28,
+27 and 30 at tt, slow_cold and fast_hot, as the DC search, with
+-55.78, -51.60 and -47.81 dBm (signoff sim, 2026-12-25). trimstart now
+ramps the supply in 100 ns, times the trim reference from the supply being
+up (0.35, 1.00 and 0.16 us) and prints the DAC's settling beside it.
+
 3. Limits still missed
 ======================
 
