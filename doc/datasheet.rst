@@ -148,8 +148,8 @@ loops and a calibration from power-up (section 4).
      - dBm
    * - Load on outp and outn, each to ground
      -
-     - 2
      -
+     - 2
      - pF
 
 start must be held low for at least 10 µs (100 clock cycles at 10 MHz) after

@@ -393,3 +393,9 @@ above. Each row gives the failing case, the fix and what now covers it.
      - serious
      - Datasheet wait of 10 µs (failures 2.23).
      - residual_after_powerup (powerup); trimstart
+   * - X3
+     - 4 pF on each output: 49.0 deg of differential margin at fast_hot
+       (pm bench, 2026-12-25), 56.1 deg at 2 pF.
+     - serious
+     - Datasheet gives 2 pF as the maximum load.
+     - every bench loads each output with 2 pF
