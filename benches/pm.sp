@@ -41,18 +41,22 @@ XRdeto   sdet    deto    0       rsil w=1u l=108u
 
 Xamp     rep det outp outn cal ib vdd 0 bbamp
 
-* ADC input, 2 pF each side
-XCLP     outp    0       cap_cmim w=36.5u l=36.5u
-XCLN     outn    0       cap_cmim w=36.5u l=36.5u
+* the datasheet's maximum load, 2 pF each side, fixed: a load off the chip
+* does not follow the kit's capacitor corner
+CLP      outp    0       2p
+CLN      outn    0       2p
 Xcmp     outp    outn    strobe  q       qb      vdd     0       strongarm
 
 * ------------------------------------------------------------------------------
 * Amplifier with both loops opened at a gate
 * ------------------------------------------------------------------------------
 
-* differential injection in series with the follower gates
+* differential break in series with the follower gates, with a voltage and a
+* current injection in antiphase on the two sides (Middlebrook)
 Vinjp    gfp     swp     dc 0 ac 0.5
 Vinjn    gfn     swn     dc 0 ac 0.5 180
+Iinjp    0       swp     dc 0 ac 0
+Iinjn    0       swn     dc 0 ac 0 180
 * common-mode break between the sensed output common mode and the CMFB gates,
 * with a voltage and a current injection (Middlebrook)
 Vinjc    cmg     cm      dc 0 ac 0
@@ -61,8 +65,8 @@ Iinjc    0       cm      dc 0 ac 0
 * bbamp_core is the body of bbamp with the loops left open
 Xdut     repo deto loutp loutn cal ibo vdd 0 swp swn gfp gfn cm cmg bbamp_core
 
-XCOP     loutp   0       cap_cmim w=36.5u l=36.5u
-XCON     loutn   0       cap_cmim w=36.5u l=36.5u
+COP      loutp   0       2p
+CON      loutn   0       2p
 Xcmpo    loutp   loutn   strobe  qo      qbo     vdd     0       strongarm
 
 * Options on a dot line, because reset drops those set in .control
@@ -100,11 +104,23 @@ alter @vrep[acmag] = 0
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 
-* differential loop gain
+* differential loop gain, broken at the follower gates: the voltage ratio
+* with the voltage injection, the current ratio with the current injection
 ac dec 40 100 10g
-let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+let voltage_ratio = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+set voltage_plot = $curplot
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 40 100 10g
+let current_ratio = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
+let tv = {$voltage_plot}.voltage_ratio
+let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
 wrdata loopgain_measure.txt loop_db loop_deg
 meas ac f_measure when loop_db=0 fall=1
 meas ac ph_measure find loop_deg when loop_db=0 fall=1
@@ -166,11 +182,23 @@ alter @vrep[acmag] = 0
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 
-* differential loop gain
+* differential loop gain, broken at the follower gates: the voltage ratio
+* with the voltage injection, the current ratio with the current injection
 ac dec 40 100 10g
-let loop = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+let voltage_ratio = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+set voltage_plot = $curplot
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 40 100 10g
+let current_ratio = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
+let tv = {$voltage_plot}.voltage_ratio
+let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
 wrdata loopgain_calibrate.txt loop_db loop_deg
 meas ac f_calibrate when loop_db=0 fall=1
 meas ac ph_calibrate find loop_deg when loop_db=0 fall=1
