@@ -395,7 +395,16 @@ above. Each row gives the failing case, the fix and what now covers it.
      - residual_after_powerup (powerup); trimstart
    * - X3
      - 4 pF on each output: 49.0 deg of differential margin at fast_hot
-       (pm bench, 2026-12-25), 56.1 deg at 2 pF.
+       (pm bench, 2026-12-25), 56.1 deg at 2 pF, both by a voltage
+       injection alone (X4).
      - serious
      - Datasheet gives 2 pF as the maximum load.
      - every bench loads each output with 2 pF
+   * - X4
+     - 2 pF fixed on each output, loop read with two injections: 54.2 deg
+       of differential margin at fast_hot, lost to the common-mode sense
+       capacitors' load.
+     - serious
+     - Short sense gates, no capacitors, Rz and Cc set again (failures
+       1.16).
+     - phase_margin_max_load rows (pm)

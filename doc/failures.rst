@@ -561,7 +561,7 @@ measurement and at calibration gain in degrees.
      - 47.2 / 50.3
      - 45.2 / 52.0
    * - sense diode and sinks at half length, 20 um capacitors across the
-       sense resistors (kept)
+       sense resistors (kept until 1.16)
      - 61.2 / 66.4
      - 64.1 / 71.0
      - 55.9 / 58.3
@@ -592,6 +592,72 @@ unchanged design's own noise deck fails the same way at fast_hot. The kept
 sizes were checked in all nine search codes of the ppe deck at fast_hot and
 in the first operating point of the ppe, whole, rl and noise decks at the
 four corners, and then in the benches of a full sign-off run.
+
+1.16 bbamp differential margin at the maximum load
+--------------------------------------------------
+
+Read with a voltage and a current injection in antiphase at the follower
+gates (Middlebrook) and with a fixed 2 pF on each output, the datasheet's
+maximum load, the differential loop had 54.18 deg of phase margin at
+fast_hot and 54.98 deg at slow_cold_fast_rc at measurement gain (limit 55;
+pm bench, 2026-12-25). The pm bench had read it by the voltage injection
+alone, about 1 deg high there, with kit MIM capacitors as loads, which
+shrink to 1.81 pF with best-case capacitors, and showed 56.1 deg.
+
+The common-mode sense capacitors of 1.15 caused it. For a differential
+signal cm is quiet, so each 20 um capacitor loaded its output by about
+0.6 pF inside the differential loop. Sense gates of a quarter of the gate
+area (the sense pair and the catch pair at 4/0.5 um in place of 8/1 um, the
+reference side at 12/0.5 um) hold the common-mode loop without the
+capacitors, which are gone. The capacitors' load had also damped the
+loop-gain shelf near 150 MHz at slow_cold, so Rz and Cc were set again.
+Each step below was read on the pm bench at the four corners
+(2026-12-25): differential margin at fast_hot, common-mode margin at
+fast_hot, both at measurement gain, in degrees, and the closed-loop peaking
+at slow_cold in dB (limits 55, 55 and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Change
+     - DM fast_hot
+     - CM fast_hot
+     - peaking slow_cold
+   * - none
+     - 54.18
+     - 55.69
+     - 1.01
+   * - capacitors removed
+     - 56.61
+     - 53.07
+     - 2.17
+   * - capacitors at 10 um
+     - 55.98
+     - 53.62
+     - 1.89
+   * - short sense gates, capacitors at 10 um
+     - 56.00
+     - 59.44
+     - 1.87
+   * - short sense gates, capacitors removed
+     - 56.62
+     - 59.30
+     - 2.16
+   * - short sense gates, capacitors removed, Rz 10.25 um, Cc 26.5 um
+       (kept)
+     - 57.15
+     - 59.47
+     - 1.65
+
+With the kept circuit the gain-bandwidth at fast_hot is 36.01 MHz (limit
+35), the peaking at slow_cold_fast_rc 1.49 dB, and every common-mode margin
+59.1 deg or more. Smaller Cd (12 and 13.5 um) lowered the differential
+margin at fast_hot and raised the peaking at slow_cold_fast_rc to 2.04 dB;
+Rz at 11 um raised the peaking at slow_cold to 2.69 dB; Cc at 26.75 um cut
+the gain-bandwidth at fast_hot to 35.5 MHz. The kept circuit's ppe bench at
+fast_hot converged in all nine search codes and read a transfer error of
+0.2503 dB (0.2498 before).
 
 2. Benches
 ==========

@@ -178,12 +178,12 @@ XMLN     outn    vbp     vdd     vdd     sg13_lv_pmos w=120u l=1u   ng=20
 * gm1 x Rz, and the output, follower and fold poles at 100 to 200 MHz turn
 * its phase past -180 deg. At 16 um that shelf sat near -2 dB at slow_cold
 * and the closed loop peaked by 11 dB, while the phase margin read 65 deg.
-* 10.5 um holds the peaking under 2 dB at every corner. Cc trades
-* fast_hot's GBW against its phase margin.
-XRZP     stagep  czp     vss     rppd w=1u l=10.5u
-XRZN     stagen  czn     vss     rppd w=1u l=10.5u
-XCCP     czp     outp    cap_cmim w=26.25u l=26.25u
-XCCN     czn     outn    cap_cmim w=26.25u l=26.25u
+* 10.25 um holds the peaking under 2 dB at every corner with 2 pF on each
+* output. Cc trades fast_hot's GBW against its phase margin.
+XRZP     stagep  czp     vss     rppd w=1u l=10.25u
+XRZN     stagen  czn     vss     rppd w=1u l=10.25u
+XCCP     czp     outp    cap_cmim w=26.5u l=26.5u
+XCCN     czn     outn    cap_cmim w=26.5u l=26.5u
 
 * ------------------------------------------------------------------------------
 * Feedback string
@@ -239,11 +239,11 @@ XMFSN    fbn     vbf     vdd     vdd     sg13_lv_pmos w=288u l=0.5u ng=18
 * A divider of its own from the outputs. Sensed at the string's midpoint, the
 * common mode reached cm through the inner taps, whose follower gates put a
 * pole at 7 to 18 MHz into the common-mode loop at calibration gain. The
-* capacitors cancel the pole of the sense gates.
+* sense gates on cm are short, a quarter of the gate area of 8/1 devices, so
+* the loop holds its margin with no capacitor across the resistors. Such a
+* capacitor loads each output inside the differential loop.
 XRSP     outp    cm      vss     rhigh w=1u l=33u
 XRSN     outn    cm      vss     rhigh w=1u l=33u
-XCSP     outp    cm      cap_cmim w=20u l=20u
-XCSN     outn    cm      cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -260,11 +260,12 @@ XMCTS    csrcs   vbp     vdd     vdd     sg13_lv_pmos w=3u   l=1u   ng=1
 XMCTR    csrcr   vbp     vdd     vdd     sg13_lv_pmos w=9u   l=1u   ng=1
 +        as=3.060p  ad=3.060p  ps=18.68u  pd=18.68u
 
-* same current density on both sides
-XMCS     cref    cmg     csrcs   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
-XMCR     vss     vref    csrcr   vdd     sg13_lv_pmos w=24u  l=1u   ng=3
-+        as=5.760p  ad=5.760p  ps=33.44u  pd=33.44u
+* same current density on both sides. L = 0.5 keeps the gate capacitance on
+* cm at a quarter of an 8/1 device; their offset moves only the common mode.
+XMCS     cref    cmg     csrcs   vdd     sg13_lv_pmos w=4u   l=0.5u ng=1
++        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
+XMCR     vss     vref    csrcr   vdd     sg13_lv_pmos w=12u  l=0.5u ng=3
++        as=2.880p  ad=2.880p  ps=17.44u  pd=17.44u
 
 XRCM     csrcs   csrcr   vss     rhigh w=0.5u l=1.2u
 
@@ -303,10 +304,11 @@ XMSU     catch   vbp     vdd     vdd     sg13_lv_pmos w=1u   l=1u   ng=1
 +        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
 XMCT     ctail   vbp     vdd     vdd     sg13_lv_pmos w=6u   l=1u   ng=1
 +        as=2.040p  ad=2.040p  ps=12.68u  pd=12.68u
-XMCA     vss     cmg     ctail   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
-XMCB     cdet    vlow    ctail   vdd     sg13_lv_pmos w=8u   l=1u   ng=1
-+        as=2.720p  ad=2.720p  ps=16.68u  pd=16.68u
+* short like the sense pair, for little gate capacitance on cm
+XMCA     vss     cmg     ctail   vdd     sg13_lv_pmos w=4u   l=0.5u ng=1
++        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
+XMCB     cdet    vlow    ctail   vdd     sg13_lv_pmos w=4u   l=0.5u ng=1
++        as=1.360p  ad=1.360p  ps=8.68u   pd=8.68u
 XMCD     cdet    cdet    vss     vss     sg13_lv_nmos w=1u   l=1u   ng=1
 +        as=0.340p  ad=0.340p  ps=2.68u   pd=2.68u
 XMCM     catch   cdet    vss     vss     sg13_lv_nmos w=1u   l=1u   ng=1
