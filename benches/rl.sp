@@ -75,7 +75,11 @@ Xloadn  outn 0    cap_cmim w=36.5u l=36.5u
 * Trapezoidal at 32 steps a period in place of Gear at 64: 9.5032 and
 * 9.1553 dB at tt against 9.50 and 9.16 dB, in 1.9 minutes against 8.1
 * (failures 2.9).
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap
+* rshunt puts 1 Tohm from every node to ground. Without it the operating
+* point at slow_cold stopped in the HBT self-heating limiter (NaN) during
+* gmin stepping; with it the three corners read the same return losses to
+* four digits (failures 2.24).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap rshunt=1e12
 .save v(sp) v(sn) v(rfp) v(rfn) v(xch.det) v(xch.rep)
 
 .control

@@ -659,6 +659,17 @@ the gain-bandwidth at fast_hot to 35.5 MHz. The kept circuit's ppe bench at
 fast_hot converged in all nine search codes and read a transfer error of
 0.2503 dB (0.2498 before).
 
+Every cap_cmim instance of the kit draws its own mismatch in netlist order,
+so taking out the two capacitors drew the later devices of each trim sample
+anew. In the CI run of commit f2b06ec the trim bench's worst residual read
+-27.04 dBm (samples 4 and 14 at -27.04 and -28.11), where the tree before
+read -30.15 and -32.89 dBm for those seeds (trim.py --seeds, 2026-12-25).
+The kept circuit with two shorted 20 um capacitors in the capacitors' place,
+a test copy that keeps the draws, read -30.15 and -32.89 dBm again, so the
+change of the figure comes from the draw and not from the circuit. The
+pre-trim offset over the 20 samples reads mean +0.95, sigma 18.08 V(-40)
+(before: -5.1 and 18.9 in the CI run of commit 0d7c980).
+
 2. Benches
 ==========
 
@@ -2341,6 +2352,18 @@ the DC search at slow_cold (-30.66 dBm, 8.6 V(-40)) and at code 32 against
 -55.78, -51.60 and -47.81 dBm (signoff sim, 2026-12-25). trimstart now
 ramps the supply in 100 ns, times the trim reference from the supply being
 up (0.35, 1.00 and 0.16 us) and prints the DAC's settling beside it.
+
+2.24 Operating point of the rl deck at slow_cold
+-----------------------------------------------
+
+In the CI run of commit f2b06ec the rl deck's operating point at slow_cold
+failed: gmin stepping reached NaN in the HBT self-heating limiter, and
+source stepping and the transient start failed after it. The same state
+converged with rshunt of 1e12 ohm, with the Sparse solver in place of KLU,
+or with the default vntol and abstol, and not with 100 gmin steps. The
+deck now sets rshunt=1e12; with it the three corners read 9.505 / 9.155,
+9.491 / 9.156 and 9.266 / 8.931 dB at 76 / 81 GHz (ngspice on that run's
+decks), the figures of the CI run of commit 0d7c980 to the printed digits.
 
 3. Limits still missed
 ======================
