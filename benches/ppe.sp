@@ -130,8 +130,9 @@ XWibc   ibc 0                     cparasitic c=5f
 * Options on a dot line, because reset drops those set in .control
 * (failures 2.12). KLU: as Sparse 1.3 to five digits, faster. Trapezoidal:
 * in the numerics deck as close to the reference as Gear, in fewer steps
-* (failures 2.9).
-.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50
+* (failures 2.9). rshunt puts 1 Tohm from every node to ground, for the
+* operating point at slow_cold_fast_rc (failures 2.24).
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14 method=trap trtol=50 rshunt=1e12
 
 .control
 set num_threads=1

@@ -668,7 +668,10 @@ The kept circuit with two shorted 20 um capacitors in the capacitors' place,
 a test copy that keeps the draws, read -30.15 and -32.89 dBm again, so the
 change of the figure comes from the draw and not from the circuit. The
 pre-trim offset over the 20 samples reads mean +0.95, sigma 18.08 V(-40)
-(before: -5.1 and 18.9 in the CI run of commit 0d7c980).
+(before: -5.1 and 18.9 in the CI run of commit 0d7c980). Over seeds 101 to
+200 (`make trimseeds` on commit a68f37d, 2026-12-25) all 100 seeds passed,
+with a pre-trim mean of +5.09 and a sigma of 18.22 V(-40), 50 beyond the
+trim range, and a worst residual of -25.24 dBm with 41 over -40 dBm.
 
 2. Benches
 ==========
@@ -2364,6 +2367,13 @@ or with the default vntol and abstol, and not with 100 gmin steps. The
 deck now sets rshunt=1e12; with it the three corners read 9.505 / 9.155,
 9.491 / 9.156 and 9.266 / 8.931 dB at 76 / 81 GHz (ngspice on that run's
 decks), the figures of the CI run of commit 0d7c980 to the printed digits.
+
+The ppe deck's first operating point at slow_cold_fast_rc (code 32, cal
+high) failed the same way on that commit's circuit and converged with
+rshunt=1e12 or with Sparse; the ppe deck now sets it too. Its run at that
+corner (signoff sim with the crossing's corner, 2026-12-25) read code 29,
+V(-40) of 104.75 uV and a trim step of 0.666 V(-40), the figures of the
+circuit before.
 
 3. Limits still missed
 ======================
