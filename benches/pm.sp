@@ -88,9 +88,7 @@ let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/20m
 let measure_gain_db = db(gain)
 print measure_gain_db
 
-* closed-loop peaking at measurement gain
-* The loop gain read at the break is loaded above about 300 MHz by the
-* follower gates, so a shelf there shows only in the closed amplifier.
+* closed-loop peaking at measurement gain, on the closed amplifier
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @vrep[acmag] = 1

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.patches
 import matplotlib.pyplot as plt
 
 from valdetect.scalars import read_printed, read_values
@@ -29,7 +28,6 @@ ERROR_LIMIT = 1.0                        # dB
 RESIDUAL_LIMIT = -40.0                   # dBm
 CODES = 64
 GAINS = {"measure": "measurement gain", "calibrate": "calibration gain"}
-LOADED_ABOVE = 300e6                     # Hz, follower gates load the break (pm.sp)
 SIZE = (7.0, 4.5)                        # inches at 100 dpi
 DPI = 100
 PLOTS = ("powerpoints", "codes", "loopgain", "residual")
@@ -255,10 +253,6 @@ def draw_loopgain(data, path, run):
             bottom.semilogx(curve["frequency"], curve["loop_deg"], styles[gain],
                             color=COLOURS[corner], linewidth=1)
 
-    # shade where the break reads the follower gates' load, not the loop
-    stop = max(curve["frequency"][-1] for curve in data["curves"].values())
-    for axes in (top, bottom):
-        axes.axvspan(LOADED_ABOVE, stop, color="0.92", zorder=0)
     top.axhline(0, color="0.4", linewidth=0.6)
     top.set_ylabel("loop gain (dB)")
     top.grid(True, which="both", linewidth=0.3)
@@ -268,13 +262,13 @@ def draw_loopgain(data, path, run):
                for corner in CORNERS]
     handles += [plt.Line2D([], [], color="0.3", linestyle=styles[gain], linewidth=1, label=words)
                 for gain, words in GAINS.items()]
-    handles.append(matplotlib.patches.Patch(color="0.92", label="break loaded by the follower gates"))
     bottom.legend(handles=handles, loc="lower left", fontsize=7, ncol=2)
     bottom.axhline(-180, color="0.4", linewidth=0.6)
     bottom.set_ylabel("loop phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both", linewidth=0.3)
-    finish(plot, path, run, "pm bench, differential loop broken at the follower gates",
+    finish(plot, path, run, "pm bench, differential loop broken at the follower gates, "
+           "two injections, 2 pF on each output",
            data["source"])
 
 

@@ -22,19 +22,20 @@ StrongARM comparator reads its sign.
 
 ## 1. Results
 
-Every figure below comes from run P, the CI run of commit 0d7c980
+Every figure below comes from run T, the CI run of commit 6434d2d
 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25 from
-00:04), from build/signoff/valdetect/spec. The rows are transistor-level
-ngspice runs with the detector core taken from its extracted layout
-(capacitance only), except the logic and flow rows. The detcore
-configuration (DRC, LVS, extraction, core_rl) and the valdetect
+22:54, 33 minutes of wall time, nothing else running), from
+build/signoff/valdetect/spec and build/signoff/crossing/spec. The rows are
+transistor-level ngspice runs with the detector core taken from its
+extracted layout (capacitance only), except the logic and flow rows. The
+detcore configuration (DRC, LVS, extraction, core_rl) and the valdetect
 configuration both ended SIGNOFF OPEN, with every failure in
-signoff/pending, and the planted faults bbamp_feedback_length,
-trimdac_missing_finger, sar_polarity and model_power_unit were caught.
-signoff's table.md and values.csv mark every valdetect row "on the
-schematic", while the cells.spice of each run folder holds the extracted
-detcore. The datasheet, doc/datasheet.rst, gives the same run's figures as
-min, typ and max with its plots.
+signoff/pending, the crossing configuration ended SIGNOFF PASS, and the
+planted faults bbamp_feedback_length, trimdac_missing_finger, sar_polarity
+and model_power_unit were caught. signoff's table.md and values.csv mark
+every valdetect row "on the schematic", while the cells.spice of each run
+folder holds the extracted detcore. The datasheet, doc/datasheet.rst, gives
+the same run's figures as min, typ and max with its plots.
 
 The table below lists every row of signoff/valdetect.toml with its figure
 at each corner.
@@ -43,21 +44,21 @@ at each corner.
 |---|---|---|---|---|---|
 | return_loss_76 | at least 10 dB | 9.505 | 9.491 | 9.266 | rl |
 | return_loss_81 | at least 10 dB | 9.155 | 9.156 | 8.931 | rl |
-| power_point_error | at most 1 dB | 0.4679 | 0.1725 | 0.7899 | ppe |
-| trim_lsb | at most 0.5 | 0.4801 | 0.4876 | 0.4565 | ppe |
-| error_band_wide | at most 1 dB (stretch) | 0.4565 | 0.1951 | 0.9637 | ppe |
-| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | -0.016 | 0.588 | -1.128 | ppe |
+| power_point_error | at most 1 dB | 0.4676 | 0.1721 | 0.7888 | ppe |
+| trim_lsb | at most 0.5 | 0.48 | 0.4875 | 0.4565 | ppe |
+| error_band_wide | at most 1 dB (stretch) | 0.4563 | 0.195 | 0.96 | ppe |
+| responsivity_spread | at least -1.5 and at most 1.5 dB (stretch) | -0.018 | 0.588 | -1.134 | ppe |
 | calibration_cycles | at most 64 cycles | 56 | 56 | 56 | whole |
 | residual_zero | at most -40 dBm | -55.74 | -51.58 | -47.82 | whole |
-| residual_zero_mismatch | at most -40 dBm, out of reach | -52.61 to -27.43 dBm (20 samples, 9 over the limit) | | | trim |
-| offset_before_trim | reported (stretch) | -45.65 to -24.85 dBm; -5.1 mean and 18.9 sigma V(-40) (20 samples) | | | trim |
-| output_noise | at most -45 dBm | -45.19 |  |  | noise |
-| phase_margin_measure | at least 55 deg | 68.47 | 84.65 | 58.15 | pm |
-| phase_margin_calibrate | at least 55 deg | 90.09 | 90.6 | 90.31 | pm |
-| supply_current | at most 2 mA | 1.847 |  |  | whole |
-| channel_typical | at most 1 dB | 0.4495 |  |  | whole |
-| channel_corners | at most 1 dB | 0.4495 | 0.1299 | 0.6992 | whole |
-| model_agreement | at most 0.5 dB | 0.1313 | 0.1395 | 0.0973 | model |
+| residual_zero_mismatch | at most -40 dBm, out of reach | -59.41 to -27.04 dBm (20 samples, 7 over the limit) |  |  | trim |
+| offset_before_trim | reported (stretch) | -35.23 to -24.52 dBm; 0.95 mean and 18.1 sigma V(-40) (20 samples) |  |  | trim |
+| output_noise | at most -45 dBm | -45.17 |  |  | noise |
+| phase_margin_measure | at least 55 deg | 67.5 | 82.88 | 57.15 | pm |
+| phase_margin_calibrate | at least 55 deg | 90.02 | 90.48 | 90.38 | pm |
+| supply_current | at most 2 mA | 1.857 |  |  | whole |
+| channel_typical | at most 1 dB | 0.449 |  |  | whole |
+| channel_corners | at most 1 dB | 0.449 | 0.1298 | 0.6985 | whole |
+| model_agreement | at most 0.5 dB | 0.131 | 0.1385 | 0.0981 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_routing | at most 0 | 0 |  |  | flow |
@@ -65,92 +66,108 @@ at each corner.
 | flow_hold_slow | at least 0 ns | 0.3287 |  |  | flow |
 | flow_setup_fast | at least 0 ns | 39.39 |  |  | flow |
 | flow_hold_fast | at least 0 ns | 0.1074 |  |  | flow |
-| ppe_settled | at most 0.05 dB | 0.0142 | 0.0247 | 0.0163 | ppe |
+| ppe_settled | at most 0.05 dB | 0.0143 | 0.0247 | 0.0161 | ppe |
 | ppe_zero_floor | at most 0.1 | 0 | 0 | 0 | ppe |
-| rl_zero_floor | at most 0.1 | 1.144e-07 | 1.254e-07 | 1.009e-06 | rl |
+| rl_zero_floor | at most 0.1 | 1.312e-08 | 1.407e-07 | 1.033e-06 | rl |
 | return_loss_cm_76 | at least 10 dB | 13.67 | 14.25 | 12.49 | rl |
 | return_loss_cm_81 | at least 10 dB | 13.37 | 13.94 | 12.25 | rl |
 | noise_zero_floor | at most 0.1 | 0 |  |  | noise |
-| trim_zero_floor | at most 0.1 | 0 (20 samples) | | | trim |
-| whole_settled | at most 0.05 dB | 0.0201 | 0.0412 | 0.0113 | whole |
-| follower_headroom | at least 0.1 V | 0.3271 | 0.1462 | 0.5468 | ppe |
-| follower_gain | at least -0.1 and at most 0.1 dB | 0.0457 | 0.0067 | 0.2584 | ppe |
+| trim_zero_floor | at most 0.1 | 0 (20 samples) |  |  | trim |
+| whole_settled | at most 0.05 dB | 0.0203 | 0.0424 | 0.013 | whole |
+| zero_ripple | at most 0.1 | 0 | 0 | 0 | whole |
+| zero_cm_ripple | at most 1 mV | 0 | 0 | 0.0001 | whole |
+| residual_after_powerup | at most -40 dBm |  | -51.6 |  | powerup |
+| follower_headroom | at least 0.1 V | 0.3193 | 0.1424 | 0.5316 | ppe |
+| follower_gain | at least -0.1 and at most 0.1 dB | 0.0435 | 0.0063 | 0.2503 | ppe |
 | calibration_edge | at least -1 and at most 1 | 0 | 0 | 0 | caledge |
-| residual_half_step | at least -0.5 and at most 0.5 | -0.0556 | -0.1446 | 0.3552 | ppe |
-| calibration_gain | at least 29.5 and at most 30.5 dB | 30.18 | 30.21 | 29.87 | pm |
-| cmfb_phase_margin | at least 55 deg | 61.56 | 66.31 | 60.72 | pm |
-| cmfb_phase_margin_calibrate | at least 55 deg | 59.1 | 65.95 | 58.04 | pm |
-| amplifier_gbw | at least 35 MHz | 46.31 | 46.04 | 36.23 | pm |
-| amplifier_peaking | at most 2 dB | 0.2044 | 1.828 | 0.699 | pm |
+| residual_half_step | at least -0.5 and at most 0.5 | -0.0551 | -0.1437 | 0.3555 | ppe |
+| calibration_gain | at least 29.5 and at most 30.5 dB | 30.17 | 30.2 | 29.84 | pm |
+| phase_margin_max_load | at least 55 deg | 67.5 | 82.88 | 57.15 | pm |
+| phase_margin_max_load_calibrate | at least 55 deg | 90.02 | 90.48 | 90.38 | pm |
+| cmfb_phase_margin | at least 55 deg | 62.84 | 64.24 | 59.47 | pm |
+| cmfb_phase_margin_calibrate | at least 55 deg | 68.12 | 71.39 | 61.78 | pm |
+| amplifier_gbw | at least 35 MHz | 46.98 | 49.31 | 36.01 | pm |
+| amplifier_peaking | at most 2 dB | 0 | 1.654 | 0.634 | pm |
 | amplifier_peaking_calibrate | at most 2 dB | 0 | 0 | 0 | pm |
-| calibration_settling | at most 150 ns | 119.3 | 134.7 | 134.8 | pm |
+| calibration_settling | at most 150 ns | 122.2 | 137.5 | 138.8 | pm |
 | trim_reference_startup | at least 0.99 and at most 1.01 | 1 | 1 | 1 | trimstart |
-| trim_reference_start_time | at most 10 us | 2.86 | 3.07 | 2.66 | trimstart |
+| trim_reference_start_time | at most 10 us | 0.35 | 1 | 0.16 | trimstart |
 | trim_dac_dnl | at most 0.1 | 0.0001662 | 0.0006085 | 0.00021 | dac |
 | trim_dac_half_step | at least 0.95 and at most 1.05 | 0.998 | 0.9993 | 0.9904 | dac |
 | trim_dac_compliance | at least 0.95 | 0.977 | 0.9833 | 0.9905 | dac |
 | comparator_decisions | at least 8 | 8 | 8 | 8 | comp |
 | comparator_delay | at most 50 ns | 9.02 | 10.32 | 9.24 | comp |
-| comparator_offset_sigma | at most 1 mV | 0.572 (20 samples) | | | comp_offset |
-| comparator_offset_sigma_high | at most 1 mV | 0.519 (20 samples) | | | comp_offset |
+| comparator_offset_sigma | at most 1 mV | 0.572 (20 samples) |  |  | comp_offset |
+| comparator_offset_sigma_high | at most 1 mV | 0.519 (20 samples) |  |  | comp_offset |
 
-The core_return_loss_81 row of the detcore configuration read 9.13 dB at
-slow_cold and 8.89 dB at fast_hot (limit 10). The common-mode return loss
-(both lines in phase from 25 ohm) is met with more than 2 dB to spare, while
-the differential one is not. A port-terminated input network met all three
-differential rows on a redrawn core (10.12 dB at 81 GHz at worst, common
-mode 13.95 dB) but missed ppe_settled, the model bench's settling check and
-two trim operating points at fast_hot and under mismatch, so it was not kept
-(doc/failures.rst 1.14, 3.6).
+The crossing configuration (signoff/crossing.toml) holds the amplifier's
+loops and a calibration from power-up at slow_cold_fast_rc: slow MOS at
+1.14 V and -40 C with best-case resistors and capacitors and worst-case
+HBTs.
+
+| Row | Limit | slow_cold_fast_rc | Bench |
+|---|---|---|---|
+| cmfb_phase_margin | at least 55 deg | 59.14 | pm |
+| cmfb_phase_margin_calibrate | at least 55 deg | 64.47 | pm |
+| phase_margin_measure | at least 55 deg | 58.75 | pm |
+| phase_margin_calibrate | at least 55 deg | 89.71 | pm |
+| calibration_gain | at least 29.5 and at most 30.5 dB | 30.03 | pm |
+| amplifier_gbw | at least 35 MHz | 61.3 | pm |
+| amplifier_peaking | at most 2 dB | 1.487 | pm |
+| amplifier_peaking_calibrate | at most 2 dB | 0 | pm |
+| calibration_settling | at most 150 ns | 91.35 | pm |
+| residual_after_powerup | at most -40 dBm | -48.54 | powerup |
+| powerup_calibration_cycles | at most 64 cycles | 57 | powerup |
+| powerup_settled | at most 0.05 dB | 0.0049 | powerup |
+| powerup_zero_ripple | at most 0.1 | 0 | powerup |
+| powerup_zero_cm_ripple | at most 1 mV | 0 | powerup |
+
+The core_return_loss_81 row of the detcore configuration read 9.12 dB at
+tt, 9.13 dB at slow_cold and 8.89 dB at fast_hot (limit 10). The
+common-mode return loss (both lines in phase from 25 ohm) is met with more
+than 2 dB to spare, while the differential one is not. A port-terminated
+input network met all three differential rows on a redrawn core (10.12 dB
+at 81 GHz at worst, common mode 13.95 dB) but missed ppe_settled, the model
+bench's settling check and two trim operating points at fast_hot and under
+mismatch, so it was not kept (doc/failures.rst 1.14, 3.6).
 
 The misses are listed with their figures and reasons in signoff/pending,
 which CI prints, and their attempts in doc/failures.rst. .ci/run prints the
 run's CPU time (user and system time of every process that it waits for)
-at its end. Run P (24 minutes of wall time on eight cores, nothing else
-running) took 147.5 CPU-minutes (user 146.5, system 1.0), within the 150
-that fit into 120 minutes on two cores. Run Q, the CI run of commit 81de1c1
-(fresh clone, empty HOME, 2026-12-25 from 01:08, 22 minutes of wall time,
-nothing else running), whose changes after run P touch only the documents,
-gave the same values.csv to every digit in 136.3 CPU-minutes (user 135.4,
-system 0.9). The CI runs of commits 96abfea and 0954954, before the cuts
-of doc/failures.rst 2.19 to 2.21, took 173.2 and 162.8, and that of commit
-882ab1a 264.3.
+at its end. Run T took 147.1 CPU-minutes (user 145m51.5s, system 1m13.7s),
+within the 150 that fit into 120 minutes on two cores.
 
 Every bench prints its own time into its log, and .ci/run sums them per
 bench through benches/cputime.py. The command benches print the CPU time
 of their simulations. The decks print ngspice's analysis time, which
-follows the wall clock and so reads high on a loaded machine. The same
-bench can vary by a fifth from run to run: the model bench, unchanged
-since, took 11.7 minutes in the run of commit 0954954, 14.1 in run P and
-12.0 in run Q.
+follows the wall clock and so reads high on a loaded machine. The benches
+of run T summed to 146.2 minutes:
 
-Run R, the CI run of commit 391a8dc (fresh clone, empty HOME, 2026-12-25
-from 01:58, under 27 minutes of wall time, nothing else running), whose changes
-after run Q touch only the post scripts' shared window code and the
-documents, gave every figure of the table below within 0.2 % of run P in
-102.3 CPU-minutes (user 101.4, system 0.9); its benches summed to 101.3
-minutes. Run S, the CI run of commit 08f7106 (fresh clone, empty HOME,
-2026-12-25 from 02:35, 27 minutes of wall time), which shares the
-two-window settling test among the post scripts and the staircase's start
-between the ppe and noise benches, gave the same values.csv as run R to
-every digit in 131.6 CPU-minutes (user 130.3, system 1.3), with whole 54.8,
-trim 35.1, ppe 22.0 and model 12.4 by the benches' logs. The table gives
-runs R, Q and P and that of commit 0954954.
-
-| Bench | Runs | Run R | Run Q | Run P | Commit 0954954 | Measure |
-|---|---|---|---|---|---|---|
-| whole | 3 | 32.5 | 43.3 | 46.2 | 46.0 | ngspice analysis time |
-| trim | 20 | 24.6 | 36.0 | 38.4 | 40.6 | CPU |
-| ppe | 3 | 15.8 | 21.8 | 23.0 | 32.2 | ngspice analysis time |
-| model | 3 | 10.8 | 12.0 | 14.1 | 11.7 | CPU |
-| caledge | 3 | 3.7 | 4.2 | 4.6 | 9.9 | CPU |
-| rl | 3 | 3.3 | 4.1 | 4.5 | 4.6 | ngspice analysis time |
-| comp_offset | 20 | 2.0 | 2.4 | 2.7 | 2.3 | ngspice analysis time |
-| noise | 1 | 1.2 | 1.3 | 1.6 | 4.6 | ngspice analysis time |
-| flow | 1 | 1.3 | 1.3 | 1.5 | 1.2 | CPU |
-| dac, trimstart, pm, comp, logic | 13 | 1.3 | 1.4 | 1.8 | 1.5 | both |
-| core_rl (detcore) | 3 | 0.9 | 1.6 | 1.6 | 1.6 | ngspice analysis time |
-| faults stage: rl, dac, pm, logic | 11 | 3.9 | 5.0 | 5.7 | 4.6 | both |
+| Configuration | Stage | Bench | Runs | Minutes |
+|---|---|---|---|---|
+| crossing | spec | pm | 1 | 0.1 |
+| crossing | spec | powerup | 1 | 7.7 |
+| detcore | spec | core_rl | 3 | 1.3 |
+| valdetect | fault bbamp_feedback_length | pm | 3 | 0.3 |
+| valdetect | fault detector_re_rppd | rl | 3 | 3.7 |
+| valdetect | fault model_power_unit | logic | 1 | 0.1 |
+| valdetect | fault sar_polarity | logic | 1 | 0.1 |
+| valdetect | fault trimdac_missing_finger | dac | 3 | 0.5 |
+| valdetect | spec | caledge | 3 | 4.3 |
+| valdetect | spec | comp | 3 | 0.2 |
+| valdetect | spec | comp_offset | 20 | 2.3 |
+| valdetect | spec | dac | 3 | 0.6 |
+| valdetect | spec | flow | 1 | 1.3 |
+| valdetect | spec | logic | 1 | 0.1 |
+| valdetect | spec | model | 3 | 12.9 |
+| valdetect | spec | noise | 1 | 1.5 |
+| valdetect | spec | pm | 3 | 0.3 |
+| valdetect | spec | powerup | 1 | 8.1 |
+| valdetect | spec | ppe | 3 | 21.6 |
+| valdetect | spec | rl | 3 | 4.3 |
+| valdetect | spec | trim | 20 | 32.2 |
+| valdetect | spec | trimstart | 3 | 0.4 |
+| valdetect | spec | whole | 3 | 42.3 |
 
 ![detcore layout](doc/detcore_layout.png)
 
@@ -210,8 +227,8 @@ folder a seed and a summary in build/trimseeds/seeds.txt):
 
     make trimseeds
 
-All 100 seeds converged with the bench as it stands (2026-12-25, 151.5
-CPU minutes, 20 minutes on eight jobs, doc/failures.rst 2.21).
+All 100 seeds passed on the circuit of commit a68f37d (2026-12-25, 135.6
+CPU minutes, 19.2 minutes on eight jobs, doc/failures.rst 1.16).
 
 `benches/breakdown.py --groups hbt --samples 100 --first-seed 101` draws
 other samples and runs the core's HBTs alone; `--groups amp` breaks bbamp
@@ -245,9 +262,9 @@ The table below lists where each part lives.
 | model/ | valdetect.sv, the real-number model of the channel, which instantiates rtl/cal_sar.sv |
 | flow/ | the stock OpenROAD flow of cal_sar on ihp-sg13g2: settings, constraints, hooks and flow.py, which runs it and reads routing and slack |
 | layout/ | detcore.py, the KLayout script that draws the core on the kit's PCells, and picture.py, which renders doc/detcore_layout.png from the built GDS |
-| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, model (block runs, the model in Icarus and the -20 dBm comparison), logic (the testbench around the model), the breakdown of the pre-trim offset (`make breakdown`) and the numerical floor (`make numerics`) |
+| benches/ | ngspice decks, command benches and post scripts: rl, core_rl, ppe, whole, powerup (with whole, on the shared bursts.sp), caledge, trim, noise, pm, dac, trimstart, comp, comp_offset, model (block runs, the model in Icarus and the -20 dBm comparison), logic (the testbench around the model), the breakdown of the pre-trim offset (`make breakdown`) and the numerical floor (`make numerics`) |
 | valdetect/ | power-point extraction, square-law fit, the -40 dBm equivalent, the expansion fit and the settling time constant |
 | sizing/ | gm/ID and gm/IC table generators and their tables |
-| signoff/ | sign-off configurations (valdetect, detcore), locked limits and the pending list |
+| signoff/ | sign-off configurations (valdetect, detcore, crossing), locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, the datasheet's plots and layout picture, plots.py, which draws the plots from a sign-off run, and characteristics.py, which writes the datasheet's tables from it |
 | tests/ | product tests, the logic testbench (cal_sar_tb.sv), test cases and planted faults |
