@@ -79,153 +79,99 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(swp) v(swn) v(gfp) v(gfn) v(cm) v(cmg)
 
-* measurement gain
-alterparam calv=0
-rusage time
-reset
-dc vrep -10m 10m 20m
-let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/20m
-let measure_gain_db = db(gain)
-print measure_gain_db
+* Each gain is read the same way. reset restores every source to its value
+* in the netlist: the differential voltage injection on, all others off.
+foreach cal 0 1
+  if $cal = 0
+    set gain = measure
+    let span = 10m
+  else
+    set gain = calibrate
+    let span = 1m
+  end
+  alterparam calv = $cal
+  rusage time
+  reset
 
-* closed-loop peaking at measurement gain, on the closed amplifier
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @vrep[acmag] = 1
-ac dec 40 100 10g
-let closed_db = db(v(outp)-v(outn))
-let closed_rise = closed_db - closed_db[0]
-meas ac peak_measure max closed_rise
-let peaking_measure_db = peak_measure
-print peaking_measure_db
-alter @vrep[acmag] = 0
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = 0.5
+  * closed-loop gain from a DC step of rep
+  let low = -span
+  let step = 2*span
+  dc vrep $&low $&span $&step
+  let closed_gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/step
+  let gain_db = db(closed_gain)
+  echo gain_{$gain}_db = $&gain_db
 
-* differential loop gain, broken at the follower gates: the voltage ratio
-* with the voltage injection, the current ratio with the current injection
-ac dec 40 100 10g
-let voltage_ratio = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
-set voltage_plot = $curplot
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-ac dec 40 100 10g
-let current_ratio = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
-let tv = {$voltage_plot}.voltage_ratio
-let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-wrdata loopgain_measure.txt loop_db loop_deg
-meas ac f_measure when loop_db=0 fall=1
-meas ac ph_measure find loop_deg when loop_db=0 fall=1
-let pm_measure_deg = 180 + ph_measure
-let gbw_mhz = f_measure/1e6
-print pm_measure_deg gbw_mhz
+  * closed-loop peaking, on the closed amplifier
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @vrep[acmag] = 1
+  ac dec 40 100 10g
+  let closed_db = db(v(outp)-v(outn))
+  let closed_rise = closed_db - closed_db[0]
+  meas ac peak_{$gain} max closed_rise
+  let peak_db = peak_{$gain}
+  echo peaking_{$gain}_db = $&peak_db
+  alter @vrep[acmag] = 0
 
-* common-mode loop at measurement gain
-* The loop is broken at cm alone and the differential loop stays closed, so
-* the feedback pairs' own common-mode path through the followers is part of
-* the return ratio. That path is positive and strong at low frequency, so the
-* return ratio starts near -180 deg.
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @vinjc[acmag] = 1
-ac dec 40 100 10g
-let voltage_ratio = -v(cm)/v(cmg)
-set voltage_plot = $curplot
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
-ac dec 40 100 10g
-let current_ratio = (1 + i(vinjc))/(-i(vinjc))
-let tv = {$voltage_plot}.voltage_ratio
-let cmloop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-let cmloop_db = db(cmloop)
-let cmloop_deg = cph(cmloop)*180/pi
-alter @iinjc[acmag] = 0
-meas ac cmfb_dc_db find cmloop_db at=1e3
-meas ac f_cmfb when cmloop_db=0 fall=1
-meas ac ph_cmfb find cmloop_deg when cmloop_db=0 fall=1
-let cmfb_pm_deg = 180 + ph_cmfb
-let cmfb_mhz = f_cmfb/1e6
-print cmfb_pm_deg cmfb_mhz
+  * differential loop gain, broken at the follower gates: the voltage ratio
+  * with the voltage injection, the current ratio with the current injection
+  alter @vinjp[acmag] = 0.5
+  alter @vinjn[acmag] = 0.5
+  ac dec 40 100 10g
+  let voltage_ratio = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
+  set voltage_plot = $curplot
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 1
+  alter @iinjn[acmag] = 1
+  ac dec 40 100 10g
+  let current_ratio = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
+  let tv = {$voltage_plot}.voltage_ratio
+  let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop)*180/pi
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  wrdata loopgain_{$gain}.txt loop_db loop_deg
+  meas ac f_{$gain} when loop_db=0 fall=1
+  meas ac ph_{$gain} find loop_deg when loop_db=0 fall=1
+  let pm_deg = 180 + ph_{$gain}
+  let f_cross = f_{$gain}
+  echo pm_{$gain}_deg = $&pm_deg
+  if $cal = 0
+    let gbw_mhz = f_cross/1e6
+    echo gbw_mhz = $&gbw_mhz
+  else
+    let settle_tau_ns = 1e9/(2*pi*f_cross)
+    echo settle_tau_ns = $&settle_tau_ns
+  end
 
-* calibration gain
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = 0.5
-alter @vinjn[acphase] = 180
-alter @vinjc[acmag] = 0
-alterparam calv=1
-rusage time
-reset
-dc vrep -1m 1m 2m
-let gain = (v(outp)[1]-v(outp)[0]-v(outn)[1]+v(outn)[0])/2m
-let cal_gain_db = db(gain)
-print cal_gain_db
-
-* closed-loop peaking at calibration gain
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @vrep[acmag] = 1
-ac dec 40 100 10g
-let closed_db = db(v(outp)-v(outn))
-let closed_rise = closed_db - closed_db[0]
-meas ac peak_calibrate max closed_rise
-let peaking_calibrate_db = peak_calibrate
-print peaking_calibrate_db
-alter @vrep[acmag] = 0
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = 0.5
-
-* differential loop gain, broken at the follower gates: the voltage ratio
-* with the voltage injection, the current ratio with the current injection
-ac dec 40 100 10g
-let voltage_ratio = -(v(swp)-v(swn))/(v(gfp)-v(gfn))
-set voltage_plot = $curplot
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-ac dec 40 100 10g
-let current_ratio = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
-let tv = {$voltage_plot}.voltage_ratio
-let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-wrdata loopgain_calibrate.txt loop_db loop_deg
-meas ac f_calibrate when loop_db=0 fall=1
-meas ac ph_calibrate find loop_deg when loop_db=0 fall=1
-let pm_calibrate_deg = 180 + ph_calibrate
-let settle_tau_ns = 1e9/(2*pi*f_calibrate)
-print pm_calibrate_deg settle_tau_ns
-
-* common-mode loop at calibration gain
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @vinjc[acmag] = 1
-ac dec 40 100 10g
-let voltage_ratio = -v(cm)/v(cmg)
-set voltage_plot = $curplot
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
-ac dec 40 100 10g
-let current_ratio = (1 + i(vinjc))/(-i(vinjc))
-let tv = {$voltage_plot}.voltage_ratio
-let cmloop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-let cmloop_db = db(cmloop)
-let cmloop_deg = cph(cmloop)*180/pi
-alter @iinjc[acmag] = 0
-meas ac cmfb_dc_cal_db find cmloop_db at=1e3
-meas ac f_cmfb_cal when cmloop_db=0 fall=1
-meas ac ph_cmfb_cal find cmloop_deg when cmloop_db=0 fall=1
-let cmfb_cal_pm_deg = 180 + ph_cmfb_cal
-let cmfb_cal_mhz = f_cmfb_cal/1e6
-print cmfb_cal_pm_deg cmfb_cal_mhz
+  * common-mode loop
+  * The loop is broken at cm alone and the differential loop stays closed, so
+  * the feedback pairs' own common-mode path through the followers is part of
+  * the return ratio. That path is positive and strong at low frequency, so the
+  * return ratio starts near -180 deg.
+  alter @vinjc[acmag] = 1
+  ac dec 40 100 10g
+  let voltage_ratio = -v(cm)/v(cmg)
+  set voltage_plot = $curplot
+  alter @vinjc[acmag] = 0
+  alter @iinjc[acmag] = 1
+  ac dec 40 100 10g
+  let current_ratio = (1 + i(vinjc))/(-i(vinjc))
+  let tv = {$voltage_plot}.voltage_ratio
+  let cmloop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
+  let cmloop_db = db(cmloop)
+  let cmloop_deg = cph(cmloop)*180/pi
+  alter @iinjc[acmag] = 0
+  meas ac cmfb_dc_{$gain}_db find cmloop_db at=1e3
+  meas ac f_cmfb_{$gain} when cmloop_db=0 fall=1
+  meas ac ph_cmfb_{$gain} find cmloop_deg when cmloop_db=0 fall=1
+  let cmfb_deg = 180 + ph_cmfb_{$gain}
+  let cmfb_mhz = f_cmfb_{$gain}/1e6
+  echo cmfb_{$gain}_deg = $&cmfb_deg
+  echo cmfb_{$gain}_mhz = $&cmfb_mhz
+end
 
 * analysis time for the run's log, also before every reset, which clears it
 rusage time

@@ -57,7 +57,7 @@ another run.
      - serious
      - Switches select taps at the follower gates, so no DC current flows in
        them and the gain is a resistor ratio.
-     - calibration_gain (pm.cal_gain_db) at every corner, residual_zero
+     - calibration_gain (pm.gain_calibrate_db) at every corner, residual_zero
    * - R5
      - 81 GHz, typical. Two detector devices per side or 10 fF of layout per
        RF node take the return loss under 10 dB.
